@@ -1,0 +1,69 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "omega_clock.spice"
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|doanalyses: .*failed|"
+                     r"unable to open|no such command|undefined parameter|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
+                      Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff run or signoff sim") from None
+
+
+def run(where, name, body, control, minutes=30):
+    """Write NAME.sp in the corner's folder, run it, and return the log text. Any ngspice error raises."""
+    deck = where.folder / f"{name}.sp"
+    log = where.folder / f"{name}.log"
+    text = "\n".join([
+        f"* {name} at {where.name}",
+        f'.include "{where.header}"',
+        f'.include "{where.netlist}"',
+        f'.include "{TOP}"',
+        body.strip(),
+        ".control",
+        "set num_threads=1",
+        control.strip(),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=where.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name} ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0 or (bad := FAILURE.search(output)):
+        reason = bad[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck.name} failed ({reason}); see {log}")
+    return output

@@ -1,0 +1,85 @@
+"""Ring and regulator sweep: the window comparator's thresholds and the ring frequency per band and vctrl."""
+
+import dataclasses
+
+import numpy
+
+from omega_measure import edges, raw
+from benches import spice
+
+BANDS = range(8)
+SETTLE = 25e-9
+WINDOW = 20e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    low: float
+    high: float
+
+
+def bench_body(vdd, band=0):
+    lines = [
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.2",
+        "csupply vdd 0 1n",
+        "venable enable_src 0 {vdd}",
+        "renable enable_src enable 1k",
+        "vfast fast_src 0 {vdd}",
+        "rfast fast_src fast 1k",
+        "vcontrol control_src 0 1.0",
+        "rcontrol control_src vctrl 1k",
+        "vinject inject_src 0 0",
+        "rinject inject_src inj 100",
+    ]
+    for line in range(7):
+        level = "{vdd}" if line < band else "0"
+        lines += [f"vband{line} band{line}_src 0 {level}", f"rband{line} band{line}_src band{line} 1k"]
+    lines += [
+        "xbias vdd 0 enable vbn vbp bias",
+        "xreg vdd 0 enable vbn vctrl vring regulator",
+        "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
+        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(7)) + " "
+        + " ".join(f"g{line}" for line in range(7)) + " band_driver",
+        "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(7)) + " vbn null cko ring_core",
+        "xck vdd 0 cko ck ckb ck_driver",
+        "* next-stage loads",
+        "cload_ck ck 0 100f",
+        "cload_ckb ckb 0 100f",
+        "cload_null null 0 15f",
+    ]
+    return "\n".join(lines)
+
+
+def thresholds(where):
+    """The control voltages at which VCTRL_HI and VCTRL_LO assert."""
+    control = "\n".join([
+        "dc vcontrol 0.4 1.7 0.002",
+        "write thresholds_up.raw v(hi) v(lo)",
+        "dc vcontrol 1.7 0.4 -0.002",
+        "write thresholds_down.raw v(hi) v(lo)",
+    ])
+    spice.run(where, "thresholds", bench_body(where.vdd), control)
+    up = raw.read(where.folder / "thresholds_up.raw")
+    down = raw.read(where.folder / "thresholds_down.raw")
+    half = where.vdd / 2
+    high = edges.crossings(up["v-sweep"], up["v(hi)"], half, "rise")
+    low = edges.crossings(-down["v-sweep"], down["v(lo)"], half, "rise")
+    if len(high) != 1 or len(low) != 1:
+        raise spice.SimulationError(f"window comparator: {len(high)} high and {len(low)} low threshold crossings, not one each")
+    return Thresholds(low=float(-low[0]), high=float(high[0]))
+
+
+def frequencies(where, points, name="ring"):
+    """Ring frequency in Hz at each (band, vctrl) point, read from CK."""
+    control = []
+    for index, (band, vctrl) in enumerate(points):
+        for line in range(7):
+            control.append(f"alter vband{line} dc={where.vdd if line < band else 0}")
+        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 5p {SETTLE + WINDOW:.3e}", f"write {name}{index}.raw v(ck)"]
+    spice.run(where, name, bench_body(where.vdd), "\n".join(control))
+    found = []
+    for index, _ in enumerate(points):
+        wave = raw.read(where.folder / f"{name}{index}.raw")
+        found.append(edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, SETTLE, SETTLE + WINDOW))
+    return numpy.array(found)

@@ -1,0 +1,5 @@
+"""Waveform measurements for the omega-inject-clock benches."""
+
+from .errors import MeasureError, RawError
+
+__all__ = ["MeasureError", "RawError"]

@@ -1,0 +1,43 @@
+"""Band coverage of the ring: overlap of adjacent bands and the tuning gain inside the window."""
+
+import numpy
+
+from .errors import MeasureError
+
+
+def _checked(values, name):
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise MeasureError(f"{name} needs positive finite values")
+    return values
+
+
+def overlap_pct(at_low, at_high):
+    """Least overlap of adjacent bands, in percent. Band k is faster than band k+1, and each band spans
+    at_low[k] (the low threshold) to at_high[k] (the high one), so the overlap of k and k+1 is
+    at_high[k+1] / at_low[k] - 1. A gap gives a negative figure."""
+    at_low, at_high = _checked(at_low, "at_low"), _checked(at_high, "at_high")
+    if len(at_low) != len(at_high) or len(at_low) < 2:
+        raise MeasureError("overlap needs two or more bands, each with both thresholds")
+    return float(numpy.min(at_high[1:] / at_low[:-1] - 1) * 100)
+
+
+def tuning_ratio(at_low, at_high):
+    """Each band's frequency at the high threshold over that at the low one."""
+    return _checked(at_high, "at_high") / _checked(at_low, "at_low")
+
+
+def gains(volts, frequencies):
+    """d ln f / d ln v over each segment between adjacent points, in the order of volts."""
+    volts, frequencies = _checked(volts, "volts"), _checked(frequencies, "frequencies")
+    if len(volts) != len(frequencies) or len(volts) < 2 or numpy.any(numpy.diff(volts) <= 0):
+        raise MeasureError("gains need two or more points with rising volts")
+    return numpy.diff(numpy.log(frequencies)) / numpy.diff(numpy.log(volts))
+
+
+def kvco_mhz_per_v(volts, frequencies):
+    """Mean slope of f against v, in MHz per volt, from the first point to the last."""
+    volts, frequencies = _checked(volts, "volts"), _checked(frequencies, "frequencies")
+    if len(volts) != len(frequencies) or len(volts) < 2 or volts[-1] <= volts[0]:
+        raise MeasureError("kvco needs two or more points with rising volts")
+    return float((frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0]) / 1e6)

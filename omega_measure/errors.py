@@ -1,0 +1,9 @@
+"""Exceptions of the measurement package."""
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class RawError(MeasureError):
+    pass

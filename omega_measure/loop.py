@@ -1,0 +1,136 @@
+"""Loop figures from edge times and supply or pump currents."""
+
+import numpy as np
+
+from .edges import trace, window
+from .errors import MeasureError
+
+__all__ = [
+    "pfd_error_ps",
+    "counts_per_cycle",
+    "locked",
+    "mean_charge_per_cycle_ac",
+    "reference_spur_dbc",
+    "power_mw",
+]
+
+
+def _edges(values, name):
+    try:
+        edges = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} edges must be numbers") from None
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges must be a 1-D list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges must increase")
+    return edges
+
+
+def _inside(time, start, stop):
+    start, stop = window(start, stop)
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window [{start}, {stop}] runs outside the data [{time[0]}, {time[-1]}]")
+    return max(start, time[0]), min(stop, time[-1])
+
+
+def _integral_at(time, values, points):
+    steps = np.diff(time)
+    running = np.concatenate(([0.0], np.cumsum(steps * (values[:-1] + values[1:]) / 2)))
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    offset = points - time[index]
+    step = steps[index]
+    slope = np.divide(values[index + 1] - values[index], step, out=np.zeros_like(offset), where=step > 0)
+    value = values[index] + slope * offset
+    return running[index] + offset * (values[index] + value) / 2
+
+
+def pfd_error_ps(ref_edges, fb_edges):
+    ref = _edges(ref_edges, "ref")
+    fb = _edges(fb_edges, "fb")
+    if ref.size < 2 or fb.size < 2:
+        raise MeasureError(f"{min(ref.size, fb.size)} edges, 2 pairs needed")
+    period = np.mean(np.diff(ref))
+
+    # nearest fb edge to each ref edge
+    after = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), fb[before], fb[after])
+    error = nearest - ref
+
+    far = np.flatnonzero(np.abs(error) > period / 2)
+    if far.size:
+        raise MeasureError(f"ref edge at {ref[far[0]]} s has no fb edge within half a period")
+    if np.unique(nearest).size != nearest.size:
+        raise MeasureError("one fb edge pairs with two ref edges")
+    return float(np.mean(error)) * 1e12
+
+
+def counts_per_cycle(ref_edges, out_edges):
+    ref = _edges(ref_edges, "ref")
+    out = _edges(out_edges, "out")
+    bounds = np.searchsorted(out, ref, side="left")
+    return [int(count) for count in np.diff(bounds)]
+
+
+def locked(counts, expected=8):
+    counts = list(counts)
+    return len(counts) > 0 and all(count == expected for count in counts)
+
+
+def mean_charge_per_cycle_ac(time, current, ref_edges):
+    time, current = trace(time, current, "current")
+    ref = _edges(ref_edges, "ref")
+    ref = ref[(ref >= time[0]) & (ref <= time[-1])]
+    if ref.size < 2:
+        raise MeasureError(f"{ref.size} ref edges inside the data, 2 needed for a whole cycle")
+    charge = _integral_at(time, current, ref[[0, -1]])
+    return float(charge[1] - charge[0]) / (ref.size - 1) * 1e18
+
+
+def reference_spur_dbc(time, signal, fref, start, stop, points_per_carrier=64):
+    time, signal = trace(time, signal)
+    fref = float(fref)
+    if not (np.isfinite(fref) and fref > 0):
+        raise MeasureError(f"bad reference frequency {fref}")
+    if points_per_carrier < 64:
+        raise MeasureError("at least 64 points per carrier period are needed")
+    start, stop = _inside(time, start, stop)
+
+    # uniform grid over whole ref periods
+    cycles = int(np.floor((stop - start) * fref + 1e-6))
+    if cycles < 1:
+        raise MeasureError("window is shorter than one ref period")
+    per_cycle = 8 * int(points_per_carrier)
+    grid = start + np.arange(cycles * per_cycle) / (per_cycle * fref)
+    samples = np.interp(grid, time, signal)
+    samples -= samples.mean()
+
+    # rectangular window: whole ref periods put every fref harmonic on a bin with no leakage
+    spectrum = np.abs(np.fft.rfft(samples))
+    centre = 8 * cycles
+    carrier = centre - 1 + int(np.argmax(spectrum[centre - 1:centre + 2]))
+    offsets = cycles * np.arange(1, 8)
+    spur = np.max(spectrum[np.concatenate((carrier - offsets, carrier + offsets))])
+    if spectrum[carrier] <= 0:
+        raise MeasureError("no carrier")
+    return float(20 * np.log10(max(spur, 1e-15 * spectrum[carrier]) / spectrum[carrier]))
+
+
+def power_mw(time, current, volts, start, stop):
+    time, current = trace(time, current, "current")
+    try:
+        volts = np.broadcast_to(np.asarray(volts, dtype=float), time.shape)
+    except ValueError:
+        raise MeasureError("volts must be a number or an array like time") from None
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("volts is not finite")
+    start, stop = _inside(time, start, stop)
+    energy = _integral_at(time, volts * current, np.array([start, stop]))
+    power = float(energy[1] - energy[0]) / (stop - start)
+
+    # Pass the current drawn, which is -i(vdd) for an ngspice source. A negative mean is a missed sign, so it raises.
+    if power < 0:
+        raise MeasureError(f"mean power {power * 1e3:.4g} mW is negative, pass the current drawn from the supply")
+    return power * 1e3

@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from omega_measure import MeasureError
+from omega_measure.bands import gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
+
+
+# overlap
+def test_overlap_known():
+    at_low = [1000e6, 900e6, 800e6]
+    at_high = [1300e6, 1050e6, 950e6]
+    assert overlap_pct(at_low, at_high) == pytest.approx(5.0)
+
+
+def test_overlap_least_in_both_orders():
+    at_low = [1000e6, 900e6, 800e6]
+    first_tight = overlap_pct(at_low, [1300e6, 1020e6, 990e6])
+    second_tight = overlap_pct(at_low, [1300e6, 1100e6, 918e6])
+    assert first_tight == pytest.approx(2.0)
+    assert second_tight == pytest.approx(2.0)
+
+
+def test_overlap_gap_is_negative():
+    assert overlap_pct([1000e6, 800e6], [1200e6, 950e6]) == pytest.approx(-5.0)
+
+
+def test_overlap_swapped_thresholds_differ():
+    at_low, at_high = [1000e6, 900e6], [1300e6, 1100e6]
+    assert overlap_pct(at_high, at_low) != pytest.approx(overlap_pct(at_low, at_high))
+
+
+@pytest.mark.parametrize("at_low, at_high", [([], []), ([1e9], [1.2e9]), ([1e9, 0.9e9], [1.2e9]),
+                                             ([1e9, np.nan], [1.2e9, 1.1e9]), ([1e9, -1], [1.2e9, 1.1e9])])
+def test_overlap_bad_input(at_low, at_high):
+    with pytest.raises(MeasureError):
+        overlap_pct(at_low, at_high)
+
+
+# tuning
+def test_tuning_ratio():
+    np.testing.assert_allclose(tuning_ratio([500e6, 400e6], [650e6, 480e6]), [1.3, 1.2])
+
+
+def test_gain_of_a_square_law():
+    volts = np.array([0.8, 1.0, 1.2])
+    assert gains(volts, 3e8 * volts**2) == pytest.approx([2.0, 2.0])
+
+
+def test_gain_largest_segment_in_both_orders():
+    volts = [0.8, 1.0, 1.2]
+    steep_first = gains(volts, [400e6, 600e6, 650e6])
+    steep_last = gains(volts, [400e6, 430e6, 650e6])
+    assert steep_first.argmax() == 0 and steep_last.argmax() == 1
+    assert steep_first.max() == pytest.approx(np.log(1.5) / np.log(1.25))
+
+
+def test_kvco():
+    assert kvco_mhz_per_v([0.8, 1.35], [600e6, 820e6]) == pytest.approx(400.0)
+    assert kvco_mhz_per_v([0.8, 1.35], [820e6, 600e6]) == pytest.approx(-400.0)
+
+
+@pytest.mark.parametrize("volts, frequencies", [([1.0], [1e9]), ([1.2, 1.0], [1e9, 0.9e9]), ([0.8, 1.0], [1e9])])
+def test_gain_and_kvco_bad_input(volts, frequencies):
+    with pytest.raises(MeasureError):
+        gains(volts, frequencies)
+    with pytest.raises(MeasureError):
+        kvco_mhz_per_v(volts, frequencies)
