@@ -23,7 +23,6 @@ REF_START = 10e-9
 CHARGE_LIMIT_AC = 20.0
 INJECTED_RUN = 300e-9
 FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
-RING = spice.ROOT / "circuits" / "ring_core.spice"
 
 
 def filter_capacitors():
@@ -37,14 +36,6 @@ def filter_node():
     """The node between the filter resistor and C1, which .ic presets with vctrl."""
     found = re.search(r"(?im)^xc1_\w+\s+(\S+)\s", FILTER.read_text())
     return found[1].lower()
-
-
-def kick_nodes():
-    """Ring nodes that .ic pulls apart so the ring starts the same way in every run."""
-    found = re.findall(r"(?im)^\*\s*start-up kick:\s*(.+)$", RING.read_text())
-    if not found:
-        raise spice.SimulationError("ring_core names no start-up kick nodes")
-    return found[0].split()
 
 
 def deck(where, band, vctrl, ref_delay, inject, track):
@@ -71,8 +62,7 @@ def deck(where, band, vctrl, ref_delay, inject, track):
         "cload_lo vctrl_lo 0 5f",
         f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.{filter_node()})={vctrl:.6f}",
     ]
-    kick = kick_nodes()
-    lines.append(".ic " + " ".join(f"v(xdut.xring.{node})={level}" for node, level in zip(kick, ("0", "{vdd}"))))
+    lines.append(spice.ring_kick("xdut.xring", vctrl))
     return "\n".join(lines)
 
 
@@ -203,6 +193,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

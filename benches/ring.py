@@ -34,6 +34,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)

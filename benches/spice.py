@@ -67,3 +67,8 @@ def run(where, name, body, control, minutes=30):
         reason = bad[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name} failed ({reason}); see {log}")
     return output
+
+
+def ring_kick(instance, level):
+    """Pull stage 1's input and output apart at the operating point, so that the ring starts the same way in every run."""
+    return f".ic v({instance}.ring1)=0 v({instance}.ring2)={level:.4f}"

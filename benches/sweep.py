@@ -47,24 +47,42 @@ def bench_body(vdd, band=0):
         "cload_ck ck 0 100f",
         "cload_ckb ckb 0 100f",
         "cload_null null 0 15f",
+        spice.ring_kick("xring", 1.0),
     ]
     return "\n".join(lines)
 
 
+def comparator_body():
+    return "\n".join([
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.2",
+        "venable enable_src 0 {vdd}",
+        "renable enable_src enable 1k",
+        "vcontrol control_src 0 1.0",
+        "rcontrol control_src vctrl 1k",
+        "xbias vdd 0 enable vbn vbp bias",
+        "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
+        "* next-stage loads",
+        "cload_hi hi 0 5f",
+        "cload_lo lo 0 5f",
+        "cload_vbn vbn 0 100f",
+    ])
+
+
 def thresholds(where):
-    """The control voltages at which VCTRL_HI and VCTRL_LO assert."""
+    """The control voltages at which VCTRL_HI and VCTRL_LO assert, with the ring left out to keep the sweep short."""
     control = "\n".join([
         "dc vcontrol 0.4 1.7 0.002",
         "write thresholds_up.raw v(hi) v(lo)",
         "dc vcontrol 1.7 0.4 -0.002",
         "write thresholds_down.raw v(hi) v(lo)",
     ])
-    spice.run(where, "thresholds", bench_body(where.vdd), control)
+    spice.run(where, "thresholds", comparator_body(), control)
     up = raw.read(where.folder / "thresholds_up.raw")
     down = raw.read(where.folder / "thresholds_down.raw")
     half = where.vdd / 2
-    high = edges.crossings(up["v-sweep"], up["v(hi)"], half, "rise")
-    low = edges.crossings(-down["v-sweep"], down["v(lo)"], half, "rise")
+    high = edges.crossings(up["v(v-sweep)"], up["v(hi)"], half, "rise")
+    low = edges.crossings(-down["v(v-sweep)"], down["v(lo)"], half, "rise")
     if len(high) != 1 or len(low) != 1:
         raise spice.SimulationError(f"window comparator: {len(high)} high and {len(low)} low threshold crossings, not one each")
     return Thresholds(low=float(-low[0]), high=float(high[0]))
