@@ -15,13 +15,14 @@ PHASE_ERROR = 300e-12
 RUN = 3e-6
 STEP = 25e-12
 WINDOW = 1e-6
-SETTLE = 15e-9
-MEASURE = 25e-9
+SETTLE = 10e-9
+MEASURE = 15e-9
 TOLERANCE = 5e-4
 SECANT_STEPS = 8
-REF_START = 10e-9
+REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
-INJECTED_RUN = 300e-9
+INJECTED_RUN = 150e-9
+SHORT_STEP = 10e-12
 FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
 
 
@@ -66,60 +67,84 @@ def deck(where, band, vctrl, ref_delay, inject, track):
     return "\n".join(lines)
 
 
-def short_run(where, band, vctrl, name, inject, track, length, ref_delay=REF_START):
+def short_run(where, band, vctrl, name, inject, track, length, ref_delay=REF_START, step=SHORT_STEP):
     """A short run of the whole deck from a preset vctrl. vctrl floats while tracking is off."""
     capacitors = filter_capacitors()
     vectors = "v(ck) v(ref) v(xdut.refd) v(fb) " + " ".join(capacitors)
-    control = f"save {vectors}\ntran 5p {length:.3e}\nwrite {name}.raw {vectors}"
+    control = f"save {vectors}\ntran {step:.3e} {length:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
     spice.run(where, name, deck(where, band, vctrl, ref_delay, inject, track), control)
     return raw.read(where.folder / f"{name}.raw")
+
+
+def free_running_frequency(where, wave):
+    start = REF_START + SETTLE
+    return edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, start, start + MEASURE)
 
 
 def free_running(where, band, vctrl, name):
     """Free-running ring frequency with injection and tracking off, and the wave for its edges."""
     wave = short_run(where, band, vctrl, name, 0, 0, REF_START + SETTLE + MEASURE)
-    start = REF_START + SETTLE
-    return edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, start, start + MEASURE), wave
+    return free_running_frequency(where, wave), wave
+
+
+def band_scan(where, vctrl, bands):
+    """Free-running frequency of the given bands at one vctrl, in one ngspice run."""
+    control = []
+    for band in bands:
+        control += [f"alter vband{line} dc={where.vdd if line < band else 0}" for line in range(7)]
+        control += [f"tran {SHORT_STEP:.3e} {REF_START + SETTLE + MEASURE:.3e} 0 {SHORT_STEP:.3e}", f"write scan{band}.raw v(ck)"]
+    spice.run(where, "scan", deck(where, 0, vctrl, REF_START, 0, 0), "\n".join(control))
+    return [free_running_frequency(where, raw.read(where.folder / f"scan{band}.raw")) for band in bands]
+
+
+def nearest_band(fastest, slowest, target):
+    """The band whose frequency at one vctrl lies nearest the target, taking the bank's steps as equal ratios."""
+    step = numpy.log(fastest / slowest) / 7
+    return int(numpy.clip(numpy.rint(numpy.log(fastest / target) / step), 0, 7))
 
 
 def pump_charge(where, band, vctrl, name, ref_delay):
     """Mean pump charge per REF cycle with injection and tracking on, over the second half of a short run."""
     length = ref_delay + INJECTED_RUN
-    wave = short_run(where, band, vctrl, name, 1, 1, length, ref_delay)
+    wave = short_run(where, band, vctrl, name, 1, 1, length, ref_delay, STEP)
     start = ref_delay + INJECTED_RUN / 2
     ref = edges.crossings(wave["time"], wave["v(ref)"], where.vdd / 2, "rise")
     ref = ref[ref >= start]
-    pump = sum(wave[name.lower()] for name in filter_capacitors())
+    pump = sum(wave[f"i({name})"] for name in filter_capacitors())
     return loop.mean_charge_per_cycle_ac(wave["time"], pump, ref)
 
 
-def secant(function, first, second, goal, tolerance, steps, low, high, what):
-    """Solve function(x) = goal from two starting points; every value is printed as it is found."""
+def ref_delay_for_phase_error(where, wave, error):
+    """REF delay that puts refd the given time ahead of the feedback edge, from a free-running run."""
+    half = where.vdd / 2
+    refd = edges.crossings(wave["time"], wave["v(xdut.refd)"], half, "rise")
+    feedback = edges.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    if len(refd) < 2 or len(feedback) < 2:
+        raise spice.SimulationError("the free-running run shows too few refd or fb edges to set the phase error")
+    offset = (feedback[-1] - refd[-1] - error) % (1 / FREF)
+    return REF_START + offset
+
+
+def secant(function, first, second, goal, tolerance, steps, low, high):
+    """Solve function(x) = goal from two starting points. Returns the best point and whether it is within tolerance."""
     points = [(first, function(first)), (second, function(second))]
     for _ in range(steps):
         (x0, y0), (x1, y1) = points[-2], points[-1]
-        if abs(y1 - goal) <= tolerance:
-            return x1, y1
-        if y1 == y0:
+        if abs(y1 - goal) <= tolerance or y1 == y0:
             break
         x2 = min(max(x1 + (goal - y1) * (x1 - x0) / (y1 - y0), low), high)
         points.append((x2, function(x2)))
-    x1, y1 = points[-1]
-    if abs(y1 - goal) <= tolerance:
-        return x1, y1
-    raise spice.SimulationError(f"{what} did not converge in {steps} secant steps; last {x1:.5f} V gave {y1:.4g}")
+    best = min(points, key=lambda point: abs(point[1] - goal))
+    return best[0], best[1], abs(best[1] - goal) <= tolerance
 
 
 def preset(where):
     """Band and vctrl: 8 x REF free-running to the tolerance, then zero mean pump charge with injection on."""
     target = RATIO * FREF
     middle = 1.08 * where.vdd / 1.8
-    scan = []
-    for band in range(8):
-        frequency, _ = free_running(where, band, middle, f"scan{band}")
-        scan.append(frequency)
-        print(f"scan band {band}: {frequency / 1e6:.2f} MHz at vctrl {middle:.3f} V")
-    band = int(numpy.argmin(numpy.abs(numpy.log(numpy.array(scan) / target))))
+    fastest, slowest = band_scan(where, middle, (0, 7))
+    band = nearest_band(fastest, slowest, target)
+    print(f"scan: band 0 {fastest / 1e6:.2f} MHz, band 7 {slowest / 1e6:.2f} MHz at vctrl {middle:.3f} V, band {band} chosen")
     names = iter(range(100))
 
     def ring(vctrl):
@@ -127,9 +152,10 @@ def preset(where):
         print(f"free-running: band {band}, vctrl {vctrl:.5f} V, {frequency / 1e6:.3f} MHz")
         return frequency
 
-    step = 0.05 if scan[band] < target else -0.05
-    vctrl, frequency = secant(ring, middle, middle + step, target, TOLERANCE * target, SECANT_STEPS, 0.6, where.vdd - 0.2,
-                              "the free-running preset")
+    vctrl, frequency, converged = secant(ring, middle, middle + 0.05, target, TOLERANCE * target, SECANT_STEPS, 0.6,
+                                         where.vdd - 0.2)
+    if not converged:
+        raise spice.SimulationError(f"the free-running preset is {frequency / target - 1:+.3%} from 8 x REF after {SECANT_STEPS} steps")
     _, wave = free_running(where, band, vctrl, "aligned")
     aligned = ref_delay_for_phase_error(where, wave, 0.0)
 
@@ -138,8 +164,10 @@ def preset(where):
         print(f"injected: band {band}, vctrl {vctrl:.5f} V, pump charge {found:.1f} aC per REF cycle")
         return found
 
-    vctrl, found = secant(charge, vctrl, vctrl + 0.002, 0.0, CHARGE_LIMIT_AC / 4, SECANT_STEPS, 0.6, where.vdd - 0.2,
-                          "the injected preset")
+    vctrl, found, converged = secant(charge, vctrl, vctrl + 0.002, 0.0, CHARGE_LIMIT_AC / 4, SECANT_STEPS, 0.6,
+                                     where.vdd - 0.2)
+    print(f"preset_charge_ac = {abs(found):.2f}")
+    print(f"preset_converged = {int(converged)}")
     frequency, wave = free_running(where, band, vctrl, "phase")
     return band, vctrl, frequency, wave
 
@@ -168,7 +196,7 @@ def main():
     clock = inside(edges.crossings(time_axis, wave["v(ck)"], half, "rise"))
 
     counts = loop.counts_per_cycle(ref, clock)
-    pump = sum(wave[name.lower()] for name in capacitors)
+    pump = sum(wave[f"i({name})"] for name in capacitors)
     charge = loop.mean_charge_per_cycle_ac(time_axis, pump, ref)
     static = loop.pfd_error_ps(refd, feedback)
     spur = loop.reference_spur_dbc(time_axis, wave["v(ck)"], FREF, start, stop)

@@ -26,6 +26,29 @@ window_comp
 
 - The first hysteresis was 20 mV. Halving the hysteresis current brought it to about 10 mV.
 
+ring_core and band_driver
+-------------------------
+
+- The first null detector, a mirror-load OTA at 80 µA, took 340 to 440 ps from crossing to output because its mirror
+  diodes turned off slowly, and it fired at 0.83 of vring rather than at the crossing. Diode loads with cross-coupled
+  sinks, a gain inverter and a 160 µA tail took the delay to 140 to 240 ps over the corners.
+- A large PMOS load on the detector's gain node made a 60 fF node and a slow edge. It was replaced by an inverter.
+- Each band tunes 3.2 to 3.4 times between the window thresholds, so band 0 near 1.1 GHz and band 7 near 420 MHz at the
+  thresholds could not both hold. Band 0 was kept fast for ss_hot and for the layout's slow-down, and the bank totals
+  1.64 times.
+- The ring gain d ln f / d ln vring is 3.0 to 3.2 at the bottom of the window, set by the lvt NMOS threshold of about
+  0.5 V. A stronger NMOS, a longer NMOS and source degeneration got it to about 3.0 at best. The design was kept, and
+  the gain is reported by the ring bench.
+- The band driver's falling preset, a PMOS follower, collapsed to 0 V through body effect. It is now an NMOS diode to a
+  replica node.
+- Devices of w=0.42 with l of 8 µm or more stop ngspice at ss and 125 °C (negative Pclm). Long devices are l=7.5 µm,
+  stacked where needed.
+- The glide currents come from subthreshold mirrors and spread from 1.7 to 6.2 nA over the corners, so glide meets its
+  rate and time only at tt (0.031%/µs and over 395 µs for a step out at ss_hot, 0.113%/µs at ff_cold). A slow current
+  that holds over the corners is still to be designed.
+- Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
+  start from the operating point with a kick on stage 1.
+
 coupling buffer and ck_driver
 -----------------------------
 
@@ -34,6 +57,21 @@ coupling buffer and ck_driver
 - CK_B sat 1.2 to 2.4% below CK, because the first input inverter (PMOS 3.5 µm) left its own node at 49.1 to 49.6% duty.
   The input inverter ratio was trimmed. The mismatch sigma was then 0.6 to 0.8%, mostly from the stage that splits the
   true and complement paths, and making the front stages 1.5 times wider brought it to about 0.4%.
+
+pfd, charge_pump and loop_filter
+--------------------------------
+
+- The first PFD carried two extra reset-delay inverters and overlapped UP and DN for 404 ps at ss_hot, since gate delays
+  grow 1.72 times from ff to ss. Without them the NAND, its inverter and the flop reset give 192 to 327 ps.
+- Pump mismatch reached 14.7% at vctrl 1.5 V at ss_hot, because the replica amplifier's output-side input device fell
+  into triode. The lvt PMOS sources were widened.
+- With l=1 sources the mismatch sigma was 2.5%, and l=4 brought it to 0.84%. The l=4 PMOS gates (about 6.5 pF) then
+  made the replica loop ring with a 0.5 pF Miller capacitor. A 50 kΩ resistor now isolates the pump's gates from the loop,
+  with 1.8 pF of Miller capacitance, an 8 kΩ zero resistor and a 5 µA amplifier tail.
+- The regular-threshold hold pass gate reached 170 kΩ near vmid at ss and -40 °C. It is now built from lvt devices, at
+  most 4.7 kΩ.
+- The first pump bench took the UP and DN currents from different instances, which means nothing under device mismatch.
+  Both are now read from one instance.
 
 Benches and measurements
 ------------------------
