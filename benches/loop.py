@@ -21,7 +21,9 @@ TOLERANCE = 5e-4
 SECANT_STEPS = 8
 REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
-INJECTED_RUN = 150e-9
+INJECTED_RUN = 100e-9
+INJECTED_WINDOW = 40e-9
+ERROR_TOLERANCE_PS = 2.0
 SHORT_STEP = 10e-12
 FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
 
@@ -48,10 +50,19 @@ def deck(where, band, vctrl, ref_delay, inject, track):
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
         "rref ref_src ref 50",
     ]
-    levels = {"bias_en": 1, "reg_en": 1, "hold": 0, "track_en": track, "inj_en": inject, "band_fast": 1}
+    levels = {"bias_en": 1, "reg_en": 1, "hold": 0, "inj_en": inject, "band_fast": 1}
     levels |= {f"band{line}": int(line < band) for line in range(7)}
     for name, level in levels.items():
         lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
+
+    # Tracking starts half a REF period after the first REF edge. The divider runs from the start, so an earlier
+    # start would pump down for the whole wait before the first reference edge.
+    if track:
+        start = ref_delay + period / 2
+        lines.append(f"vtrack_en track_en_src 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
+    else:
+        lines.append("vtrack_en track_en_src 0 0")
+    lines.append("rtrack_en track_en_src track_en 1k")
     lines += [
         "xdut vdd 0 ref bias_en reg_en hold track_en inj_en band_fast "
         + " ".join(f"band{line}" for line in range(7)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",
@@ -103,15 +114,15 @@ def nearest_band(fastest, slowest, target):
     return int(numpy.clip(numpy.rint(numpy.log(fastest / target) / step), 0, 7))
 
 
-def pump_charge(where, band, vctrl, name, ref_delay):
-    """Mean pump charge per REF cycle with injection and tracking on, over the second half of a short run."""
+def injected_error(where, band, vctrl, name, ref_delay):
+    """Mean PFD error in ps (fb after refd is positive) with injection on and the pump off, so vctrl stays put."""
     length = ref_delay + INJECTED_RUN
-    wave = short_run(where, band, vctrl, name, 1, 1, length, ref_delay, STEP)
-    start = ref_delay + INJECTED_RUN / 2
-    ref = edges.crossings(wave["time"], wave["v(ref)"], where.vdd / 2, "rise")
-    ref = ref[ref >= start]
-    pump = sum(wave[f"i({name})"] for name in filter_capacitors())
-    return loop.mean_charge_per_cycle_ac(wave["time"], pump, ref)
+    wave = short_run(where, band, vctrl, name, 1, 0, length, ref_delay, STEP)
+    start = length - INJECTED_WINDOW
+    half = where.vdd / 2
+    refd = edges.crossings(wave["time"], wave["v(xdut.refd)"], half, "rise")
+    feedback = edges.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    return loop.pfd_error_ps(refd[refd >= start], feedback[feedback >= start - 0.5 / FREF])
 
 
 def ref_delay_for_phase_error(where, wave, error):
@@ -139,7 +150,10 @@ def secant(function, first, second, goal, tolerance, steps, low, high):
 
 
 def preset(where):
-    """Band and vctrl: 8 x REF free-running to the tolerance, then zero mean pump charge with injection on."""
+    """Band and vctrl: 8 x REF free-running to the tolerance, then zero mean PFD error with injection on.
+
+    Injection holds the phase in a few REF cycles, but vctrl settles on the loop's own time constant of some
+    microseconds. Starting where the injected ring shows no PFD error puts the run near its end state."""
     target = RATIO * FREF
     middle = 1.08 * where.vdd / 1.8
     fastest, slowest = band_scan(where, middle, (0, 7))
@@ -159,14 +173,14 @@ def preset(where):
     _, wave = free_running(where, band, vctrl, "aligned")
     aligned = ref_delay_for_phase_error(where, wave, 0.0)
 
-    def charge(vctrl):
-        found = pump_charge(where, band, vctrl, f"charge{next(names)}", aligned)
-        print(f"injected: band {band}, vctrl {vctrl:.5f} V, pump charge {found:.1f} aC per REF cycle")
+    def error(vctrl):
+        found = injected_error(where, band, vctrl, f"injected{next(names)}", aligned)
+        print(f"injected: band {band}, vctrl {vctrl:.5f} V, PFD error {found:+.2f} ps")
         return found
 
-    vctrl, found, converged = secant(charge, vctrl, vctrl + 0.002, 0.0, CHARGE_LIMIT_AC / 4, SECANT_STEPS, 0.6,
+    vctrl, found, converged = secant(error, vctrl, vctrl + 0.001, 0.0, ERROR_TOLERANCE_PS, SECANT_STEPS, 0.6,
                                      where.vdd - 0.2)
-    print(f"preset_charge_ac = {abs(found):.2f}")
+    print(f"preset_error_ps = {abs(found):.2f}")
     print(f"preset_converged = {int(converged)}")
     frequency, wave = free_running(where, band, vctrl, "phase")
     return band, vctrl, frequency, wave

@@ -2,10 +2,10 @@
 .subckt charge_pump vdd vss vbn vbp up upb dn dnb en hold b0 b1 b2 b3 b4 b5 b6 vmid vctrl
 
 * source widths
-* Icp is I0 + k*dI for k asserted band lines. At tt, wn0 = 10.36 gives I0 = 20 uA and wnu = 1.92
-* gives dI = 3 uA, and the current scales about linearly with width. Keep wp0 = 4*wn0 and
-* wpu = 4*wnu so that every PMOS unit stays in proportion to its NMOS unit.
-.param wn0=10.36 wnu=1.92 wp0=41.44 wpu=7.68
+* Icp is I0 + k*dI for k asserted band lines. wn0 = 2.59 gives I0 = 4.4 uA and wnu = 0.64 gives dI = 0.93 uA at tt,
+* which puts the loop near 1.7 MHz with the ring's 1.3 to 2.2 GHz/V. Keep wp0 = 4*wn0 and wpu = 4*wnu so that
+* every PMOS unit stays in proportion to its NMOS unit.
+.param wn0=2.59 wnu=0.64 wp0=10.36 wpu=2.56
 
 * vbp is not used, because the replica amplifier sets the source gates.
 

@@ -58,6 +58,28 @@ coupling buffer and ck_driver
   The input inverter ratio was trimmed. The mismatch sigma was then 0.6 to 0.8%, mostly from the stage that splits the
   true and complement paths, and making the front stages 1.5 times wider brought it to about 0.4%.
 
+pulse_gen, match_delay, divider and retime
+------------------------------------------
+
+- The first pulse generator, an inverter line into a NAND3, gave at least 167 ps of width because its gates were
+  heavily loaded, and at ss the NAND3 made a runt that peaked at 1.29 V. An RC delay line of res_high_po and MIM into a
+  NAND2, with the enable moved into a pass gate, holds 137 to 147 ps over the corners.
+- An inverter pair on vring as the edge shaper took 120 to 290 ps from ref_c to its crossing, a delay that the feedback
+  path does not have, so the PFD would have read it as static error. Both shaper nodes are now RC-shaped on vring, with
+  one resting at 0.55 of vring, so the crossing comes about half a pulse width after ref_c and its slopes follow vring.
+  ref_c therefore marks the pulse start, and the shaper adds the half width.
+- The shaper's PMOS pull-down stuck near 0.8 V. It is now an NMOS fed through a pass gate, with a restore device gated
+  by ref_c.
+- The offset spread over the corners by up to 55 ps, from unequal loads on the AND copy and from the two shaper nodes
+  starting at different times. Doubling the start copy and strengthening the second shaper driver brought the spread to
+  about 5 ps.
+- The first retime flop took 269 ps from clock to output. Clocking the slave gate with clk itself and a 3/6 µm output
+  inverter brought it to 132 ps.
+- Injection locks stably at both crossings of stage 1's input and output. Started from its operating point with
+  injection on, the ring took the falling crossing at ss, at ff and at tt in band 6, T/2 away from the edge that the
+  null detector watches. The rising crossing sits near 0.8 of vring, where the NMOS injector has the least gate drive.
+  This is not fixed yet, and it is why the loop misses lock at ss_hot and ff_cold.
+
 pfd, charge_pump and loop_filter
 --------------------------------
 
@@ -72,6 +94,17 @@ pfd, charge_pump and loop_filter
   most 4.7 kΩ.
 - The first pump bench took the UP and DN currents from different instances, which means nothing under device mismatch.
   Both are now read from one instance.
+
+Closed loop
+-----------
+
+- The first closed runs enabled tracking at time zero. The divider runs from the operating point, so the first feedback
+  edge came about 10 ns before the first reference edge and the pump sank 20 µA for that whole wait. vctrl fell by
+  100 mV, the ring slipped and the preset meant nothing. The loop bench now raises TRACK_EN half a REF period after the
+  first REF edge, as the sequencer will.
+- With I0 = 20 µA and the ring's 1.3 to 2.2 GHz/V, the loop crossed over near 7 MHz, on top of the C2 pole (6.4 MHz)
+  and the regulator's own pole, and the injected ring wandered by 300 ps and slipped a cycle within 120 ns. The pump
+  was cut to I0 = 4.4 µA and 0.93 µA per band line, which puts the crossover near 1.7 MHz.
 
 Benches and measurements
 ------------------------

@@ -1,0 +1,49 @@
+* REF path delay match
+.include ring_core/null_detector.spice
+.subckt match_delay vdd vss vring vbn ref_c refd
+
+* input stage
+XM1 start_b ref_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; fast, its delay is copied in pulse_gen
+XM2 start_b ref_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; 2x n
+XM3 start vdd ref_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; always-on pass gate, same delay as M1 and M2
+XM4 start vss ref_c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; 2x n
+XM5 clear start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; flop clear only, minimum
+XM6 clear start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1  ; 2x n
+Cw1 start_b vss 2f  ; wire load estimate
+Cw2 start vss 2f  ; wire load estimate
+Cw3 clear vss 2f  ; wire load estimate
+
+* edge shaper
+* Both nodes are RC shaped on vring, so the crossing comes a fixed time after
+* ref_c while the slopes and the crossing level scale with vring, as the ring
+* nodes do at a fixed frequency. node_a rests at 0.55 vring so that the crossing
+* comes about half a pulse width after ref_c.
+XM7 drive_a start_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restores the rest level
+XM8 drive_a start_b vring vring sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; well below R1 at the lowest vring
+XR1 drive_a node_a vss sky130_fd_pr__res_high_po w=0.35 l=5.1  ; 6 kOhm, with R2 sets the rest level and the rise time constant
+XR2 vring node_a vss sky130_fd_pr__res_high_po w=0.35 l=4  ; 5 kOhm, rest level 0.55 vring
+XC1 node_a vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  ; 26 fF, ring-like slope at the crossing, swamps the detector input
+XM9 drive_b start vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; strong so node_b starts with node_a at every corner
+XM10 drive_b ref_c vring vring sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restore, gated by ref_c so it is off before M9 turns on
+XR3 drive_b node_b vss sky130_fd_pr__res_high_po w=0.35 l=5.4  ; 6.3 kOhm, fall time constant
+XC2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  ; same as C1
+Cw4 node_a vss 1f  ; wire load estimate
+Cw5 node_b vss 1f  ; wire load estimate
+
+* replica null detector
+Xdetector vdd vss vbn node_a node_b null_copy null_detector
+
+* null net load, as in the feedback path
+Xdivider vdd vss null_copy divider_copy divider
+XC3 null_copy vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  ; 10 fF, stands in for the null net wire
+Cw6 divider_copy vss 5f  ; wire load estimate
+
+* replica retime flop, cleared while ref_c is low
+Xflop vdd vss null_copy vdd clear refd retime
+
+* refd load, as on fb
+XM11 vss refd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; stands in for the logic FB input
+XM12 vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1  ; stands in for the logic FB input
+XC4 refd vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  ; 10 fF, the fb wire is that much longer than the refd wire
+
+.ends match_delay
