@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy
 
-from omega_measure import edges, raw
+from omega_measure import bands, edges, raw
 from benches import spice
 
 BANDS = range(8)
@@ -81,11 +81,9 @@ def thresholds(where):
     up = raw.read(where.folder / "thresholds_up.raw")
     down = raw.read(where.folder / "thresholds_down.raw")
     half = where.vdd / 2
-    high = edges.crossings(up["v(v-sweep)"], up["v(hi)"], half, "rise")
-    low = edges.crossings(-down["v(v-sweep)"], down["v(lo)"], half, "rise")
-    if len(high) != 1 or len(low) != 1:
-        raise spice.SimulationError(f"window comparator: {len(high)} high and {len(low)} low threshold crossings, not one each")
-    return Thresholds(low=float(-low[0]), high=float(high[0]))
+    high = bands.flag_threshold(up["v(v-sweep)"], up["v(hi)"], half)
+    low = bands.flag_threshold(down["v(v-sweep)"], down["v(lo)"], half)
+    return Thresholds(low=low, high=high)
 
 
 def frequencies(where, points, name="ring"):

@@ -90,8 +90,10 @@ that it is not built yet.
        from the free-running preset still carries about 120 aC per cycle, and a ten-cycle run would pass a 100 ps
        offset.
      - high
-     - Before the run, a secant over short transistor runs with injection on finds the vctrl of zero mean pump
-       charge, and the run starts there. The 20 aC limit stays.
+     - Before the run, a secant over short transistor runs with injection on and the pump off finds the vctrl at
+       which the injected ring shows no mean PFD error, which is where the pump's mean charge is zero, and the run
+       starts there. The 20 aC limit stays. A secant on the pump charge itself, with the pump on, was tried first
+       and did not converge, because the pump moves vctrl within each short run.
      - The loop bench (its injected preset steps are printed in its log).
    * - S2
      - After a long reference loss the pump is off, vctrl leaks below the ring threshold and the ring stops. ref_lost

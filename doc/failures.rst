@@ -78,7 +78,7 @@ pulse_gen, match_delay, divider and retime
 - Injection locks stably at both crossings of stage 1's input and output. Started from its operating point with
   injection on, the ring took the falling crossing at ss, at ff and at tt in band 6, T/2 away from the edge that the
   null detector watches. The rising crossing sits near 0.8 of vring, where the NMOS injector has the least gate drive.
-  This is not fixed yet, and it is why the loop misses lock at ss_hot and ff_cold.
+  This is not fixed yet.
 
 pfd, charge_pump and loop_filter
 --------------------------------

@@ -41,3 +41,22 @@ def kvco_mhz_per_v(volts, frequencies):
     if len(volts) != len(frequencies) or len(volts) < 2 or volts[-1] <= volts[0]:
         raise MeasureError("kvco needs two or more points with rising volts")
     return float((frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0]) / 1e6)
+
+
+def flag_threshold(sweep, flag, level, spread=0.02):
+    """Sweep value at which a comparator flag first asserts, read in the order of the sweep. The flag must start low
+    and end high. With hysteresis a DC sweep can chatter inside the band, so later assertions are accepted only
+    within spread of the first."""
+    sweep, flag = numpy.asarray(sweep, dtype=float), numpy.asarray(flag, dtype=float)
+    if sweep.ndim != 1 or sweep.shape != flag.shape or len(sweep) < 2 or not numpy.all(numpy.isfinite(sweep)) \
+            or not numpy.all(numpy.isfinite(flag)):
+        raise MeasureError("flag_threshold needs a sweep and a flag of equal length")
+    high = flag > level
+    if high[0] or not high[-1]:
+        raise MeasureError("the flag must start deasserted and end asserted over the sweep")
+    rising = numpy.flatnonzero(~high[:-1] & high[1:])
+    fraction = (level - flag[rising]) / (flag[rising + 1] - flag[rising])
+    crossings = sweep[rising] + fraction * (sweep[rising + 1] - sweep[rising])
+    if numpy.ptp(crossings) > spread:
+        raise MeasureError(f"the flag asserts at {len(crossings)} points spread over {numpy.ptp(crossings):.3f}")
+    return float(crossings[0])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.bands import gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
+from omega_measure.bands import flag_threshold, gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
 
 
 # overlap
@@ -65,3 +65,39 @@ def test_gain_and_kvco_bad_input(volts, frequencies):
         gains(volts, frequencies)
     with pytest.raises(MeasureError):
         kvco_mhz_per_v(volts, frequencies)
+
+
+# comparator thresholds
+def test_flag_threshold_rising_sweep():
+    sweep = np.linspace(0.4, 1.7, 651)
+    flag = np.where(sweep > 1.35, 1.8, 0.0)
+    assert flag_threshold(sweep, flag, 0.9) == pytest.approx(1.35, abs=0.002)
+
+
+def test_flag_threshold_falling_sweep():
+    sweep = np.linspace(1.7, 0.4, 651)
+    flag = np.where(sweep < 0.81, 1.8, 0.0)
+    assert flag_threshold(sweep, flag, 0.9) == pytest.approx(0.81, abs=0.002)
+
+
+def test_flag_threshold_takes_the_first_of_a_chatter():
+    sweep = np.linspace(1.7, 0.4, 651)
+    flag = np.where(sweep < 0.85, 1.8, 0.0)
+    flag[(sweep < 0.846) & (sweep > 0.843)] = 0.0
+    assert flag_threshold(sweep, flag, 0.9) == pytest.approx(0.85, abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["starts_high", "ends_low", "far_apart", "short"])
+def test_flag_threshold_bad_input(case):
+    sweep = np.linspace(0.4, 1.7, 651)
+    flag = np.where(sweep > 1.35, 1.8, 0.0)
+    if case == "starts_high":
+        flag[0] = 1.8
+    elif case == "ends_low":
+        flag[-1] = 0.0
+    elif case == "far_apart":
+        flag[(sweep > 1.0) & (sweep < 1.1)] = 1.8
+    else:
+        sweep, flag = sweep[:1], flag[:1]
+    with pytest.raises(MeasureError):
+        flag_threshold(sweep, flag, 0.9)
