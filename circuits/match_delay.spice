@@ -14,19 +14,18 @@ Cw2 start vss 2f  ; wire load estimate
 Cw3 clear vss 2f  ; wire load estimate
 
 * edge shaper
-* Both nodes are RC shaped on vring, so the crossing comes a fixed time after
-* ref_c while the slopes and the crossing level scale with vring, as the ring
-* nodes do at a fixed frequency. node_a rests at 0.55 vring so that the crossing
-* comes about half a pulse width after ref_c.
+* The nodes copy the ring at the falling crossing, node_a rising slowly from
+* ground and node_b falling fast, meeting near 0.1 vring. node_b rests at vdd
+* rather than vring so that the crossing comes earlier at ss_hot and later at
+* ff_cold, which offsets the detector's own corner spread.
 XM7 drive_a start_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restores the rest level
-XM8 drive_a start_b vring vring sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; well below R1 at the lowest vring
-XR1 drive_a node_a vss sky130_fd_pr__res_high_po w=0.35 l=5.1  ; 6 kOhm, with R2 sets the rest level and the rise time constant
-XR2 vring node_a vss sky130_fd_pr__res_high_po w=0.35 l=4  ; 5 kOhm, rest level 0.55 vring
-XC1 node_a vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  ; 26 fF, ring-like slope at the crossing, swamps the detector input
-XM9 drive_b start vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; strong so node_b starts with node_a at every corner
-XM10 drive_b ref_c vring vring sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restore, gated by ref_c so it is off before M9 turns on
-XR3 drive_b node_b vss sky130_fd_pr__res_high_po w=0.35 l=5.4  ; 6.3 kOhm, fall time constant
-XC2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  ; same as C1
+XM8 drive_a start_b vring vring sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; well below R1, rise rate follows vring
+XR1 drive_a node_a vss sky130_fd_pr__res_high_po w=0.35 l=6  ; 6.8 kOhm, slow rise like ring2 under the pulse
+XC1 node_a vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  ; 4.5 fF, most of the load is the detector input
+XM9 drive_b start vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; strong so R2 sets the fall
+XM10 drive_b ref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restore, gated by ref_c so it is off before M9 turns on
+XR2 drive_b node_b vss sky130_fd_pr__res_high_po w=0.35 l=1  ; 2.3 kOhm, fall time constant
+XC2 node_b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  ; 2 fF, keeps the fall fast against the detector input
 Cw4 node_a vss 1f  ; wire load estimate
 Cw5 node_b vss 1f  ; wire load estimate
 

@@ -20,7 +20,10 @@ Xbank2 ring2 vss g0 g1 g2 g3 g4 g5 g6 bank
 Xbank3 ring3 vss g0 g1 g2 g3 g4 g5 g6 bank
 
 * feedback edge at the injection null
-Xnull vdd vss vbn ring1 ring2 null null_detector
+* The detector fires where ring1 falls through ring2. The NMOS injector has its
+* full gate drive at that low crossing and holds it at every corner, while the
+* rising crossing near 0.8 vring slips away at ss_hot.
+Xnull vdd vss vbn ring2 ring1 null null_detector
 
 * output tap on the node the detector does not load
 Xbuffer vdd vss ring3 cko coupling_buffer

@@ -75,10 +75,20 @@ pulse_gen, match_delay, divider and retime
   about 5 ps.
 - The first retime flop took 269 ps from clock to output. Clocking the slave gate with clk itself and a 3/6 µm output
   inverter brought it to 132 ps.
-- Injection locks stably at both crossings of stage 1's input and output. Started from its operating point with
-  injection on, the ring took the falling crossing at ss, at ff and at tt in band 6, T/2 away from the edge that the
-  null detector watches. The rising crossing sits near 0.8 of vring, where the NMOS injector has the least gate drive.
-  This is not fixed yet.
+- Injection locks at both crossings of stage 1's input and output. The null detector first watched the rising
+  crossing of ring1 through ring2, which sits near 0.8 of vring where the NMOS injector has the least gate drive. At
+  ss_hot injection would not hold it at all, and started from its operating point the ring took the falling crossing
+  at ff_cold and at tt in band 6, T/2 away from the feedback edge. The closed loop at tt then locked on the wrong
+  crossing and slipped. The detector now watches the falling crossing, near 0.1 of vring, where the injector has its
+  full gate drive and holds the ring at every corner.
+- With the detector swapped, the old replica still copied the 0.8 vring crossing, where the detector takes 199 to
+  248 ps against about 150 ps at the falling one, and the path offset was +36, +76 and +27 ps at tt, ss and ff. The
+  replica was first aimed at the free-running falling crossing (272 ps through detector and flop at tt), but under the
+  pulse ring1 and ring2 are held together and the injected null comes 146 to 163 ps after the pulse centre. The shaper
+  now copies the injected cycle with two RC nodes meeting near 0.1 of vring, one resting at vdd so that the crossing
+  moves against the detector's own corner spread. The static path offset is within 12 ps in every case run.
+- Started 300 ps away from the watched crossing, the ring took the other crossing in 4 of 10 runs of the path bench,
+  because 300 ps is 0.48 of half a period and both crossings attract the ring. This is not fixed.
 
 pfd, charge_pump and loop_filter
 --------------------------------

@@ -7,7 +7,7 @@ XMb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 nf=1  ; 160 uA tail
 
 * input pair
-XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; lvt, the crossing sits near 0.83 vring
+XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; lvt, fast at the 0.1 vring crossing
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; matched to XM1
 
 * diode loads
