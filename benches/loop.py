@@ -15,16 +15,17 @@ PHASE_ERROR = 300e-12
 RUN = 3e-6
 STEP = 25e-12
 WINDOW = 1e-6
-SETTLE = 10e-9
-MEASURE = 15e-9
+SETTLE = 250e-9
+MEASURE = 20e-9
 TOLERANCE = 5e-4
 SECANT_STEPS = 8
+INJECTED_STEPS = 4
 REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
-INJECTED_RUN = 100e-9
+INJECTED_RUN = 270e-9
 INJECTED_WINDOW = 40e-9
 ERROR_TOLERANCE_PS = 2.0
-SHORT_STEP = 10e-12
+SHORT_STEP = 25e-12
 FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
 
 
@@ -126,14 +127,15 @@ def injected_error(where, band, vctrl, name, ref_delay):
 
 
 def ref_delay_for_phase_error(where, wave, error):
-    """REF delay that puts refd the given time ahead of the feedback edge, from a free-running run."""
+    """REF delay that puts the first refd edge the given time ahead of a feedback edge, from a run that started
+    the same way. The regulator is still settling then, so only the first edges are used."""
     half = where.vdd / 2
     refd = edges.crossings(wave["time"], wave["v(xdut.refd)"], half, "rise")
     feedback = edges.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    if len(refd) < 2 or len(feedback) < 2:
-        raise spice.SimulationError("the free-running run shows too few refd or fb edges to set the phase error")
-    offset = (feedback[-1] - refd[-1] - error) % (1 / FREF)
-    return REF_START + offset
+    later = feedback[feedback >= refd[0] + error + 0.5e-9] if len(refd) else feedback[:0]
+    if len(later) == 0:
+        raise spice.SimulationError("the free-running run shows no feedback edge after its first refd edge")
+    return REF_START + later[0] - error - refd[0]
 
 
 def secant(function, first, second, goal, tolerance, steps, low, high):
@@ -161,8 +163,10 @@ def preset(where):
     print(f"scan: band 0 {fastest / 1e6:.2f} MHz, band 7 {slowest / 1e6:.2f} MHz at vctrl {middle:.3f} V, band {band} chosen")
     names = iter(range(100))
 
+    waves = {}
+
     def ring(vctrl):
-        frequency, _ = free_running(where, band, vctrl, f"free{next(names)}")
+        frequency, waves[vctrl] = free_running(where, band, vctrl, f"free{next(names)}")
         print(f"free-running: band {band}, vctrl {vctrl:.5f} V, {frequency / 1e6:.3f} MHz")
         return frequency
 
@@ -170,7 +174,7 @@ def preset(where):
                                          where.vdd - 0.2)
     if not converged:
         raise spice.SimulationError(f"the free-running preset is {frequency / target - 1:+.3%} from 8 x REF after {SECANT_STEPS} steps")
-    _, wave = free_running(where, band, vctrl, "aligned")
+    wave = waves[vctrl]
     aligned = ref_delay_for_phase_error(where, wave, 0.0)
 
     def error(vctrl):
@@ -178,18 +182,18 @@ def preset(where):
         print(f"injected: band {band}, vctrl {vctrl:.5f} V, PFD error {found:+.2f} ps")
         return found
 
-    vctrl, found, converged = secant(error, vctrl, vctrl + 0.001, 0.0, ERROR_TOLERANCE_PS, SECANT_STEPS, 0.6,
+    free_vctrl = vctrl
+    vctrl, found, converged = secant(error, vctrl, vctrl + 0.001, 0.0, ERROR_TOLERANCE_PS, INJECTED_STEPS, 0.6,
                                      where.vdd - 0.2)
     print(f"preset_error_ps = {abs(found):.2f}")
     print(f"preset_converged = {int(converged)}")
-    frequency, wave = free_running(where, band, vctrl, "phase")
-    return band, vctrl, frequency, wave
+    return band, vctrl, free_vctrl, frequency, wave
 
 
 def main():
     where = spice.corner()
     began = time.monotonic()
-    band, vctrl, frequency, wave = preset(where)
+    band, vctrl, free_vctrl, frequency, wave = preset(where)
     delay = ref_delay_for_phase_error(where, wave, PHASE_ERROR)
     preset_minutes = (time.monotonic() - began) / 60
 
@@ -220,7 +224,8 @@ def main():
 
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.5f}")
-    print(f"preset_mhz = {frequency / 1e6:.4f}")
+    print(f"free_running_vctrl_v = {free_vctrl:.5f}")
+    print(f"free_running_mhz = {frequency / 1e6:.4f}")
     print(f"locked = {int(locked)}")
     print(f"static_phase_ps = {abs(static):.2f}")
     print(f"static_phase_signed_ps = {static:.2f}")

@@ -8,7 +8,7 @@ from omega_measure import bands, edges, raw
 from benches import spice
 
 BANDS = range(8)
-SETTLE = 25e-9
+SETTLE = 100e-9
 WINDOW = 20e-9
 
 
@@ -92,7 +92,7 @@ def frequencies(where, points, name="ring"):
     for index, (band, vctrl) in enumerate(points):
         for line in range(7):
             control.append(f"alter vband{line} dc={where.vdd if line < band else 0}")
-        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 5p {SETTLE + WINDOW:.3e}", f"write {name}{index}.raw v(ck)"]
+        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 10p {SETTLE + WINDOW:.3e} 0 10p", f"write {name}{index}.raw v(ck)"]
     spice.run(where, name, bench_body(where.vdd), "\n".join(control))
     found = []
     for index, _ in enumerate(points):

@@ -116,6 +116,16 @@ Closed loop
   and the regulator's own pole, and the injected ring wandered by 300 ps and slipped a cycle within 120 ns. The pump
   was cut to I0 = 4.4 µA and 0.93 µA per band line, which puts the crossover near 1.7 MHz.
 
+- The loop bench first measured the free-running frequency 10 to 25 ns after the operating point. The ring sits still
+  at the operating point and draws another current once it oscillates, so the regulator rings back over some 100 ns
+  (its compensation zero alone is 75 ns), and vring was 12 mV high during that window. The preset came out 2% fast,
+  beyond the injection's hold range, and the injected ring walked away from the pulse. Free-running and injected
+  frequencies are now read after 250 ns, and the REF alignment is taken from the first edges, which every run of the
+  same start shares. The ring bench reads its frequencies after 100 ns for the same reason.
+- A secant on the pump charge, measured with the pump on over 75 ns, jumped by several fC between close vctrl values,
+  because the pump moves vctrl within the run. The preset secant now reads the PFD error with injection on and the
+  pump off.
+
 Benches and measurements
 ------------------------
 
