@@ -12,17 +12,18 @@ from benches import spice
 FREF = 100e6
 RATIO = 8
 PHASE_ERROR = 300e-12
-RUN = 3e-6
+RUN = 2e-6
 STEP = 25e-12
 WINDOW = 1e-6
 SETTLE = 250e-9
 MEASURE = 20e-9
 TOLERANCE = 5e-4
 SECANT_STEPS = 8
-INJECTED_STEPS = 4
+INJECTED_STEPS = 2
 REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
-INJECTED_RUN = 270e-9
+INJECTED_RUN = 150e-9
+SWITCH_ON = 200e-9
 INJECTED_WINDOW = 40e-9
 ERROR_TOLERANCE_PS = 2.0
 SHORT_STEP = 25e-12
@@ -42,7 +43,8 @@ def filter_node():
     return found[1].lower()
 
 
-def deck(where, band, vctrl, ref_delay, inject, track):
+def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
+    """The whole IP at one corner. Injection and tracking stay off until their times, or for good when None."""
     vdd = "{vdd}"
     period = 1 / FREF
     lines = [
@@ -51,19 +53,16 @@ def deck(where, band, vctrl, ref_delay, inject, track):
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
         "rref ref_src ref 50",
     ]
-    levels = {"bias_en": 1, "reg_en": 1, "hold": 0, "inj_en": inject, "band_fast": 1}
+    levels = {"bias_en": 1, "reg_en": 1, "hold": 0, "band_fast": 1}
     levels |= {f"band{line}": int(line < band) for line in range(7)}
     for name, level in levels.items():
         lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
-
-    # Tracking starts half a REF period after the first REF edge. The divider runs from the start, so an earlier
-    # start would pump down for the whole wait before the first reference edge.
-    if track:
-        start = ref_delay + period / 2
-        lines.append(f"vtrack_en track_en_src 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
-    else:
-        lines.append("vtrack_en track_en_src 0 0")
-    lines.append("rtrack_en track_en_src track_en 1k")
+    for name, start in (("inj_en", inject_at), ("track_en", track_at)):
+        if start is None:
+            lines.append(f"v{name} {name}_src 0 0")
+        else:
+            lines.append(f"v{name} {name}_src 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
+        lines.append(f"r{name} {name}_src {name} 1k")
     lines += [
         "xdut vdd 0 ref bias_en reg_en hold track_en inj_en band_fast "
         + " ".join(f"band{line}" for line in range(7)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",
@@ -79,12 +78,11 @@ def deck(where, band, vctrl, ref_delay, inject, track):
     return "\n".join(lines)
 
 
-def short_run(where, band, vctrl, name, inject, track, length, ref_delay=REF_START, step=SHORT_STEP):
-    """A short run of the whole deck from a preset vctrl. vctrl floats while tracking is off."""
-    capacitors = filter_capacitors()
-    vectors = "v(ck) v(ref) v(xdut.refd) v(fb) " + " ".join(capacitors)
+def short_run(where, band, vctrl, name, length, ref_delay=REF_START, inject_at=None, step=SHORT_STEP):
+    """A short run of the whole deck from a preset vctrl, with tracking off so that vctrl stays put."""
+    vectors = "v(ck) v(ref) v(xdut.refd) v(fb)"
     control = f"save {vectors}\ntran {step:.3e} {length:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
-    spice.run(where, name, deck(where, band, vctrl, ref_delay, inject, track), control)
+    spice.run(where, name, deck(where, band, vctrl, ref_delay, inject_at), control)
     return raw.read(where.folder / f"{name}.raw")
 
 
@@ -95,7 +93,7 @@ def free_running_frequency(where, wave):
 
 def free_running(where, band, vctrl, name):
     """Free-running ring frequency with injection and tracking off, and the wave for its edges."""
-    wave = short_run(where, band, vctrl, name, 0, 0, REF_START + SETTLE + MEASURE)
+    wave = short_run(where, band, vctrl, name, REF_START + SETTLE + MEASURE)
     return free_running_frequency(where, wave), wave
 
 
@@ -105,7 +103,7 @@ def band_scan(where, vctrl, bands):
     for band in bands:
         control += [f"alter vband{line} dc={where.vdd if line < band else 0}" for line in range(7)]
         control += [f"tran {SHORT_STEP:.3e} {REF_START + SETTLE + MEASURE:.3e} 0 {SHORT_STEP:.3e}", f"write scan{band}.raw v(ck)"]
-    spice.run(where, "scan", deck(where, 0, vctrl, REF_START, 0, 0), "\n".join(control))
+    spice.run(where, "scan", deck(where, 0, vctrl, REF_START), "\n".join(control))
     return [free_running_frequency(where, raw.read(where.folder / f"scan{band}.raw")) for band in bands]
 
 
@@ -115,10 +113,11 @@ def nearest_band(fastest, slowest, target):
     return int(numpy.clip(numpy.rint(numpy.log(fastest / target) / step), 0, 7))
 
 
-def injected_error(where, band, vctrl, name, ref_delay):
+def injected_error(where, band, vctrl, name, timing):
     """Mean PFD error in ps (fb after refd is positive) with injection on and the pump off, so vctrl stays put."""
-    length = ref_delay + INJECTED_RUN
-    wave = short_run(where, band, vctrl, name, 1, 0, length, ref_delay, STEP)
+    ref_delay, switch_on = timing
+    length = switch_on + INJECTED_RUN
+    wave = short_run(where, band, vctrl, name, length, ref_delay, switch_on)
     start = length - INJECTED_WINDOW
     half = where.vdd / 2
     refd = edges.crossings(wave["time"], wave["v(xdut.refd)"], half, "rise")
@@ -126,16 +125,20 @@ def injected_error(where, band, vctrl, name, ref_delay):
     return loop.pfd_error_ps(refd[refd >= start], feedback[feedback >= start - 0.5 / FREF])
 
 
-def ref_delay_for_phase_error(where, wave, error):
-    """REF delay that puts the first refd edge the given time ahead of a feedback edge, from a run that started
-    the same way. The regulator is still settling then, so only the first edges are used."""
+def schedule(where, wave, error):
+    """REF delay and switch-on time that put a refd edge the given time ahead of a feedback edge once the regulator
+    has settled, from a free-running run with the same start. Injection and tracking switch on half a REF period
+    before that refd edge, when the PFD is idle."""
+    period = 1 / FREF
     half = where.vdd / 2
     refd = edges.crossings(wave["time"], wave["v(xdut.refd)"], half, "rise")
     feedback = edges.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    later = feedback[feedback >= refd[0] + error + 0.5e-9] if len(refd) else feedback[:0]
-    if len(later) == 0:
-        raise spice.SimulationError("the free-running run shows no feedback edge after its first refd edge")
-    return REF_START + later[0] - error - refd[0]
+    later = feedback[feedback >= SWITCH_ON + period]
+    if len(refd) == 0 or len(later) == 0:
+        raise spice.SimulationError("the free-running run shows no refd edge, or no feedback edge after the switch-on time")
+    shift = (later[0] - error - refd[0]) % period
+    target = refd[0] + shift + period * numpy.floor((later[0] - error - refd[0]) / period)
+    return REF_START + shift, target - period / 2
 
 
 def secant(function, first, second, goal, tolerance, steps, low, high):
@@ -175,7 +178,7 @@ def preset(where):
     if not converged:
         raise spice.SimulationError(f"the free-running preset is {frequency / target - 1:+.3%} from 8 x REF after {SECANT_STEPS} steps")
     wave = waves[vctrl]
-    aligned = ref_delay_for_phase_error(where, wave, 0.0)
+    aligned = schedule(where, wave, 0.0)
 
     def error(vctrl):
         found = injected_error(where, band, vctrl, f"injected{next(names)}", aligned)
@@ -194,14 +197,14 @@ def main():
     where = spice.corner()
     began = time.monotonic()
     band, vctrl, free_vctrl, frequency, wave = preset(where)
-    delay = ref_delay_for_phase_error(where, wave, PHASE_ERROR)
+    delay, switch_on = schedule(where, wave, PHASE_ERROR)
     preset_minutes = (time.monotonic() - began) / 60
 
     capacitors = filter_capacitors()
     vectors = "v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) i(vsupply) " + " ".join(capacitors)
     control = f"save {vectors}\ntran {STEP:.3e} {RUN:.3e} 0 {STEP:.3e}\nwrite loop.raw {vectors}"
     began = time.monotonic()
-    spice.run(where, "loop", deck(where, band, vctrl, delay, 1, 1), control, minutes=40)
+    spice.run(where, "loop", deck(where, band, vctrl, delay, switch_on, switch_on), control, minutes=40)
     loop_minutes = (time.monotonic() - began) / 60
 
     wave = raw.read(where.folder / "loop.raw")

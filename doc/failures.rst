@@ -119,9 +119,12 @@ Closed loop
 - The loop bench first measured the free-running frequency 10 to 25 ns after the operating point. The ring sits still
   at the operating point and draws another current once it oscillates, so the regulator rings back over some 100 ns
   (its compensation zero alone is 75 ns), and vring was 12 mV high during that window. The preset came out 2% fast,
-  beyond the injection's hold range, and the injected ring walked away from the pulse. Free-running and injected
-  frequencies are now read after 250 ns, and the REF alignment is taken from the first edges, which every run of the
-  same start shares. The ring bench reads its frequencies after 100 ns for the same reason.
+  beyond the injection's hold range, and the injected ring walked away from the pulse. Free-running frequencies are now read
+  after 250 ns.
+- With injection on from the first REF edge, the ring slipped whole cycles against the divider while the regulator
+  settled, and the injected runs then showed the feedback edge a full ring period early. Injection and tracking now
+  switch on at about 200 ns, half a REF period before a reference edge that is placed against a feedback edge of a
+  free-running run with the same start. The ring bench reads its frequencies after 100 ns for the same reason.
 - A secant on the pump charge, measured with the pump on over 75 ns, jumped by several fC between close vctrl values,
   because the pump moves vctrl within the run. The preset secant now reads the PFD error with injection on and the
   pump off.
