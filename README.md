@@ -34,7 +34,32 @@ bias ─► every block               window_comp ◄─ vctrl ─► VCTRL_HI, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 by the bench that the last
+column names, through `signoff sim` at the corner given. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
+high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
+specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage) come from the design
+review.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Bench |
+|---|---|---|---|---|---|
+| Slowest band at VCTRL_LO (MHz) | 273.8 | 194.1 | 431.0 | at most 560 | ring |
+| Fastest band at VCTRL_HI (MHz) | 1600.5 | 1143.4 | 2235.7 | at least 800 | ring |
+| Least overlap of adjacent bands (%) | 209.2 | 191.2 | 198.4 | at least 5 | ring |
+| Largest ring gain d ln f / d ln vring in the window | 2.83 | 2.78 | 2.70 | below 3 (plan) | ring |
+| CK and CK_B duty at 800 MHz (%) | 49.8 to 50.1 | 50.2 to 51.3 | 48.9 to 49.6 | 46 to 54 | buffer |
+| CK and CK_B duty at 560 MHz (%) | 49.9 to 50.0 | 50.0 to 51.0 | 49.1 to 49.9 | 46 to 54 | buffer |
+| Duty over 20 fixed-seed mismatch samples (%) | 49.0 to 50.8 | | | 46 to 54 | buffer |
+| PFD UP and DN overlap (ps) | 244.7 | 326.9 | 191.8 | 150 to 400 | pfd |
+| Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
+| Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
+| Closed loop locked (1 = yes) | 1 | 1 | FF_LOCKED | 1 | loop |
+| Static phase error at the PFD (ps) | 0.28 | 1.39 | FF_STATIC | at most 100 | loop |
+| Reference spur on CK (dBc) | -47.9 | -42.2 | FF_SPUR | at most -35 | loop |
+| Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | FF_POWER | at most 12 at tt | loop |
+| Mean pump charge per REF cycle, last 1 µs (aC) | 3.8 | 0.07 | FF_CHARGE | below 20 | loop |
+
+The loop bench's run time on one core was 37 minutes at tt: 19.9 minutes to find the preset and 17.1 minutes for the
+3 µs closed-loop run (at ss_hot 14.1 and 16.9 minutes). That is over the 12 minutes a corner that the plan aims at.
 
 ## Getting started
 
@@ -51,6 +76,20 @@ make test     # installs the Python package, runs the unit tests, signoff run on
 
 `make ring` runs the ring bench at the typical corner. Each simulation is single-threaded, and `signoff run` spreads the
 corners over the machine's cores.
+
+## How the loop bench runs
+
+The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
+finds its own starting point. Two free-running runs of the whole deck pick the band, and a secant on vctrl brings the
+free-running ring to 8 × REF within 0.05%. A second secant, over short runs with injection on and the pump off, finds
+the vctrl at which the injected ring shows no mean PFD error, which is where the pump's mean charge is zero. The ring
+sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
+the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
+first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
+edge and runs to 2 µs at a step of at most 25 ps.
+
+The last 1 µs is read. `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is
+below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift over the window and its own run times.
 
 ## Layout of the repository
 
