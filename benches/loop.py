@@ -1,4 +1,4 @@
-"""Closed loop on transistors: preset from the corner's own sweep, then 3 us with injection on and a phase error."""
+"""Closed loop on transistors: preset from the corner's own sweep, then 2 us with injection on and a phase error."""
 
 import re
 import sys
@@ -19,7 +19,7 @@ SETTLE = 250e-9
 MEASURE = 20e-9
 TOLERANCE = 5e-4
 SECANT_STEPS = 8
-INJECTED_STEPS = 2
+INJECTED_STEPS = 4
 REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
 INJECTED_RUN = 150e-9
