@@ -53,15 +53,18 @@ review.
 | Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
 | Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
 | Closed loop locked (1 = yes) | 1 | 1 | 0 (pending) | 1 | loop |
-| Static phase error at the PFD (ps) | 0.09 | 2.07 | (pending) | at most 100 | loop |
-| Reference spur on CK (dBc) | -48.7 | -41.1 | (pending) | at most -35 | loop |
-| Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | | at most 12 at tt | loop |
-| Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | | below 20 | loop |
+| Static phase error at the PFD (ps) | 0.09 | 2.07 | 10.6 | at most 100 | loop |
+| Reference spur on CK (dBc) | -48.7 | -41.1 | -47.1 | at most -35 | loop |
+| Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
+| Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 47.0 | below 20 | loop |
 
-The loop figures are read over 1 to 2 µs. The ss_hot column comes from the loop bench in the CI run of .ci/run on a
-clean clone. The tt column comes from a loop bench run at tt with the same preset that ran on to 3 µs (`signoff sim`),
-read over the same window with the bench's own measurements. At ff_cold the injected ring cannot be brought to zero PFD
-error before it jumps to the other crossing of stage 1, and the loop is listed as pending.
+The loop figures are read over 1 to 2 µs. The ss_hot and ff_cold columns come from the loop bench in a run of
+.ci/run on a clean clone, whose preset secant then took two injected steps (ss_hot reached 1.7 ps and ff_cold 12.2 ps).
+The tt column comes from a loop bench run at tt with four injected steps, the bench's present setting, that ran on to
+3 µs (`signoff sim`), read over the same 1 to 2 µs window with the bench's own measurements. At ff_cold the injected
+ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the loop starts 12 ps off and is
+still settling at 47 aC per cycle. It counts 8 CK cycles in every REF cycle but is not counted as locked, and the row is
+pending.
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
