@@ -129,6 +129,9 @@ Closed loop
   because the pump moves vctrl within the run. The preset secant now reads the PFD error with injection on and the
   pump off.
 
+- To shorten CI the injected secant was cut to two steps. At tt it then stopped 2.4 ps short, and the 2 µs run still
+  carried 33 aC per REF cycle in its window, so tt missed lock. The secant is back to four steps, which reach 0.35 ps.
+
 Benches and measurements
 ------------------------
 
