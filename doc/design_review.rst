@@ -116,3 +116,123 @@ that it is not built yet.
      - A short fixed-seed mismatch bench of the feedback path against the REF path, with pulse centre and pump offset,
        held to the 56 ps that -35 dBc allows at β = 0.4.
      - Not built yet.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was read as built, with short single-block runs where a number was in doubt, and the plan was
+revised. The cases below are from that reading (L1 to L13) and from a further reading of the revised plan (P1 to P5).
+Most of their fixes are redesigns of blocks that lock at tt and ss_hot today, so they are scheduled one at a time behind
+a loop run at every corner. Where the last column says not built yet, the item stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The REF-path edge shaper sets its timing with res_high_po and small MIMs. At ff_cold the resistor and capacitor
+       corner moves refd 13 ps early, so the feedback edge lands 12 to 20 ps late, past the fast-side hold range.
+     - high
+     - The shaper is built from scaled copies of the ring's own devices on vring, with a bank unit copy on each band
+       line and an injector copy. No resistor or MIM sets its timing.
+     - Not built yet. The loop bench at ff_cold shows the miss (lock_corners pending).
+   * - L2
+     - The RC pulse spreads 110 to 189 ps over the corners, and at ff_cold injection holds only 0.2% on the fast side.
+     - high
+     - The pulse width is set by gates on vring that follow the ring period, holding at least 0.5% on each side.
+     - Not built yet (injected-charge bench).
+   * - L3
+     - Each band tunes 3.1 to 3.6 times and the bank only 1.64 times, so vctrl absorbs process and temperature, Kvco
+       spreads 2.7 times inside one band and the temperature ramp never steps a band.
+     - high
+     - Bands of about 1.3 times between the thresholds, eight bands spanning at least 3.2 times in ratios of about 1.19.
+     - Not built yet. The ring bench prints each band's tuning ratio today (3.1 to 3.6).
+   * - L4
+     - The per-band pump units compensate Kvco inside a corner but Icp·Kvco spans 5.2 times across the corners.
+     - high
+     - Icp is a voltage across a res_high_po of the filter resistor's type, and the per-band units go with L3.
+     - Not built yet (the pump redesign and the model's bandwidth runs).
+   * - L5
+     - The ring bench kick pulls vring above vctrl, the pass device shuts off, and the frequencies are read before
+       vring settles.
+     - high
+     - Kick at or below vctrl, read after settling, and fail unless vring is within 2 mV of vctrl and the frequency
+       moves less than 0.1% between two windows.
+     - Not built yet.
+   * - L6
+     - vctrl_lo at 0.45·VDD sits where the ring gain reaches 6 at ss and -40 °C, so pushing reaches 0.16%/%.
+     - high
+     - Thresholds from the bias, with the window near 1.1 to 1.25 V.
+     - Not built yet (the window redesign and the pushing bench).
+   * - L7
+     - The subthreshold glide current spreads 3.6 times over the corners, and a step took over 395 µs at ss_hot.
+     - high
+     - The glide rate is set by time, a switched MIM at the REF rate or a REF-counted duty.
+     - Not built yet (glide record).
+   * - L8
+     - The regulator has 21 to 30° of phase margin with the ring stopped and 38.5 to 40 dB of rejection at 1 MHz.
+     - medium
+     - A lower fast-path gain and a minimum load of about 0.3 mA.
+     - Not built yet (the stability run and the pushing bench).
+   * - L9
+     - A 2 µs run from the pump-off zero cannot show convergence, and the secant's 1 mV point moves the ring by as much
+       as the fast-side hold range.
+     - high
+     - Bracket the zero in steps of at most 0.2 mV, and judge the closed run on two windows.
+     - Not built yet. The loop bench still uses its four-step secant.
+   * - L10
+     - The transistor loop takes 31 to over 45 minutes a corner.
+     - high
+     - The specification's two runs judge the loop rows: a settling run on the behavioural oscillator and ten REF
+       cycles on transistors.
+     - Not built yet. The loop bench prints its run times.
+   * - L11
+     - The spur measurement reads about 1 dB high on sharp edges, because resampling at 64 points a period folds
+       harmonics 63 and 65 onto the sidebands.
+     - medium
+     - The sidebands are integrated exactly over the piecewise-linear waveform.
+     - Not built yet. A trapezoid of 50 ps edges read with the present code gave -40.21 dBc at -40 dBc and
+       -60.25 dBc at -60 dBc, so the test case that shows the fold still has to be found.
+   * - L12
+     - Lock is shown at 100 MHz only.
+     - high
+     - The loop rows also run at 70 MHz, as own rows.
+     - Not built yet.
+   * - L13
+     - Injection can capture the other crossing of stage 1 from a 300 ps start error, and the count still reads 8.
+     - high
+     - Injection is enabled only after the lock windows and a settle time of at least five loop time constants.
+     - Not built yet (the logic's settle time and the model's other-crossing case).
+   * - P1
+     - A delay line of plain gates on vring carries no bank load, so the pulse width spreads 2.9 times as a fraction
+       of the ring period.
+     - high
+     - The delay line is built from ring-stage copies with a bank unit copy on each band line.
+     - Not built yet (injected-charge bench).
+   * - P2
+     - A 19% band step cannot glide at 0.1%/µs within 250 µs.
+     - high
+     - Sub-units with staggered thresholds or a shaped gate rate, a step within 400 µs, and drift tracking that waits
+       out the slowest glide.
+     - Not built yet (the glide record and the logic's glide wait).
+   * - P3
+     - ±0.5% of hold range holds only 107 ps of δ, less than a glide at a corner of the same sign needs.
+     - high
+     - Injection holds at least 200 ps of δ on each side at both REF ends.
+     - Not built yet (injected-charge bench).
+   * - P4
+     - Starting the settling run with injection on and a 300 ps error can capture the other crossing, on every CI run.
+     - medium to high
+     - The settling run starts with injection off and lets the logic enable it.
+     - Not built yet (settling run).
+   * - P5
+     - Ten cycles from the zero-charge preset cannot show the sign of the correction.
+     - medium
+     - Two more ten-cycle runs 0.5 mV above and below the zero, each with a restoring pump charge within 2 times of
+       the bracket's slope.
+     - Not built yet (ten-cycle runs).
