@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from omega_measure import MeasureError
+from omega_measure.jitter import (high_pass, integrate, isf_from_kicks, phase_noise_from_frequency_noise,
+                                  ring_phase_noise, rms_jitter)
+
+QMAX = 100e-15
+WHITE = 4e-22
+PHASE = np.linspace(0, 2 * np.pi, 48, endpoint=False)
+
+
+def textbook(gamma_squared, density, offset):
+    return gamma_squared * density / (2 * QMAX ** 2 * (2 * np.pi * offset) ** 2)
+
+
+def test_white_noise_with_sinusoidal_isf():
+    sensitivity = np.cos(PHASE) / QMAX
+    found = ring_phase_noise([1e6, 1e7], PHASE, sensitivity, np.full(48, WHITE), np.zeros(48))
+    np.testing.assert_allclose(found, textbook(0.5, WHITE, np.array([1e6, 1e7])), rtol=0.01)
+
+
+def test_flicker_follows_the_isf_mean():
+    # dc part 0.1 upconverts the flicker, the cosine part does not
+    sensitivity = (0.1 + np.cos(PHASE)) / QMAX
+    flicker = 1e-16
+    found = ring_phase_noise([1e4], PHASE, sensitivity, np.zeros(48), np.full(48, flicker))
+    np.testing.assert_allclose(found, textbook(0.01, flicker / 1e4, 1e4), rtol=0.01)
+
+
+def test_cyclostationary_noise_only_counts_where_it_flows():
+    # noise present only in the half cycle where the ISF is zero adds nothing
+    sensitivity = np.where(PHASE < np.pi, 1.0, 0.0) / QMAX
+    white = np.where(PHASE < np.pi, 0.0, WHITE)
+    found = ring_phase_noise([1e6], PHASE, sensitivity, white, np.zeros(48))
+    assert found[0] < 0.1 * textbook(0.5, WHITE, 1e6)
+
+
+def test_kick_phases_and_sign():
+    edges = np.arange(10) * 1.25e-9
+    kicks = np.array([edges[2] + 0.25 * 1.25e-9, edges[5] + 0.75 * 1.25e-9])
+    delays = np.array([-1e-12, 2e-12])
+    phase, sensitivity = isf_from_kicks(kicks, edges, delays, 1e-15, 800e6)
+    np.testing.assert_allclose(phase, [np.pi / 2, 3 * np.pi / 2])
+    expected = -2 * np.pi * 800e6 * delays / 1e-15
+    np.testing.assert_allclose(sensitivity, expected)
+    assert sensitivity[0] > 0 > sensitivity[1]
+
+
+def test_jitter_from_flat_phase_noise():
+    offsets = np.geomspace(1e3, 1e8, 60)
+    level = 1e-13
+    area = integrate(offsets, np.full(60, level), 1e4, 5e7)
+    np.testing.assert_allclose(area, level * (5e7 - 1e4), rtol=1e-3)
+    jitter = rms_jitter(area, 800e6)
+    np.testing.assert_allclose(jitter, np.sqrt(2 * level * (5e7 - 1e4)) / (2 * np.pi * 800e6), rtol=1e-3)
+    assert not np.isclose(jitter, np.sqrt(level * (5e7 - 1e4)) / (2 * np.pi * 800e6), rtol=0.2, atol=0)
+
+
+def test_integral_of_a_falling_slope():
+    offsets = np.geomspace(1e3, 1e8, 30)
+    noise = 1e-3 / offsets ** 2
+    np.testing.assert_allclose(integrate(offsets, noise, 1e4, 5e7), 1e-3 * (1 / 1e4 - 1 / 5e7), rtol=1e-3)
+
+
+def test_frequency_noise_to_phase_noise():
+    found = phase_noise_from_frequency_noise([1e5, 1e6], [100.0, 100.0])
+    np.testing.assert_allclose(found, [100 / 1e10 / 2, 100 / 1e12 / 2])
+
+
+def test_high_pass_corner():
+    gain = high_pass([1e5, 12e6, 1e9], 12e6)
+    np.testing.assert_allclose(gain, [(1e5 / 12e6) ** 2 / (1 + (1e5 / 12e6) ** 2), 0.5, 1 / (1 + (12e6 / 1e9) ** 2)])
+    assert high_pass([1e5], 12e6, order=2)[0] < gain[0] ** 1.9
+
+
+def test_truncated_band_fails():
+    offsets = np.geomspace(1e5, 1e7, 20)
+    with pytest.raises(MeasureError):
+        integrate(offsets, np.full(20, 1e-12), 1e4, 5e7)
+
+
+def test_missing_input_fails():
+    with pytest.raises(MeasureError):
+        ring_phase_noise([1e6], PHASE[:3], np.ones(3), np.ones(3), np.ones(3))
+    with pytest.raises(MeasureError):
+        ring_phase_noise([1e6], PHASE, np.ones(48), np.ones(47), np.ones(48))
+    with pytest.raises(MeasureError):
+        isf_from_kicks([1e-9], np.arange(10) * 1.25e-9, [], 1e-15, 800e6)
+    with pytest.raises(MeasureError):
+        isf_from_kicks([20e-9], np.arange(10) * 1.25e-9, [1e-12], 1e-15, 800e6)
+    with pytest.raises(MeasureError):
+        integrate([1e3, 1e8], [1e-12, np.nan], 1e4, 5e7)
+    with pytest.raises(MeasureError):
+        rms_jitter(float("nan"), 800e6)
