@@ -47,16 +47,11 @@ def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
     """The whole IP at one corner. Injection and tracking stay off until their times, or for good when None."""
     vdd = "{vdd}"
     period = 1 / FREF
-    lines = [
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 0.2",
+    lines = spice.supply() + [
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
         "rref ref_src ref 50",
     ]
-    levels = {"bias_en": 1, "reg_en": 1, "hold": 0, "band_fast": 1}
-    levels |= {f"band{line}": int(line < band) for line in range(7)}
-    for name, level in levels.items():
-        lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
+    lines += spice.enables({"bias_en": 1, "reg_en": 1, "hold": 0, "band_fast": 1} | spice.band_levels(band))
     for name, start in (("inj_en", inject_at), ("track_en", track_at)):
         if start is None:
             lines.append(f"v{name} {name}_src 0 0")
@@ -65,7 +60,7 @@ def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
         lines.append(f"r{name} {name}_src {name} 1k")
     lines += [
         "xdut vdd 0 ref bias_en reg_en hold track_en inj_en band_fast "
-        + " ".join(f"band{line}" for line in range(7)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",
+        + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",
         "* next-stage loads",
         "cload_ck ck 0 100f",
         "cload_ckb ck_b 0 100f",
@@ -101,7 +96,7 @@ def band_scan(where, vctrl, bands):
     """Free-running frequency of the given bands at one vctrl, in one ngspice run."""
     control = []
     for band in bands:
-        control += [f"alter vband{line} dc={where.vdd if line < band else 0}" for line in range(7)]
+        control += spice.band_alters(band, where.vdd)
         control += [f"tran {SHORT_STEP:.3e} {REF_START + SETTLE + MEASURE:.3e} 0 {SHORT_STEP:.3e}", f"write scan{band}.raw v(ck)"]
     spice.run(where, "scan", deck(where, 0, vctrl, REF_START), "\n".join(control))
     return [free_running_frequency(where, raw.read(where.folder / f"scan{band}.raw")) for band in bands]

@@ -69,6 +69,35 @@ def run(where, name, body, control, minutes=30):
     return output
 
 
+BAND_LINES = 7
+
+
+def supply(decoupling=None):
+    """VDD through the package resistance, with a decoupling capacitor where one is given (for example "1n")."""
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.2"]
+    if decoupling:
+        lines.append(f"csupply vdd 0 {decoupling}")
+    return lines
+
+
+def enables(levels):
+    """A source behind 1k for each named input, at VDD where its level is true and at 0 otherwise."""
+    lines = []
+    for name, level in levels.items():
+        lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
+    return lines
+
+
+def band_levels(band):
+    """The thermometer code of a band: band0 to band(N-1) high, the rest low."""
+    return {f"band{line}": int(line < band) for line in range(BAND_LINES)}
+
+
+def band_alters(band, vdd):
+    """Control lines that move the band sources of a running deck to another band."""
+    return [f"alter vband{line} dc={vdd if line < band else 0}" for line in range(BAND_LINES)]
+
+
 def ring_kick(instance, level):
     """Pull stage 1's input and output apart at the operating point, so that the ring starts the same way in every run."""
     return f".ic v({instance}.ring1)=0 v({instance}.ring2)={level:.4f}"

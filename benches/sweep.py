@@ -18,30 +18,21 @@ class Thresholds:
     high: float
 
 
-def bench_body(vdd, band=0):
-    lines = [
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 0.2",
-        "csupply vdd 0 1n",
-        "venable enable_src 0 {vdd}",
-        "renable enable_src enable 1k",
-        "vfast fast_src 0 {vdd}",
-        "rfast fast_src fast 1k",
+def bench_body(band=0):
+    lines = spice.supply("1n") + spice.enables({"enable": 1, "fast": 1}) + [
         "vcontrol control_src 0 1.0",
         "rcontrol control_src vctrl 1k",
         "vinject inject_src 0 0",
         "rinject inject_src inj 100",
     ]
-    for line in range(7):
-        level = "{vdd}" if line < band else "0"
-        lines += [f"vband{line} band{line}_src 0 {level}", f"rband{line} band{line}_src band{line} 1k"]
+    lines += spice.enables(spice.band_levels(band))
     lines += [
         "xbias vdd 0 enable vbn vbp bias",
         "xreg vdd 0 enable vbn vctrl vring regulator",
         "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
-        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(7)) + " "
-        + " ".join(f"g{line}" for line in range(7)) + " band_driver",
-        "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(7)) + " vbn null cko ring_core",
+        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
+        + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " band_driver",
+        "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " vbn null cko ring_core",
         "xck vdd 0 cko ck ckb ck_driver",
         "* next-stage loads",
         "cload_ck ck 0 100f",
@@ -53,11 +44,7 @@ def bench_body(vdd, band=0):
 
 
 def comparator_body():
-    return "\n".join([
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 0.2",
-        "venable enable_src 0 {vdd}",
-        "renable enable_src enable 1k",
+    return "\n".join(spice.supply() + spice.enables({"enable": 1}) + [
         "vcontrol control_src 0 1.0",
         "rcontrol control_src vctrl 1k",
         "xbias vdd 0 enable vbn vbp bias",
@@ -90,10 +77,9 @@ def frequencies(where, points, name="ring"):
     """Ring frequency in Hz at each (band, vctrl) point, read from CK."""
     control = []
     for index, (band, vctrl) in enumerate(points):
-        for line in range(7):
-            control.append(f"alter vband{line} dc={where.vdd if line < band else 0}")
+        control += spice.band_alters(band, where.vdd)
         control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 10p {SETTLE + WINDOW:.3e} 0 10p", f"write {name}{index}.raw v(ck)"]
-    spice.run(where, name, bench_body(where.vdd), "\n".join(control))
+    spice.run(where, name, bench_body(), "\n".join(control))
     found = []
     for index, _ in enumerate(points):
         wave = raw.read(where.folder / f"{name}{index}.raw")
