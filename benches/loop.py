@@ -54,10 +54,9 @@ def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
     lines += spice.enables({"bias_en": 1, "reg_en": 1, "hold": 0, "band_fast": 1} | spice.band_levels(band))
     for name, start in (("inj_en", inject_at), ("track_en", track_at)):
         if start is None:
-            lines.append(f"v{name} {name}_src 0 0")
+            lines += spice.driven(name, 0)
         else:
-            lines.append(f"v{name} {name}_src 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
-        lines.append(f"r{name} {name}_src {name} 1k")
+            lines += spice.driven(name, f"pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
     lines += [
         "xdut vdd 0 ref bias_en reg_en hold track_en inj_en band_fast "
         + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",

@@ -1,34 +1,62 @@
-"""Ring bench: every band at the window comparator's thresholds, through the regulator."""
+"""Ring bench: every band at the window comparator's thresholds and midway, through the regulator, read once settled."""
 
 import sys
+import time
 
 import numpy
 
-from omega_measure import bands
+from omega_measure import bands, settling
 from benches import spice, sweep
+
+LEVELS = ("lo", "mid", "hi")
 
 
 def main():
     where = spice.corner()
+    began = time.monotonic()
     window = sweep.thresholds(where)
-    middle = (window.low + window.high) / 2
-    volts = numpy.array([window.low, middle, window.high])
-    points = [(band, vctrl) for band in sweep.BANDS for vctrl in volts]
-    found = sweep.frequencies(where, points).reshape(len(sweep.BANDS), len(volts))
+    low, high = round(window.low, 4), round(window.high, 4)
+    volts = numpy.array([low, round((low + high) / 2, 4), high])
+    points = sweep.frequencies(where, volts)
+    found = numpy.array([[point.reading.frequency for point in row] for row in points])
+
+    # every point with its settling
+    print("band level vctrl_v   f_mhz      vring_error_mv drift_pct read_ns settled")
+    for row in points:
+        for level, point in zip(LEVELS, row):
+            reading = point.reading
+            state = ("yes" if point.settled else "NO") + (" (run alone)" if point.rerun else "")
+            print(f"{point.band:4d} {level:5s} {point.vctrl:.4f} {reading.frequency / 1e6:9.2f} {reading.error_mv:+14.3f} "
+                  f"{reading.drift_pct:+9.4f} {reading.start * 1e9:7.0f} {state}")
 
     print(f"vctrl_lo_v = {window.low:.4f}")
     print(f"vctrl_hi_v = {window.high:.4f}")
     for band, row in zip(sweep.BANDS, found):
+        slope_low, slope_high = bands.end_slopes_mhz_per_v(volts, row)
         print(f"band{band}_lo_mhz = {row[0] / 1e6:.2f}")
         print(f"band{band}_mid_mhz = {row[1] / 1e6:.2f}")
         print(f"band{band}_hi_mhz = {row[2] / 1e6:.2f}")
         print(f"band{band}_kvco_mhz_per_v = {bands.kvco_mhz_per_v(volts, row):.1f}")
+        print(f"band{band}_kvco_lo_mhz_per_v = {slope_low:.1f}")
+        print(f"band{band}_kvco_hi_mhz_per_v = {slope_high:.1f}")
         print(f"band{band}_gain = {bands.gains(volts, row).max():.3f}")
         print(f"band{band}_tuning_ratio = {row[2] / row[0]:.3f}")
     print(f"f_low_mhz = {found[-1, 0] / 1e6:.2f}")
     print(f"f_high_mhz = {found[0, -1] / 1e6:.2f}")
     print(f"overlap_pct = {bands.overlap_pct(found[:, 0], found[:, -1]):.2f}")
     print(f"gain_max = {max(bands.gains(volts, row).max() for row in found):.3f}")
+    (ratio_min, _), (ratio_max, _) = bands.tuning_ratio_extremes(found[:, 0], found[:, -1])
+    print(f"tuning_ratio_min = {ratio_min:.3f}")
+    print(f"tuning_ratio_max = {ratio_max:.3f}")
+
+    readings = [point for row in points for point in row]
+    (error, error_at), (drift, drift_at) = settling.worst_settling([point.reading for point in readings])
+    print(f"settle_error_mv = {error:.3f}")
+    print(f"window_drift_pct = {drift:.4f}")
+    print(f"unsettled_points = {sum(not point.settled for point in readings)}")
+    print(f"worst error at band {readings[error_at].band}, {readings[error_at].vctrl:.4f} V; "
+          f"worst drift at band {readings[drift_at].band}, {readings[drift_at].vctrl:.4f} V")
+    print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -80,17 +80,35 @@ def supply(decoupling=None):
     return lines
 
 
+def driven(name, value):
+    """A source behind 1k on the named input, at a level or along a waveform (for example "pwl(...)")."""
+    return [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 1k"]
+
+
 def enables(levels):
     """A source behind 1k for each named input, at VDD where its level is true and at 0 otherwise."""
     lines = []
     for name, level in levels.items():
-        lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
+        lines += driven(name, "{vdd}" if level else 0)
     return lines
 
 
 def band_levels(band):
     """The thermometer code of a band: band0 to band(N-1) high, the rest low."""
     return {f"band{line}": int(line < band) for line in range(BAND_LINES)}
+
+
+def band_steps(times, edge=100e-12):
+    """Band lines that start low and rise one at a time, line k at times[k], so that one run steps through the
+    bands. Lines without a time stay low."""
+    lines = []
+    for line in range(BAND_LINES):
+        if line < len(times):
+            at = times[line]
+            lines += driven(f"band{line}", f"pwl(0 0 {at:.6e} 0 {at + edge:.6e} {{vdd}})")
+        else:
+            lines += driven(f"band{line}", 0)
+    return lines
 
 
 def band_alters(band, vdd):

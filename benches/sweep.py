@@ -1,15 +1,22 @@
-"""Ring and regulator sweep: the window comparator's thresholds and the ring frequency per band and vctrl."""
+"""Ring and regulator sweep: the window comparator's thresholds and the settled ring frequency per band and vctrl."""
 
 import dataclasses
 
-import numpy
-
-from omega_measure import bands, edges, raw
+from omega_measure import bands, edges, raw, settling
+from omega_measure.errors import MeasureError
 from benches import spice
 
 BANDS = range(8)
-SETTLE = 100e-9
 WINDOW = 20e-9
+START = 320e-9
+SLOT = 140e-9
+STEP = 10e-12
+STEPS_PER_CYCLE = 60
+RERUN_WINDOWS = 20
+ERROR_LIMIT_MV = 2.0
+DRIFT_LIMIT_PCT = 0.1
+ERROR_STEP_MV = 0.1
+ARRIVAL = 0.9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,14 +25,23 @@ class Thresholds:
     high: float
 
 
-def bench_body(band=0):
+@dataclasses.dataclass(frozen=True)
+class Point:
+    band: int
+    vctrl: float
+    reading: settling.Reading
+    settled: bool
+    rerun: bool
+
+
+def bench_body(vctrl, band_sources):
     lines = spice.supply("1n") + spice.enables({"enable": 1, "fast": 1}) + [
-        "vcontrol control_src 0 1.0",
+        f"vcontrol control_src 0 {vctrl:.4f}",
         "rcontrol control_src vctrl 1k",
         "vinject inject_src 0 0",
         "rinject inject_src inj 100",
     ]
-    lines += spice.enables(spice.band_levels(band))
+    lines += band_sources
     lines += [
         "xbias vdd 0 enable vbn vbp bias",
         "xreg vdd 0 enable vbn vctrl vring regulator",
@@ -38,8 +54,10 @@ def bench_body(band=0):
         "cload_ck ck 0 100f",
         "cload_ckb ckb 0 100f",
         "cload_null null 0 15f",
-        spice.ring_kick("xring", 1.0),
     ]
+    # Kick at vctrl, never above: a higher kick lets stage 1 lift vring until the pass device shuts off, and vring
+    # then undershoots.
+    lines.append(spice.ring_kick("xring", vctrl))
     return "\n".join(lines)
 
 
@@ -73,15 +91,84 @@ def thresholds(where):
     return Thresholds(low=low, high=high)
 
 
-def frequencies(where, points, name="ring"):
-    """Ring frequency in Hz at each (band, vctrl) point, read from CK."""
-    control = []
-    for index, (band, vctrl) in enumerate(points):
-        control += spice.band_alters(band, where.vdd)
-        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 10p {SETTLE + WINDOW:.3e} 0 10p", f"write {name}{index}.raw v(ck)"]
-    spice.run(where, name, bench_body(), "\n".join(control))
+def band_starts():
+    """Start of each band's slot in a row run: band 0 from the kick, then one more bank unit every SLOT."""
+    return [0.0] + [START + index * SLOT for index in range(len(BANDS) - 1)]
+
+
+def step_for(vctrl, fastest, high):
+    """Largest time step that keeps STEPS_PER_CYCLE steps in the fastest band at vctrl. The ring's gain is above 1,
+    so that band runs no faster than fastest * vctrl / high."""
+    return max(STEP, round(high / (fastest * vctrl) / STEPS_PER_CYCLE, 13))
+
+
+def _read(wave, where, begin, end, gate):
+    """The first settled pair of windows in [begin, end], counted from the arrival of the band's gate at its rail."""
+    time, half = wave["time"], where.vdd / 2
+    search = begin + WINDOW
+    if gate is not None:
+        arrived = edges.crossings(time, wave[gate], ARRIVAL * where.vdd, "rise")
+        arrived = arrived[arrived > begin]
+        search = arrived[0] if len(arrived) else end
+    count = int((end - search) / WINDOW + 1e-6)
+    if count < 2:
+        found = settling.reading(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half, end - 2 * WINDOW, WINDOW)
+        return found, False, found
+    found, done = settling.first_settled(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half, search,
+                                         WINDOW, count, ERROR_LIMIT_MV, DRIFT_LIMIT_PCT)
+    earlier = settling.reading(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half,
+                               found.start - 2 * WINDOW, WINDOW) if found.start - 2 * WINDOW >= search else found
+    return found, done, earlier
+
+
+def row(where, vctrl, step, name):
+    """Every band at one vctrl in one run, from band 0 up. A band step hardly changes the ring's current, so vring
+    stays put and each band needs only its gate's transit before it is read."""
+    starts = band_starts()
+    gates = [f"v(g{line})" for line in range(spice.BAND_LINES)]
+    vectors = " ".join(["v(ck)", "v(vring)", "v(vctrl)"] + gates)
+    stop = starts[-1] + SLOT
+    control = f"save {vectors}\ntran {step:.3e} {stop:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
+    spice.run(where, name, bench_body(vctrl, spice.band_steps(starts[1:])), control)
+    wave = raw.read(where.folder / f"{name}.raw")
     found = []
-    for index, _ in enumerate(points):
-        wave = raw.read(where.folder / f"{name}{index}.raw")
-        found.append(edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, SETTLE, SETTLE + WINDOW))
-    return numpy.array(found)
+    for band, begin in zip(BANDS, starts):
+        end = begin + (START if band == 0 else SLOT)
+        found.append(_read(wave, where, begin, end, gates[band - 1] if band else None))
+    return found
+
+
+def single(where, band, vctrl, step, name):
+    """One band at one vctrl, kicked and run for RERUN_WINDOWS windows."""
+    vectors = "v(ck) v(vring) v(vctrl)"
+    stop = RERUN_WINDOWS * WINDOW
+    control = f"save {vectors}\ntran {step:.3e} {stop:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
+    spice.run(where, name, bench_body(vctrl, spice.enables(spice.band_levels(band))), control)
+    wave = raw.read(where.folder / f"{name}.raw")
+    found, done, _ = _read(wave, where, 0.0, stop, None)
+    return found, done
+
+
+def frequencies(where, volts):
+    """Settled ring frequency at every band and each of volts (rising), as Points by band and then by volts.
+
+    The highest vctrl runs first at STEP, and its fastest band sets the time step of the others. A point that has not
+    settled in its slot and is still moving is run again alone, once, for RERUN_WINDOWS windows. A point that still
+    has not settled is returned with settled False."""
+    high = volts[-1]
+    table = {}
+    fastest = None
+    for index in reversed(range(len(volts))):
+        vctrl = volts[index]
+        step = STEP if fastest is None else step_for(vctrl, fastest, high)
+        for band, (found, done, earlier) in zip(BANDS, row(where, vctrl, step, f"row{index}")):
+            rerun = not done and settling.still_moving(earlier, found, DRIFT_LIMIT_PCT, ERROR_STEP_MV)
+            if rerun:
+                found, done = single(where, band, vctrl, step, f"single{index}_{band}")
+            if 1 / (found.frequency * step) < STEPS_PER_CYCLE * 0.99 and step > STEP:
+                raise MeasureError(f"band {band} at {vctrl:.4f} V ran at {found.frequency / 1e6:.1f} MHz, too fast "
+                                   f"for its {step * 1e12:.1f} ps step")
+            table[band, index] = Point(band, vctrl, found, done, rerun)
+        if fastest is None:
+            fastest = max(point.reading.frequency for point in table.values())
+    return [[table[band, index] for index in range(len(volts))] for band in BANDS]

@@ -3,6 +3,7 @@
 import numpy
 
 from .errors import MeasureError
+from .worst import worst
 
 
 def _checked(values, name):
@@ -24,7 +25,16 @@ def overlap_pct(at_low, at_high):
 
 def tuning_ratio(at_low, at_high):
     """Each band's frequency at the high threshold over that at the low one."""
-    return _checked(at_high, "at_high") / _checked(at_low, "at_low")
+    at_low, at_high = _checked(at_low, "at_low"), _checked(at_high, "at_high")
+    if len(at_low) != len(at_high):
+        raise MeasureError("tuning ratios need both thresholds of every band")
+    return at_high / at_low
+
+
+def tuning_ratio_extremes(at_low, at_high):
+    """Least and largest tuning ratio over the bands, each as (ratio, band)."""
+    ratios = tuning_ratio(at_low, at_high)
+    return worst(ratios, "min"), worst(ratios, "max")
 
 
 def gains(volts, frequencies):
@@ -60,3 +70,13 @@ def flag_threshold(sweep, flag, level, spread=0.02):
     if numpy.ptp(crossings) > spread:
         raise MeasureError(f"the flag asserts at {len(crossings)} points spread over {numpy.ptp(crossings):.3f}")
     return float(crossings[0])
+
+
+def end_slopes_mhz_per_v(volts, frequencies):
+    """Slope of f against v at the first and the last of three points, in MHz per volt, from the parabola through
+    them."""
+    volts, frequencies = _checked(volts, "volts"), _checked(frequencies, "frequencies")
+    if len(volts) != 3 or len(frequencies) != 3 or numpy.any(numpy.diff(volts) <= 0):
+        raise MeasureError("end slopes need three points with rising volts")
+    slope = numpy.polyder(numpy.polyfit(volts, frequencies, 2))
+    return float(numpy.polyval(slope, volts[0]) / 1e6), float(numpy.polyval(slope, volts[-1]) / 1e6)

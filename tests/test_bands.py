@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.bands import flag_threshold, gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
+from omega_measure.bands import end_slopes_mhz_per_v, flag_threshold, gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
 
 
 # overlap
@@ -65,6 +65,31 @@ def test_gain_and_kvco_bad_input(volts, frequencies):
         gains(volts, frequencies)
     with pytest.raises(MeasureError):
         kvco_mhz_per_v(volts, frequencies)
+
+
+# slopes at the window ends
+def test_end_slopes_of_a_parabola():
+    volts = np.array([0.8, 1.1, 1.35])
+    frequencies = (100 + 400 * volts + 300 * volts**2) * 1e6
+    low, high = end_slopes_mhz_per_v(volts, frequencies)
+    assert low == pytest.approx(880.0)
+    assert high == pytest.approx(1210.0)
+
+
+def test_end_slopes_of_a_flattening_band():
+    volts = np.array([0.8, 1.1, 1.35])
+    frequencies = (-200 + 2400 * volts - 600 * volts**2) * 1e6
+    low, high = end_slopes_mhz_per_v(volts, frequencies)
+    assert low == pytest.approx(1440.0)
+    assert high == pytest.approx(780.0)
+
+
+@pytest.mark.parametrize("volts, frequencies", [([0.8, 1.35], [5e8, 9e8]), ([1.35, 1.1, 0.8], [9e8, 7e8, 5e8]),
+                                                ([0.8, 1.1, 1.35, 1.4], [5e8, 7e8, 9e8, 9.2e8]),
+                                                ([0.8, 1.1, 1.35], [5e8, np.nan, 9e8])])
+def test_end_slopes_bad_input(volts, frequencies):
+    with pytest.raises(MeasureError):
+        end_slopes_mhz_per_v(volts, frequencies)
 
 
 # comparator thresholds
