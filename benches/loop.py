@@ -218,7 +218,7 @@ def main():
 
     counts = loop.counts_per_cycle(ref, clock)
     pump = sum(wave[f"i({name})"] for name in capacitors)
-    charge = loop.mean_charge_per_cycle_ac(time_axis, pump, ref)
+    charge = loop.mean_charge_per_cycle_ac(time_axis, pump, ref, FREF)
     static = loop.pfd_error_ps(refd, feedback)
     spur = loop.reference_spur_dbc(time_axis, wave["v(ck)"], FREF, start, stop)
     power = loop.power_mw(time_axis, -wave["i(vsupply)"], wave["v(vdd)"], start, stop)

@@ -196,8 +196,11 @@ a loop run at every corner. Where the last column says not built yet, the item s
        harmonics 63 and 65 onto the sidebands.
      - medium
      - The sidebands are integrated exactly over the piecewise-linear waveform.
-     - Not built yet. A trapezoid of 50 ps edges read with the present code gave -40.21 dBc at -40 dBc and
-       -60.25 dBc at -60 dBc, so the test case that shows the fold still has to be found.
+     - The measurement package's tests. The spur is the Fourier integral of the piecewise-linear CK waveform, taken
+       exactly at the carrier and at 1 to 7 times REF on either side. On trapezoids modulated to -40 and -60 dBc and
+       sampled 100000 times in 200 ns, the old read gave -40.21 and -60.25 dBc for 50 ps edges and -39.60 and
+       -58.67 dBc for 20 ps edges. The integral reads all four within 0.02 dB, and within 0.001 dB when the trapezoid
+       is given by its corners alone.
    * - L12
      - Lock is shown at 100 MHz only.
      - high

@@ -146,3 +146,7 @@ Benches and measurements
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
+- The reference spur was first read from a 64-point resampling of each carrier period, which folds harmonics 63 and
+  65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
+  0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners
+  alone. The sidebands are now the exact Fourier integral of the piecewise-linear waveform.

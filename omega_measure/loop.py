@@ -27,6 +27,13 @@ def _edges(values, name):
     return edges
 
 
+def _frequency(fref):
+    fref = float(fref)
+    if not (np.isfinite(fref) and fref > 0):
+        raise MeasureError(f"bad reference frequency {fref}")
+    return fref
+
+
 def _inside(time, start, stop):
     start, stop = window(start, stop)
     slack = 1e-9 * (time[-1] - time[0])
@@ -79,43 +86,64 @@ def locked(counts, expected=8):
     return len(counts) > 0 and all(count == expected for count in counts)
 
 
-def mean_charge_per_cycle_ac(time, current, ref_edges):
+def mean_charge_per_cycle_ac(time, current, ref_edges, fref):
     time, current = trace(time, current, "current")
+    fref = _frequency(fref)
     ref = _edges(ref_edges, "ref")
     ref = ref[(ref >= time[0]) & (ref <= time[-1])]
     if ref.size < 2:
         raise MeasureError(f"{ref.size} ref edges inside the data, 2 needed for a whole cycle")
+
+    # Rising and falling edges handed in together sit about half a period apart and would halve the charge.
+    spacing = np.diff(ref) * fref
+    wrong = np.flatnonzero(np.abs(spacing - 1) > 0.25)
+    if wrong.size:
+        raise MeasureError(f"ref edges at {ref[wrong[0]]} s are {spacing[wrong[0]]:.3g} periods apart, "
+                           "one edge a period is needed")
     charge = _integral_at(time, current, ref[[0, -1]])
     return float(charge[1] - charge[0]) / (ref.size - 1) * 1e18
 
 
-def reference_spur_dbc(time, signal, fref, start, stop, points_per_carrier=64):
+def _fourier(time, values, frequencies):
+    """Fourier integral of the piecewise-linear waveform through the samples, exact at each frequency."""
+    steps = np.diff(time)
+    middles = (time[:-1] + time[1:]) / 2
+    rises = np.diff(values)
+    result = []
+    for frequency in frequencies:
+        # by parts on each segment, with the end terms of neighbouring segments cancelling
+        omega = 2 * np.pi * frequency
+        ramps = np.sum(rises * np.sinc(frequency * steps) * np.exp(-1j * omega * middles))
+        ends = values[-1] * np.exp(-1j * omega * time[-1]) - values[0] * np.exp(-1j * omega * time[0])
+        result.append(1j / omega * (ends - ramps))
+    return np.array(result)
+
+
+def reference_spur_dbc(time, signal, fref, start, stop):
     time, signal = trace(time, signal)
-    fref = float(fref)
-    if not (np.isfinite(fref) and fref > 0):
-        raise MeasureError(f"bad reference frequency {fref}")
-    if points_per_carrier < 64:
-        raise MeasureError("at least 64 points per carrier period are needed")
+    fref = _frequency(fref)
     start, stop = _inside(time, start, stop)
 
-    # uniform grid over whole ref periods
+    # whole ref periods put every fref harmonic on a bin with no leakage
     cycles = int(np.floor((stop - start) * fref + 1e-6))
     if cycles < 1:
         raise MeasureError("window is shorter than one ref period")
-    per_cycle = 8 * int(points_per_carrier)
-    grid = start + np.arange(cycles * per_cycle) / (per_cycle * fref)
-    samples = np.interp(grid, time, signal)
-    samples -= samples.mean()
+    stop = start + cycles / fref
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, signal)
+    times = np.concatenate(([start], time[inside], [stop])) - start
+    values = np.concatenate((ends[:1], signal[inside], ends[1:]))
 
-    # rectangular window: whole ref periods put every fref harmonic on a bin with no leakage
-    spectrum = np.abs(np.fft.rfft(samples))
-    centre = 8 * cycles
-    carrier = centre - 1 + int(np.argmax(spectrum[centre - 1:centre + 2]))
-    offsets = cycles * np.arange(1, 8)
-    spur = np.max(spectrum[np.concatenate((carrier - offsets, carrier + offsets))])
-    if spectrum[carrier] <= 0:
+    # carrier within one bin of 8 x REF, then the sidebands at 1 to 7 x REF on both sides
+    candidates = 8 * fref + np.array([-1, 0, 1]) * fref / cycles
+    carriers = np.abs(_fourier(times, values, candidates))
+    carrier = carriers.max()
+    if carrier <= 0:
         raise MeasureError("no carrier")
-    return float(20 * np.log10(max(spur, 1e-15 * spectrum[carrier]) / spectrum[carrier]))
+    centre = candidates[np.argmax(carriers)]
+    offsets = fref * np.arange(1, 8)
+    spur = np.abs(_fourier(times, values, np.concatenate((centre - offsets, centre + offsets)))).max()
+    return float(20 * np.log10(max(spur, 1e-15 * carrier) / carrier))
 
 
 def power_mw(time, current, volts, start, stop):

@@ -43,6 +43,13 @@ def test_pfd_error_is_a_mean():
     assert pfd_error_ps(REF, REF + skew) == pytest.approx(40.0, abs=1e-6)
 
 
+def test_pfd_error_is_not_a_median():
+    # the static error row is a mean offset, so one late edge moves it
+    skew = np.full(REF.size, 40e-12)
+    skew[13] = 240e-12
+    assert pfd_error_ps(REF, REF + skew) == pytest.approx(50.0, abs=1e-6)
+
+
 def test_pfd_error_missing_fb_edge():
     fb = np.delete(REF + 40e-12, 7)
     with pytest.raises(MeasureError):
@@ -100,30 +107,49 @@ def test_locked_needs_counts():
 def test_charge_of_dc_current():
     time = uneven_time(200e-9, 5000, 11)
     current = np.full(time.size, 1e-6)
-    assert mean_charge_per_cycle_ac(time, current, REF) == pytest.approx(10000.0, rel=1e-9)
-    assert mean_charge_per_cycle_ac(time, -current, REF) == pytest.approx(-10000.0, rel=1e-9)
+    assert mean_charge_per_cycle_ac(time, current, REF, 100e6) == pytest.approx(10000.0, rel=1e-9)
+    assert mean_charge_per_cycle_ac(time, -current, REF, 100e6) == pytest.approx(-10000.0, rel=1e-9)
 
 
 def test_charge_of_pump_pulses():
     time = uneven_time(200e-9, 60000, 12)
     up = pulses(time, REF_PERIOD, 4.1e-9, 200e-12, 20e-12, 50e-6)
     down = pulses(time, REF_PERIOD, 4.1e-9, 160e-12, 20e-12, -50e-6)
-    assert mean_charge_per_cycle_ac(time, up, REF) == pytest.approx(11000.0, rel=1e-3)
-    assert mean_charge_per_cycle_ac(time, up + down, REF) == pytest.approx(2000.0, rel=1e-3)
+    assert mean_charge_per_cycle_ac(time, up, REF, 100e6) == pytest.approx(11000.0, rel=1e-3)
+    assert mean_charge_per_cycle_ac(time, up + down, REF, 100e6) == pytest.approx(2000.0, rel=1e-3)
 
 
 def test_charge_between_coarse_samples():
     # 15 + 25 + 7.5 uA ns between the ref edges
     time = np.array([0.0, 10e-9, 20e-9, 30e-9])
     current = np.array([0.0, 4e-6, 1e-6, 3e-6])
-    assert mean_charge_per_cycle_ac(time, current, [5e-9, 25e-9]) == pytest.approx(47500.0, rel=1e-9)
+    assert mean_charge_per_cycle_ac(time, current, [5e-9, 25e-9], 50e6) == pytest.approx(47500.0, rel=1e-9)
 
 
 def test_charge_skips_edges_outside_the_data():
     time = np.linspace(0.0, 55e-9, 1001)
-    assert mean_charge_per_cycle_ac(time, np.full(time.size, 2e-6), REF) == pytest.approx(20000.0, rel=1e-9)
+    assert mean_charge_per_cycle_ac(time, np.full(time.size, 2e-6), REF, 100e6) == pytest.approx(20000.0, rel=1e-9)
     with pytest.raises(MeasureError):
-        mean_charge_per_cycle_ac(time[:100], np.full(100, 2e-6), REF)
+        mean_charge_per_cycle_ac(time[:100], np.full(100, 2e-6), REF, 100e6)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.3])
+def test_charge_refuses_rise_and_fall_edges(duty):
+    time = uneven_time(200e-9, 5000, 13)
+    mixed = np.sort(np.concatenate((REF, REF + duty * REF_PERIOD)))
+    with pytest.raises(MeasureError):
+        mean_charge_per_cycle_ac(time, np.full(time.size, 1e-6), mixed, 100e6)
+
+
+def test_charge_refuses_a_missing_edge_or_wrong_frequency():
+    time = uneven_time(200e-9, 5000, 14)
+    current = np.full(time.size, 1e-6)
+    with pytest.raises(MeasureError):
+        mean_charge_per_cycle_ac(time, current, np.delete(REF, 9), 100e6)
+    with pytest.raises(MeasureError):
+        mean_charge_per_cycle_ac(time, current, REF, 50e6)
+    with pytest.raises(MeasureError):
+        mean_charge_per_cycle_ac(time, current, REF, 0.0)
 
 
 # reference spur
@@ -158,6 +184,60 @@ def test_spur_of_phase_modulated_square():
 def test_clean_carrier_has_no_spur():
     time = uneven_time(100e-9, 30000, 24)
     assert reference_spur_dbc(time, np.sin(2 * np.pi * 800e6 * time), 100e6, 5e-9, 95e-9) < -100
+
+
+def trapezoid(time, edge, deviation, depth=0.0):
+    # 800 MHz, 50% duty at mid-edge, phase deviation (rad) and amplitude depth at 100 MHz
+    phase = 800e6 * time + deviation / (2 * np.pi) * np.sin(2 * np.pi * 100e6 * time)
+    rise = edge * 800e6
+    shape = np.interp(np.mod(phase, 1.0), [0.0, rise, 0.5, 0.5 + rise, 1.0], [0.0, 1.8, 1.8, 0.0, 0.0])
+    return shape * (1 + depth * np.cos(2 * np.pi * 100e6 * time))
+
+
+TRAPEZOID_SEED = 41
+
+
+@pytest.mark.parametrize("edge", [50e-12, 20e-12])
+@pytest.mark.parametrize("deviation, expected", [(0.02, -40.0), (0.002, -60.0)])
+def test_spur_of_sharp_trapezoid(edge, deviation, expected):
+    # Sharp edges fill the high harmonics of the carrier, which any resampling folds onto the sidebands.
+    time = uneven_time(200e-9, 100000, TRAPEZOID_SEED)
+    signal = trapezoid(time, edge, deviation)
+    assert reference_spur_dbc(time, signal, 100e6, 10e-9, 190e-9) == pytest.approx(expected, abs=0.1)
+
+
+def trapezoid_corners(stop, edge, deviation):
+    # the same trapezoid, sampled at its corners alone
+    levels = np.add.outer(np.arange(int(stop * 800e6) + 1), [0.0, edge * 800e6, 0.5, 0.5 + edge * 800e6]).ravel()
+    time = levels / 800e6
+    for _ in range(4):
+        time = (levels - deviation / (2 * np.pi) * np.sin(2 * np.pi * 100e6 * time)) / 800e6
+    return time, np.tile([0.0, 1.8, 1.8, 0.0], levels.size // 4)
+
+
+@pytest.mark.parametrize("edge", [50e-12, 20e-12])
+def test_spur_of_trapezoid_from_its_corners(edge):
+    time, signal = trapezoid_corners(200e-9, edge, 0.002)
+    assert reference_spur_dbc(time, signal, 100e6, 10e-9, 190e-9) == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("depth", [0.009, -0.009], ids=["upper", "lower"])
+def test_spur_takes_the_larger_sideband(depth):
+    # deviation 0.011 and depth 0.009 put one sideband at -40 dBc and the other at -60 dBc
+    time = uneven_time(200e-9, 100000, TRAPEZOID_SEED)
+    signal = trapezoid(time, 50e-12, 0.011, depth)
+    assert reference_spur_dbc(time, signal, 100e6, 10e-9, 190e-9) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_missing_or_truncated_input():
+    time = uneven_time(200e-9, 100000, TRAPEZOID_SEED)
+    signal = trapezoid(time, 50e-12, 0.02)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc([], [], 100e6, 10e-9, 190e-9)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(time, signal[:-1], 100e6, 10e-9, 190e-9)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(time[:50000], signal[:50000], 100e6, 10e-9, 190e-9)
 
 
 def test_spur_bad_window():
