@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring buffer test unit signoff pending lock clean
+.PHONY: setup loop ring buffer crossings test unit signoff pending lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -15,6 +15,14 @@ ring: setup
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt
+
+CROSSINGS := ss_cold_low,ff_hot_low,tt_rc_high,tt_rc_low
+
+# Outside CI: each block's shortest bench once at the crossings beyond the specification's corners
+crossings: setup
+	$(SIGNOFF) sim signoff/crossings/crossings.toml buffer pfd pump --corner $(CROSSINGS) --samples 0 --out build/crossings/short
+	$(SIGNOFF) sim signoff/crossings/crossings.toml ring --corner $(CROSSINGS) --out build/crossings/ring
+	$(SIGNOFF) sim signoff/crossings/crossings.toml loop --corner $(CROSSINGS) --out build/crossings/loop
 
 test: setup unit signoff pending
 
