@@ -88,7 +88,8 @@ Every row that these benches carry is met at every crossing.
      - 4.44, 10.92
      -
 
-The PFD and the pump hold no kit resistor or capacitor, so tt_rc_high and tt_rc_low give them the same figures.
+The PFD holds no kit resistor or capacitor, and the pump's only ones compensate its replica amplifier, which its DC
+figures do not see, so tt_rc_high and tt_rc_low give both blocks the same figures.
 
 Not run yet
 -----------
