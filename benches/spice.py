@@ -27,11 +27,11 @@ class Corner:
     netlist: Path
 
 
-def corner():
-    """The corner that signoff hands to a command bench."""
+def corner(folder=None):
+    """The corner that signoff hands to a command bench, with its runs in folder when one is given."""
     try:
         return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
-                      float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
+                      float(os.environ["SIGNOFF_TEMP"]), Path(folder or os.environ["SIGNOFF_DIR"]),
                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: run this bench through signoff run or signoff sim") from None

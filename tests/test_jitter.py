@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.jitter import (high_pass, integrate, isf_from_kicks, phase_noise_from_frequency_noise,
-                                  ring_phase_noise, rms_jitter)
+from omega_measure.jitter import (device_densities, high_pass, integrate, isf_from_kicks, kick_delays, locked_gain,
+                                  loop_gain, periodic_interp, phase_noise_from_frequency_noise, ring_phase_noise,
+                                  rms_jitter, switched_density, white_and_flicker)
 
 QMAX = 100e-15
 WHITE = 4e-22
@@ -93,3 +94,105 @@ def test_missing_input_fails():
         integrate([1e3, 1e8], [1e-12, np.nan], 1e4, 5e7)
     with pytest.raises(MeasureError):
         rms_jitter(float("nan"), 800e6)
+
+
+# kicks and edges
+
+PERIOD = 1.25e-9
+
+
+def test_kick_delays_accumulate():
+    reference = [np.arange(40) * PERIOD, np.arange(40) * PERIOD + PERIOD / 3]
+    kicks = np.array([5.5, 12.2, 20.7]) * PERIOD
+    added = np.array([1e-12, -3e-12, 0.5e-12])
+    shift = [np.where(edges > kicks[:, None], added[:, None], 0).sum(axis=0) for edges in reference]
+    kicked = [edges + extra for edges, extra in zip(reference, shift)]
+    found = kick_delays(reference, kicked, kicks, 30 * PERIOD, 20e-12)
+    np.testing.assert_allclose(found, added, atol=1e-18)
+
+
+def test_kick_delays_need_whole_runs():
+    reference = [np.arange(40) * PERIOD]
+    kicks = np.array([5.5, 12.2]) * PERIOD
+    with pytest.raises(MeasureError):
+        kick_delays(reference, [], kicks, 30 * PERIOD, 20e-12)
+    with pytest.raises(MeasureError):
+        kick_delays([reference[0][:10]], [reference[0][:10]], kicks, 30 * PERIOD, 20e-12)
+    with pytest.raises(MeasureError):
+        kick_delays(reference, [reference[0] + np.where(reference[0] > kicks[0], 0.4 * PERIOD, 0)], kicks,
+                    30 * PERIOD, 20e-12)
+
+
+def test_periodic_interp_wraps():
+    phase = np.array([0.5, 2.0, 5.0])
+    values = np.array([1.0, 4.0, -2.0])
+    # halfway from 5 rad to 0.5 + 2 pi
+    wrap = (5.0 + 0.5 + 2 * np.pi) / 2
+    np.testing.assert_allclose(periodic_interp(phase, values, [1.25, wrap, wrap - 2 * np.pi]), [2.5, -0.5, -0.5])
+
+
+# noise sources
+
+def test_white_and_flicker_from_spectra():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    flicker = 3e-16 / frequency
+    white, at_1hz = white_and_flicker(frequency, 2e-23 + flicker, flicker, 1e6)
+    np.testing.assert_allclose([white, at_1hz], [2e-23, 3e-16], rtol=1e-6)
+    with pytest.raises(MeasureError):
+        white_and_flicker(frequency, flicker, 2 * flicker, 1e6)
+    with pytest.raises(MeasureError):
+        white_and_flicker(frequency, 2e-23 + flicker, flicker, 1e10)
+    with pytest.raises(MeasureError):
+        white_and_flicker(frequency[:-1], 2e-23 + flicker, flicker, 1e6)
+
+
+def test_switched_density_scales_white_and_flicker_apart():
+    np.testing.assert_allclose(switched_density([1.0, 0.0], [0.0, 1.0], 0.04), [0.04, 0.0016])
+    with pytest.raises(MeasureError):
+        switched_density(1.0, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        switched_density(-1.0, 1.0, 0.5)
+
+
+def test_device_densities_reads_mosfets_and_resistors():
+    plot = {
+        "frequency": np.array([1e3, 1e6]),
+        "onoise_spectrum": np.array([9.0, 9.0]),
+        "onoise.m.xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt": np.array([3.0, 2.0]),
+        "onoise.m.xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt.1overf": np.array([2.0, 0.1]),
+        "onoise.m.xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt.id": np.array([1.0, 1.0]),
+        "onoise_r.xring.xbuffer.xr1.rbody": np.array([0.5, 0.5]),
+        "onoise_r.xring.xbuffer.xr1.rbody_1overf": np.array([0.0, 0.0]),
+        "onoise_r.xring.xbuffer.xr1.rbody_thermal": np.array([0.5, 0.5]),
+        "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": np.array([7.0, 7.0]),
+    }
+    found = device_densities(plot, "xring.")
+    assert sorted(found) == ["r.xring.xbuffer.xr1.rbody", "xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]
+    np.testing.assert_allclose(found["xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]["total"], [9.0, 4.0])
+    np.testing.assert_allclose(found["xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]["flicker"], [4.0, 0.01])
+    with pytest.raises(MeasureError):
+        device_densities(plot, "xreg.")
+    del plot["onoise.m.xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]
+    with pytest.raises(MeasureError):
+        device_densities(plot, "xring.")
+
+
+# loop around the locked ring
+
+def test_loop_gain_at_the_lock_corner():
+    offsets = np.array([1e6, 12e6])
+    gain = loop_gain(offsets, 8e-6, 1.6e9, np.full(2, 1e4 + 0j), 8, 12e6)
+    expected = 8e-6 * 1.6e9 * 1e4 / (8 * 2 * np.pi * 12e6 * np.sqrt(2))
+    np.testing.assert_allclose(abs(gain[1]), expected, rtol=1e-9)
+    np.testing.assert_allclose(np.angle(gain[1]), -np.pi / 4, rtol=1e-9)
+    assert abs(gain[0]) > abs(gain[1])
+    with pytest.raises(MeasureError):
+        loop_gain(offsets, -8e-6, 1.6e9, np.full(2, 1e4 + 0j), 8, 12e6)
+
+
+def test_locked_gain_adds_the_loop_to_the_injection():
+    offsets = np.array([1e5, 12e6])
+    np.testing.assert_allclose(locked_gain(offsets, 12e6, np.zeros(2)), high_pass(offsets, 12e6))
+    np.testing.assert_allclose(locked_gain(offsets, 12e6, np.ones(2)), high_pass(offsets, 12e6) / 4)
+    with pytest.raises(MeasureError):
+        locked_gain(offsets, 12e6, np.ones(3))
