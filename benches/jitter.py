@@ -398,12 +398,11 @@ def estimate(where):
             writer.writerow([f"{value:.6e}" for value in row])
 
     crossing = offsets[numpy.argmin(numpy.abs(numpy.abs(gain) - 1))]
-    return {
+    found = {
         "rj_ps": picoseconds(total),
         "rj_ring_ps": picoseconds(parts["ring_nmos"] + parts["ring_pmos"]),
         "rj_regulator_ps": picoseconds(parts["regulator"]),
         "rj_pump_ps": picoseconds(parts["pump"]),
-        "band": point["band"],
         "vctrl": vctrl,
         "vring": point["vring"],
         "f0_hz": frequency,
@@ -412,6 +411,7 @@ def estimate(where):
         "lock_corner_hz": lock_corner,
         "loop_crossing_hz": crossing,
     }
+    return {"band": point["band"]} | {name: float(value) for name, value in found.items()}
 
 
 def main():

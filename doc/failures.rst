@@ -146,3 +146,13 @@ Benches and measurements
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
+
+Jitter estimate
+---------------
+
+- The first kick bench read each node's shift on its first edge after a fixed time before the next kick. Where a node's
+  edge fell after that kick, the shift already held the next kick's delay, and the three nodes disagreed by up to
+  1.5 ps against delays of 1 to 3 ps. The shift is now read on the last edge of each node before the next kick
+  starts, and the nodes agree within 20 fs.
+- The per-device vectors of an ngspice noise1 plot are amplitude densities (V/√Hz). Read as powers, a ring device's
+  channel noise came out over 1e11 times too high. They are now squared before any sum or fit.
