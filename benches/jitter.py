@@ -92,7 +92,8 @@ class Rail:
 
 
 def band_lines(band):
-    """Band gate lines as the band driver holds them in fast mode, high for every asserted thermometer line."""
+    """Band gate lines as the band driver holds them in fast mode, high for every asserted thermometer line, each on
+    the driver's 2.5 pF ramp capacitor."""
     lines = []
     for line in range(7):
         level = "{vdd}" if line < band else "0"
@@ -112,6 +113,7 @@ def operating_point(where, rail):
     scan = rail.frequencies("scan", [(band, middle) for band in BANDS])
     band = int(numpy.argmin([abs(numpy.log(frequency / TARGET)) for frequency, _ in scan]))
 
+    # first step from a ring gain d ln f / d ln vring of about 2.5
     points = [(middle, *scan[band])]
     vring = middle * (TARGET / scan[band][0]) ** (1 / 2.5)
     for step in range(SECANT_STEPS):
@@ -238,12 +240,10 @@ def ring_noise(where, point, levels):
 
 
 def ring_phase_noise(offsets, sensitivity, phases, sources):
-    """Free-running L(f) of the ring, split into NMOS and PMOS devices."""
-    parts = {"nmos": numpy.zeros_like(offsets), "pmos": numpy.zeros_like(offsets)}
+    """Free-running L(f) of the ring, split into NMOS, PMOS and other devices (the coupling buffer's resistors)."""
+    parts = {kind: numpy.zeros_like(offsets) for kind in ("nmos", "pmos", "other")}
     for (node, device), (white, flicker) in sources.items():
-        if not numpy.any(white) and not numpy.any(flicker):
-            continue
-        kind = "pmos" if "pfet" in device else "nmos"
+        kind = "pmos" if "pfet" in device else "nmos" if "nfet" in device else "other"
         weight = jitter.periodic_interp(*sensitivity[node], phases[node])
         parts[kind] += jitter.ring_phase_noise(offsets, phases[node], weight, white, flicker)
     return parts
@@ -314,17 +314,17 @@ def pump_noise(where, point, vctrl):
         f"vsense vctrl 0 dc {vctrl:.6f} ac 1",
         "hsense sense 0 vsense 1",
         "* loop filter alone, driven by a bench current into vfilter",
-        f"ifilter 0 vfilter dc 0 ac 1",
+        "ifilter 0 vfilter dc 0 ac 1",
         f"vfilterdc filterdc 0 {vctrl:.6f}",
         "rfilterdc filterdc vfilter 1e12",
         "xlf vfilter 0 loop_filter",
     ]
     control = "\n".join([
         "alter vdn dc=0",
-        "alter vdnb dc={vdd}",
+        f"alter vdnb dc={where.vdd}",
         "op",
         "write pump_up.raw i(vsense)",
-        "alter vdn dc={vdd}",
+        f"alter vdn dc={where.vdd}",
         "alter vdnb dc=0",
         f"noise v(sense) vsense {SWEEP} 1",
         "setplot noise1",
@@ -334,7 +334,7 @@ def pump_noise(where, point, vctrl):
         f"noise v(vfilter) ifilter {SWEEP} 1",
         "setplot noise3",
         "write filter_noise.raw all",
-    ]).replace("{vdd}", f"{where.vdd}")
+    ])
     spice.run(where, "pump_noise", "\n".join(lines), control)
 
     pump_current = abs(float(numpy.real(raw.read(where.folder / "pump_up.raw")["i(vsense)"][0])))
@@ -382,6 +382,7 @@ def estimate(where):
     parts = {
         "ring_nmos": ring["nmos"] * locked,
         "ring_pmos": ring["pmos"] * locked,
+        "ring_other": ring["other"] * locked,
         "regulator": jitter.phase_noise_from_frequency_noise(offsets, point["gain"] ** 2 * regulator_density) * locked,
         "pump": jitter.phase_noise_from_frequency_noise(offsets, kvco ** 2 * control_density) * locked,
     }
@@ -392,15 +393,15 @@ def estimate(where):
 
     with open(where / "phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["offset_hz", "ring_nmos", "ring_pmos", "regulator", "pump", "total", "ring_free_running"])
-        for row in zip(offsets, parts["ring_nmos"], parts["ring_pmos"], parts["regulator"], parts["pump"], total,
-                       ring["nmos"] + ring["pmos"]):
+        names = list(parts)
+        writer.writerow(["offset_hz", *names, "total", "ring_free_running"])
+        for row in zip(offsets, *(parts[name] for name in names), total, sum(ring.values())):
             writer.writerow([f"{value:.6e}" for value in row])
 
     crossing = offsets[numpy.argmin(numpy.abs(numpy.abs(gain) - 1))]
     found = {
         "rj_ps": picoseconds(total),
-        "rj_ring_ps": picoseconds(parts["ring_nmos"] + parts["ring_pmos"]),
+        "rj_ring_ps": picoseconds(parts["ring_nmos"] + parts["ring_pmos"] + parts["ring_other"]),
         "rj_regulator_ps": picoseconds(parts["regulator"]),
         "rj_pump_ps": picoseconds(parts["pump"]),
         "vctrl": vctrl,

@@ -28,7 +28,8 @@ Device noise
   spectrum, with its flicker part apart. Each device's white density and flicker density at 1 Hz (read at 1 MHz)
   then go through its node's ISF, interpolated to the same phases. The white part is weighted by the cycle mean of
   the squared ISF times the density, the flicker part by the square of the cycle mean of the ISF times the noise
-  amplitude. NMOS and PMOS devices are summed apart.
+  amplitude. NMOS and PMOS devices are summed apart. The coupling buffer's resistors reach ring3 through its
+  coupling capacitor and are kept as a third part, which stays below -190 dBc/Hz.
 
 Regulator
   The regulator and the bias run with the ring replaced by its incremental resistance and offset at the operating

@@ -52,6 +52,8 @@ def device_densities(plot, prefix):
                 found.setdefault(device[:-len("_1overf")], {})["flicker"] = density
             elif not re.search(r"_(thermal|shot)$", device):
                 found.setdefault(device, {})["total"] = density
+        elif key.startswith("onoise") and prefix in key:
+            raise MeasureError(f"cannot read the device in {key}")
     for name, entry in found.items():
         if "total" not in entry:
             raise MeasureError(f"{name} has a flicker spectrum but no total")

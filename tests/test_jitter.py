@@ -172,6 +172,8 @@ def test_device_densities_reads_mosfets_and_resistors():
     np.testing.assert_allclose(found["xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]["flicker"], [4.0, 0.01])
     with pytest.raises(MeasureError):
         device_densities(plot, "xreg.")
+    with pytest.raises(MeasureError):
+        device_densities(plot | {"onoise.q.xring.xq1": np.array([1.0, 1.0])}, "xring.")
     del plot["onoise.m.xring.xstage1.xmn.msky130_fd_pr__nfet_01v8_lvt"]
     with pytest.raises(MeasureError):
         device_densities(plot, "xring.")
