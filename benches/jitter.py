@@ -15,6 +15,7 @@ RATIO = 8
 TARGET = RATIO * FREF
 BANDS = range(8)
 INJECTION_STRENGTH = 0.4
+# The pump overlap is the pfd_overlap row's upper limit rather than a measured value, so the pump part errs high.
 OVERLAP = 400e-12
 START, STOP = 10e3, 50e6
 
@@ -161,7 +162,7 @@ def kick_sources(kicks):
 
 
 def isf(where, rail, point):
-    """Sensitivity (rad/C) of each ring node against its own phase, and one reference cycle's node voltages."""
+    """Sensitivity (rad/C) of each ring node against its own phase, with the unkicked run and its rising edges."""
     kicks, length = kick_schedule(point["frequency"])
     step = 1 / (point["frequency"] * STEPS_PER_CYCLE)
     vectors = " ".join(f"v(xring.{node})" for node in NODES)
@@ -315,6 +316,7 @@ def pump_noise(where, point, vctrl):
         "hsense sense 0 vsense 1",
         "* loop filter alone, driven by a bench current into vfilter",
         "ifilter 0 vfilter dc 0 ac 1",
+        "* 1 TOhm sets the filter's DC level and is left out of its noise",
         f"vfilterdc filterdc 0 {vctrl:.6f}",
         "rfilterdc filterdc vfilter 1e12",
         "xlf vfilter 0 loop_filter",

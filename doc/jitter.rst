@@ -58,7 +58,7 @@ Assumptions
 
 - Each noise source is white or 1/f at the bias point of its phase. The flicker slope is read at 1 MHz, near the
   middle of the band that counts after the injection's high-pass.
-- The kicks are small enough to be linear. A kick moves the ring by about 3 ps, under 1% of a period.
+- The kicks are small enough to be linear. A kick moves the ring by 3.6 ps at most, 0.3% of a period.
 - A device between two ring nodes (the injector, held off) is counted at each node as if its two currents were
   independent.
 - The ring's ISF is that of the free-running ring. The injection pulse itself, the REF source, the pulse generator
@@ -80,7 +80,7 @@ cycle and 48 bias points 0.586 ps.
 
    * - Figure
      - tt
-     - Budget (architecture, Budgets)
+     - Architecture
    * - Random jitter, 10 kHz to 50 MHz (ps rms)
      - 2.22
      - 4.1 in all, 8 by the specification (6 stretch)
@@ -99,17 +99,17 @@ cycle and 48 bias points 0.586 ps.
    * - Kvco (MHz/V), Icp (µA)
      - 1673, 7.23
      -
-   * - Tracking loop crossing with injection on (kHz)
-     - 63
-     - 1000 to 2000
+   * - Tracking loop crossing with injection on
+     - 63 kHz
+     - 1 to 2 MHz (loop_filter)
 
 The regulator sets the total. Below the injection's corner its part follows the regulator's output noise, which is
 nearly flat from 100 kHz up to the regulator's own peaking near 5 MHz. Above 12.7 MHz it falls as 1/f² and faster
-where the decoupling shunts the regulator. The ring's free-running noise is -102 dBc/Hz at
-1 MHz, and the injection takes it 23 dB lower there. The pump's flicker dominates below 100 kHz.
+where the decoupling shunts the regulator. The ring's free-running noise is -102 dBc/Hz at 1 MHz, and the injection
+takes it 23 dB lower there. The pump and filter dominate below 100 kHz.
 
 Note that the tracking loop crosses over near 63 kHz rather than at the 1 to 2 MHz that the filter was sized for,
-because the injection turns the ring from an integrator of frequency into a gain of 1/f_L below 12.7 MHz. The loop
+because below 12.7 MHz the injection turns the ring from an integrator of frequency into a plain gain of 1/f_L. The loop
 then suppresses noise only at the lowest offsets, and the injection does nearly all the work.
 
 .. image:: phase_noise_tt.png
