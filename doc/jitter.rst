@@ -71,8 +71,9 @@ Results
 -------
 
 The figures below come from one run of the jitter bench at tt (27 °C, 1.8 V) on 2026-12-22, through ``signoff sim``
-on the schematic in ngspice 45. The same estimate with 1 fC kicks gave 0.589 ps for the ring, and with 400 steps a
-cycle and 48 bias points 0.586 ps.
+on the schematic in ngspice 45. Four variants of the same estimate at tt moved the ring's part by under 1%. It was
+0.589 ps with 1 fC kicks, 0.586 ps with 400 steps a cycle and 48 bias points, 0.585 ps with six cycles between kicks
+and 0.587 ps with the flicker read at 100 kHz.
 
 .. list-table::
    :header-rows: 1

@@ -129,6 +129,8 @@ def test_periodic_interp_wraps():
     # halfway from 5 rad to 0.5 + 2 pi
     wrap = (5.0 + 0.5 + 2 * np.pi) / 2
     np.testing.assert_allclose(periodic_interp(phase, values, [1.25, wrap, wrap - 2 * np.pi]), [2.5, -0.5, -0.5])
+    with pytest.raises(MeasureError):
+        periodic_interp(phase, values[:2], [1.0])
 
 
 # noise sources
@@ -190,6 +192,8 @@ def test_loop_gain_at_the_lock_corner():
     assert abs(gain[0]) > abs(gain[1])
     with pytest.raises(MeasureError):
         loop_gain(offsets, -8e-6, 1.6e9, np.full(2, 1e4 + 0j), 8, 12e6)
+    with pytest.raises(MeasureError):
+        loop_gain(offsets, 8e-6, 1.6e9, np.full(1, 1e4 + 0j), 8, 12e6)
 
 
 def test_locked_gain_adds_the_loop_to_the_injection():
