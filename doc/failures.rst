@@ -150,3 +150,13 @@ Benches and measurements
   65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
   0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners
   alone. The sidebands are now the exact Fourier integral of the piecewise-linear waveform.
+
+Jitter estimate
+---------------
+
+- The first kick bench read each node's shift on its first edge after a fixed time before the next kick. Where a node's
+  edge fell after that kick, the shift already held the next kick's delay, and the three nodes disagreed by up to
+  1.5 ps against delays of 1 to 3 ps. The shift is now read on the last edge of each node before the next kick
+  starts, and the nodes agree within 20 fs.
+- The per-device vectors of an ngspice noise1 plot are amplitude densities (V/√Hz). Read as powers, a ring device's
+  channel noise came out over 1e11 times too high. They are now squared before any sum or fit.
