@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring buffer test unit signoff pending lock clean
+.PHONY: setup loop ring buffer logic test unit signoff pending lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -15,6 +15,9 @@ ring: setup
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt
+
+logic: setup
+	$(SIGNOFF) sim signoff/omega.toml logic --corner tt
 
 test: setup unit signoff pending
 

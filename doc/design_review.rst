@@ -78,13 +78,15 @@ that it is not built yet.
      - high
      - An edge band whose far flag stays asserted fails calibration, and the model's f(vctrl) reaches beyond the
        window.
-     - Not built yet: the logic bench and driver cases.
+     - The logic bench's cases calibration_failure_high and calibration_failure_low (5% beyond band 0's ceiling and
+       band 7's floor) and drift_limit_band0. The driver cases are not built yet.
    * - R10
      - A reference lost during band search leaves the sequencer tracking on the wrong band with no timeout.
      - high
      - Every entry into tracking has a timeout back to band search, and a reference lost before the first lock
        restarts the search.
-     - Not built yet: the logic bench cases.
+     - The logic bench's ref_lost cases in every sequencer state at 70 and 100 MHz, ref_lost_search_band4_slow,
+       tracking_timeout and tracking_timeout_exhausted.
    * - S1
      - Injection corrects the phase fast but vctrl settles with a time constant of 2.6 to 3.8 µs, so a 3 µs run
        from the free-running preset still carries about 120 aC per cycle, and a ten-cycle run would pass a 100 ps
@@ -101,7 +103,7 @@ that it is not built yet.
      - high
      - The REF domain clears ref_lost itself, count windows and the tracking timeout run on REF cycles alone, and a
        missing count reads as zero.
-     - Not built yet: the logic's long-dropout case.
+     - The logic bench's long_reference_loss cases at 70 and 100 MHz.
    * - S3
      - With injection on, a loop gain half the model's changes the phase-step decay by only 10%, so the agreement row
        passes while the ramp excursion doubles.
@@ -207,7 +209,8 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Injection can capture the other crossing of stage 1 from a 300 ps start error, and the count still reads 8.
      - high
      - Injection is enabled only after the lock windows and a settle time of at least five loop time constants.
-     - Not built yet (the logic's settle time and the model's other-crossing case).
+     - The logic bench checks the PFD error at every switch-on of injection and the wait from tracking to
+       injection. The model's other-crossing case is not built yet.
    * - P1
      - A delay line of plain gates on vring carries no bank load, so the pulse width spreads 2.9 times as a fraction
        of the ring period.
@@ -219,7 +222,7 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - high
      - Sub-units with staggered thresholds or a shaped gate rate, a step within 400 µs, and drift tracking that waits
        out the slowest glide.
-     - Not built yet (the glide record and the logic's glide wait).
+     - The logic's glide wait is covered by the logic bench's drift cases. The glide record is not built yet.
    * - P3
      - ±0.5% of hold range holds only 107 ps of δ, less than a glide at a corner of the same sign needs.
      - high

@@ -146,3 +146,19 @@ Benches and measurements
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
+
+logic
+-----
+
+- The first missing-reference detector counted unchanged samples on the rising FB edge and gated the pump 3.8 to 4.2
+  FB cycles after the missing REF edge. The count and the flag now take the falling edge, which gives 3.55 cycles in
+  lock, where the REF and FB edges coincide and the Gray sample lands one cycle late. The architecture's 3 cycles is
+  met only when FB leads REF.
+- The first testbench ring model held its PFD error at ±1 cycle, so after a cycle slip the pump settled on a phase
+  that the injection did not hold, and injection came on outside its hold range in 4 of 34 cases. The model's PFD
+  now wraps its error by one cycle, as a real PFD does, and the switch-on check reads that error. No case has
+  failed that check since.
+- A frequency step of 3% and then 10% once locked never left lock, because the pump pulled the ring back with at
+  most one slipped cycle in a window. The loss-of-lock cases use a 25% step.
+- Band search keeps the band closest to the target at vmid, so no reference puts a fresh lock near a comparator
+  threshold. The drift cases lock near vmid and then drift the ring by 12%.

@@ -165,6 +165,11 @@ module omega_sequencer (
   logic        far_flag;
   logic        far_held;
   logic        filter_reset;
+  logic        ring_slow;
+  logic        ring_fast;
+  logic        track_high;
+  logic        track_low;
+  logic        track_far;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -182,6 +187,14 @@ module omega_sequencer (
   assign low_held = low_time >= filter_length;
   assign far_flag = (band == 3'd0 && vctrl_hi) || (band == 3'd7 && vctrl_lo);
   assign far_held = (band == 3'd0 && high_held) || (band == 3'd7 && low_held);
+
+  // Before lock a flag only counts while the last count agrees with it, so a loop that is still slewing vctrl
+  // up from a stopped ring does not walk the band the wrong way.
+  assign ring_slow = count <= {4'd0, window_length} + 12'd1;
+  assign ring_fast = count + 12'd1 >= {4'd0, window_length};
+  assign track_high = high_held && ring_slow;
+  assign track_low = low_held && ring_fast;
+  assign track_far = (band == 3'd0 && track_high) || (band == 3'd7 && track_low);
 
   assign count_good = pending_count + 12'd1 >= {4'd0, window_length}
                    && pending_count <= {4'd0, window_length} + 12'd1;
@@ -327,12 +340,12 @@ module omega_sequencer (
       end
 
       TRACK, SETTLE, INJECT: begin
-        if (far_held) begin
+        if (track_far) begin
           state_next = FAIL;
           cal_fail_next = 1'b1;
-        end else if (!override_en && (high_held || low_held)) begin
+        end else if (!override_en && (track_high || track_low)) begin
           state_next = TRACK;
-          band_next = high_held ? band - 3'd1 : band + 3'd1;
+          band_next = track_high ? band - 3'd1 : band + 3'd1;
           good_count_next = '0;
           filter_reset = 1'b1;
           window_restart = 1'b1;

@@ -2,8 +2,9 @@
 // Self-checking testbench of the logic with its loops closed around the ring model (Verilator)
 module omega_logic_tb;
 
-  `include "logic_common.svh"
+  `include "logic_ports.svh"
   `include "ring_plant.svh"
+  `include "logic_tasks.svh"
 
   // State history
   logic [3:0] trace [0:63];

@@ -66,14 +66,18 @@ ring jumps to the other crossing of stage 1 before its PFD error reaches zero, s
 still settling at 47 aC per cycle. It counts 8 CK cycles in every REF cycle but is not counted as locked, and the row is
 pending.
 
+The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`signoff sim`, 2026-12-22). Its 43
+cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
+logic document under `doc/`, with every case of its bench.
+
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
 aims at.
 
 ## Getting started
 
-The project needs ngspice 45, Python 3.11 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+The project needs ngspice 45, Python 3.11 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, Verilator 5 and
+Icarus Verilog 12 or later for the logic, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
@@ -83,7 +87,7 @@ make loop     # installs the Python package, then runs the closed transistor loo
 make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner. Each simulation is single-threaded, and `signoff run` spreads the
+`make ring` runs the ring bench at the typical corner, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
 corners over the machine's cores.
 
 ## How the loop bench runs
@@ -105,7 +109,9 @@ below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift ove
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`) |
+| `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
+| `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`) |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
-| `doc/` | design review, design failures and the datasheet |
+| `doc/` | design review, design failures, the logic and the datasheet |
