@@ -1,4 +1,4 @@
-"""Logic bench: the Verilator testbench around the ring model, then the Icarus reset test."""
+"""Logic bench: lint, the Verilator testbench around the ring model, then the Icarus reset test."""
 
 import os
 import shutil
@@ -44,6 +44,11 @@ def run(command, folder, log_name):
     return completed.stdout
 
 
+def lint(folder):
+    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "omega_logic_cosim", *map(str, SOURCES),
+         str(ROOT / "rtl" / "omega_logic_cosim.sv")], folder, "verilator_lint.log")
+
+
 def loop_testbench(folder):
     build = folder / "verilator"
     run([tool("verilator"), "-j", "2", "--binary", "--timing", "-Wno-INITIALDLY", f"-I{ROOT / 'tb'}",
@@ -64,6 +69,7 @@ def reset_test(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    lint(folder)
     loop = loop_testbench(folder)
     reset = reset_test(folder)
     for name in loop.missed + reset.missed:

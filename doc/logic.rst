@@ -269,8 +269,9 @@ nothing.
 Testbench
 ---------
 
-The ``logic`` bench (``benches/logic.py``) builds ``tb/omega_logic_tb.sv`` with Verilator and runs it, then builds
-and runs the reset test ``tb/omega_reset_tb.sv`` in Icarus. Both build into the bench's run folder. Each case prints
+The ``logic`` bench (``benches/logic.py``) lints the RTL with every Verilator warning enabled, builds
+``tb/omega_logic_tb.sv`` with Verilator and runs it, then builds and runs the reset test ``tb/omega_reset_tb.sv`` in
+Icarus. A lint warning fails the bench. Both build into the bench's run folder. Each case prints
 a pass or FAIL line with its reasons, and the bench prints ``failures`` (the sum over both), ``calibration_failure_flagged``
 and ``unknown_after_reset``. A tool that is missing, a build that fails or a log without every case and its summary
 makes the bench exit non-zero. Run it with ``make logic``.

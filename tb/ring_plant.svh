@@ -1,9 +1,4 @@
-// Ring, tracking loop and reference around the logic, included in each testbench module
-//
-// The ring follows the model's equations: band b runs at speed * F_BAND3 * BAND_RATIO^(3 - b) at vmid and tunes
-// as (vctrl / vmid)^RING_GAIN, about 1.3 times across the window. A band step moves fast with BAND_FAST and glides
-// at GLIDE_RATE otherwise. The pump integrates the PFD error into vctrl with a proportional term, and injection
-// pulls the FB phase towards REF on every REF edge while the error lies inside its hold range.
+// Ring, tracking loop and reference around the logic, after the model's equations
 
 localparam real STEP_NS = 0.5;
 localparam real VMID = 1.175;
