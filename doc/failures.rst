@@ -150,10 +150,10 @@ Benches and measurements
 logic
 -----
 
-- The first missing-reference detector counted unchanged samples on the rising FB edge and gated the pump 3.8 to 4.2
-  FB cycles after the missing REF edge. The count and the flag now take the falling edge, which gives 3.55 cycles in
-  lock, where the REF and FB edges coincide and the Gray sample lands one cycle late. The architecture's 3 cycles is
-  met only when FB leads REF.
+- The first missing-reference detector sampled the REF count and counted unchanged samples on the rising FB edge, and
+  gated the pump 3.8 to 4.2 FB cycles after the missing REF edge. In lock the rising FB edge coincides with REF's, so
+  the sample often landed a cycle late. The synchroniser now takes the falling edge, and the pump is off 2.96 to 2.99
+  FB cycles after the missing edge in lock (2.69 to 3.16 before lock).
 - The first testbench ring model held its PFD error at ±1 cycle, so after a cycle slip the pump settled on a phase
   that the injection did not hold, and injection came on outside its hold range in 4 of 34 cases. The model's PFD
   now wraps its error by one cycle, as a real PFD does, and the switch-on check reads that error. No case has

@@ -98,12 +98,11 @@ Loss of lock (a window off by more than one) sets lol, turns injection off and r
 Missing reference
 -----------------
 
-The REF domain runs a 3-bit Gray count of its cycles. The FB domain synchronises it and sets ``lost`` after two FB
-samples without a change while the loop tracks, or sixteen otherwise, because band search may run the ring several
-times faster than 8 × REF. ``lost`` gates TRACK_EN and INJ_EN directly, so the pump and injection stop without
-waiting for REF, and vctrl holds. The flag is set 2.5 to 3.5 FB cycles after the first missing REF edge, depending
-on where the FB edge falls, and 3.5 cycles when the two edges coincide, as they do in lock. The architecture's figure
-of 3 FB cycles is therefore met only when FB is ahead of REF.
+The REF domain runs a 3-bit Gray count of its cycles. The FB domain synchronises it on the falling FB edge, because
+in lock the rising FB edge coincides with REF's, and sets ``lost`` after two FB samples without a change while the
+loop tracks, or sixteen otherwise, because band search may run the ring several times faster than 8 × REF. ``lost``
+gates TRACK_EN and INJ_EN directly, so the pump and injection stop without waiting for REF, and vctrl holds. The flag
+is set 3 FB cycles after the first missing REF edge in lock, and 2.5 to 3.5 cycles at other phases before lock.
 
 The flag is cleared by the REF domain, never by FB. When REF returns, the REF domain sees the synchronised flag,
 discards the open window, holds ``lost_clear`` until the flag reads low, and resumes at TRACK if the loop had locked
@@ -137,8 +136,9 @@ Clock-domain crossings
        REF in band search, far below the counter's wrap.
    * - REF activity (3 bits)
      - REF, FB
-     - Gray code, two-flop synchroniser
-     - As above. Three bits keep a slow FB from aliasing a whole turn of the count.
+     - Gray code, two-flop synchroniser on the falling FB edge
+     - As above. Three bits keep a slow FB from aliasing a whole turn of the count, and in lock the sample falls
+       half a cycle from the REF edge.
    * - ``lost``
      - FB, REF and PCLK
      - two-flop synchronisers
@@ -298,8 +298,8 @@ on with the PFD error inside the hold range, and the injected ring does not slip
      - Locked within 120 µs, states in order, injection no sooner than the lock windows and the settle time after
        tracking began, then 20 µs later STATUS locked, COUNT 64 ± 1 and vctrl inside the window.
    * - ref_lost_STATE_70, ref_lost_STATE_100 for BIAS to LOCKED
-     - REF stopped for 3 µs in that state. TRACK_EN and INJ_EN off within 3.6 FB cycles of the missing edge, vctrl
-       held within 5 mV, STATUS ref_lost read over APB while REF is stopped, then locked again, through band search
+     - REF stopped for 3 µs in that state. TRACK_EN and INJ_EN off within 3.05 FB cycles of the missing edge with
+       injection on (3.55 before), vctrl held within 5 mV, STATUS ref_lost read over APB while REF is stopped, then locked again, through band search
        if it had never locked and through TRACK if it had.
    * - ref_lost_search_band4_slow
      - The review's case R10: REF stopped while band search tries band 4 on a slow ring that needs band 0, then
@@ -335,5 +335,6 @@ on with the PFD error inside the hold range, and the injected ring does not slip
 The bench was run on 2026-12-22 through ``signoff sim signoff/omega.toml logic`` (Verilator 5.046, Icarus 13.0):
 43 cases, failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0.
 
-The planted fault ``ref_lost_cleared_by_fb`` clears the flag from the FB domain. After a long loss FB has stopped,
-the flag is never cleared, and both long_reference_loss cases fail.
+The planted fault ``ref_lost_cleared_by_fb`` makes the REF domain's clear act on the next FB edge instead of at
+once. After a long loss FB has stopped, the flag is never cleared, and both long_reference_loss cases fail (run
+through ``signoff sim`` on a patched copy on 2026-12-22: failures = 2).

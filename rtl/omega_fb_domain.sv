@@ -20,6 +20,7 @@ module omega_fb_domain (
 
   logic [11:0] fb_count;
   logic [11:0] fb_count_next;
+  logic [2:0]  ref_meta;
   logic [2:0]  ref_seen;
   logic [2:0]  ref_previous;
   logic        tracking_seen;
@@ -41,8 +42,17 @@ module omega_fb_domain (
     end
   end
 
-  // REF activity
-  omega_sync #(.WIDTH(3)) ref_sync (.clk(fb), .rst_n(rst_n), .d(ref_gray), .q(ref_seen));
+  // REF activity, synchronised on the falling edge because in lock the rising FB edge coincides with REF's
+  always_ff @(negedge fb or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_meta <= '0;
+      ref_seen <= '0;
+    end else begin
+      ref_meta <= ref_gray;
+      ref_seen <= ref_meta;
+    end
+  end
+
   omega_sync tracking_sync (.clk(fb), .rst_n(rst_n), .d(tracking), .q(tracking_seen));
 
   always_ff @(posedge fb or negedge rst_n) begin
@@ -55,11 +65,10 @@ module omega_fb_domain (
                         : (unchanged == LIMIT_SEARCH) ? unchanged : unchanged + 5'd1;
 
   // The clear is released while the reference runs again, so the flag's input is then low and the release
-  // cannot set it. The count and the flag take the falling edge, half a cycle after the samples they compare,
-  // which shortens the detection by that half cycle.
+  // cannot set it.
   assign clear_n = rst_n & ~lost_clear;
 
-  always_ff @(negedge fb or negedge clear_n) begin
+  always_ff @(posedge fb or negedge clear_n) begin
     if (!clear_n) begin
       unchanged <= '0;
       lost <= 1'b0;

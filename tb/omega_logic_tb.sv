@@ -101,6 +101,7 @@ module omega_logic_tb;
     real missing;
     real held;
     bit was_tracking;
+    bit was_injecting;
     bit never_locked;
     reset_logic();
     fref_hz = frequency;
@@ -116,11 +117,16 @@ module omega_logic_tb;
     never_locked = !visited(LOCKED);
     wait_ref_cycles(10);
     was_tracking = TRACK_EN;
+    was_injecting = INJ_EN;
     held = vintegral;
     ref_running = 1'b0;
     missing = last_ref_rise_ns + 1e9 / frequency;
     while ((TRACK_EN || INJ_EN) && $realtime - missing < 100.0) #(STEP_NS);
-    if (was_tracking && ($realtime - missing) * ring_hz / 8.0 * 1e-9 > 3.6)
+    if (was_tracking)
+      $display("note %s: pump and injection off %.2f FB cycles after the missing edge", name,
+               ($realtime - missing) * ring_hz / 8.0 * 1e-9);
+    // 3 FB cycles once injection aligns the edges, and up to 3.5 at another phase, with one plant step of margin
+    if (was_tracking && ($realtime - missing) * ring_hz / 8.0 * 1e-9 > (was_injecting ? 3.05 : 3.55))
       problems = {problems, $sformatf(" pump and injection off %.2f FB cycles after the missing edge",
                                       ($realtime - missing) * ring_hz / 8.0 * 1e-9)};
     run_us(3.0);
