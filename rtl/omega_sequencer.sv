@@ -112,7 +112,7 @@ module omega_sequencer (
   logic        count_good;
   logic        good_window;
 
-  assign window_end = window_cycle == window_length - 8'd1;
+  assign window_end = window_cycle >= window_length - 8'd1;
 
   // A result waits four cycles so that a reference loss, which reaches this domain two cycles after REF
   // returns, can still void the window that spans it.
