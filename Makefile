@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring buffer crossings test unit signoff pending lock clean
+.PHONY: setup loop ring buffer crossings logic test unit signoff pending lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -23,6 +23,9 @@ crossings: setup
 	$(SIGNOFF) sim signoff/crossings/crossings.toml buffer pfd pump --corner $(CROSSINGS) --samples 0 --out build/crossings/short
 	$(SIGNOFF) sim signoff/crossings/crossings.toml ring --corner $(CROSSINGS) --out build/crossings/ring
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop --corner $(CROSSINGS) --out build/crossings/loop
+
+logic: setup
+	$(SIGNOFF) sim signoff/omega.toml logic --corner tt
 
 test: setup unit signoff pending
 

@@ -160,3 +160,19 @@ Jitter estimate
   starts, and the nodes agree within 20 fs.
 - The per-device vectors of an ngspice noise1 plot are amplitude densities (V/√Hz). Read as powers, a ring device's
   channel noise came out over 1e11 times too high. They are now squared before any sum or fit.
+
+logic
+-----
+
+- The first missing-reference detector sampled the REF count and counted unchanged samples on the rising FB edge, and
+  gated the pump 3.8 to 4.2 FB cycles after the missing REF edge. In lock the rising FB edge coincides with REF's, so
+  the sample often landed a cycle late. The synchroniser now takes the falling edge, and the pump is off 2.96 to 2.99
+  FB cycles after the missing edge in lock (2.69 to 3.16 before lock).
+- The first testbench ring model held its PFD error at ±1 cycle, so after a cycle slip the pump settled on a phase
+  that the injection did not hold, and injection came on outside its hold range in 4 of 34 cases. The model's PFD
+  now wraps its error by one cycle, as a real PFD does, and the switch-on check reads that error. No case has
+  failed that check since.
+- A frequency step of 3% and then 10% once locked never left lock, because the pump pulled the ring back with at
+  most one slipped cycle in a window. The loss-of-lock cases use a 25% step.
+- Band search keeps the band closest to the target at vmid, so no reference puts a fresh lock near a comparator
+  threshold. The drift cases lock near vmid and then drift the ring by 12%.
