@@ -70,6 +70,12 @@ The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`
 cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
 logic document under `doc/`, with every case of its bench.
 
+The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
+1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
+function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
+`signoff sim`), and never from a noiseless transient. The jitter note under `doc/` gives the method and the plot of
+phase noise by source. No model bench prints it yet, so the random_jitter row stays pending.
+
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
 aims at.
@@ -103,6 +109,8 @@ edge and runs to 2 µs at a step of at most 25 ps.
 
 The last 1 µs is read. `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is
 below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift over the window and its own run times.
+The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
+piecewise-linear CK waveform over whole REF periods.
 
 ## Layout of the repository
 
