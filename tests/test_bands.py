@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.bands import end_slopes_mhz_per_v, flag_threshold, gains, kvco_mhz_per_v, overlap_pct, tuning_ratio
+from omega_measure.bands import (end_slopes_mhz_per_v, flag_threshold, gains, kvco_mhz_per_v, overlap_pct, tuning_ratio,
+                                 tuning_ratio_extremes)
 
 
 # overlap
@@ -39,6 +40,26 @@ def test_overlap_bad_input(at_low, at_high):
 # tuning
 def test_tuning_ratio():
     np.testing.assert_allclose(tuning_ratio([500e6, 400e6], [650e6, 480e6]), [1.3, 1.2])
+
+
+def test_tuning_ratio_extremes_in_both_orders():
+    at_low, at_high = [1000e6, 500e6, 250e6], [3400e6, 1600e6, 900e6]
+    (least, least_at), (most, most_at) = tuning_ratio_extremes(at_low, at_high)
+    assert (least, least_at, most, most_at) == (pytest.approx(3.2), 1, pytest.approx(3.6), 2)
+    (least, least_at), (most, most_at) = tuning_ratio_extremes(at_low[::-1], at_high[::-1])
+    assert (least, least_at, most, most_at) == (pytest.approx(3.2), 1, pytest.approx(3.6), 0)
+
+
+def test_tuning_ratio_reads_high_over_low():
+    (least, _), (most, _) = tuning_ratio_extremes([600e6], [780e6])
+    assert least == most == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("at_low, at_high", [([], []), ([1e9, 0.9e9], [1.2e9]), ([1e9, np.nan], [1.2e9, 1.1e9]),
+                                             ([1e9, 0], [1.2e9, 1.1e9])])
+def test_tuning_ratio_bad_input(at_low, at_high):
+    with pytest.raises(MeasureError):
+        tuning_ratio_extremes(at_low, at_high)
 
 
 def test_gain_of_a_square_law():

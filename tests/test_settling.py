@@ -74,6 +74,15 @@ def test_missing_rail_fails():
         reading([], [], [], [], LEVEL, 100e-9, WIDTH)
 
 
+def test_non_finite_rail_or_bad_width_fails():
+    time, clock, vring, vctrl = record(lambda t: np.full_like(t, 800e6), lambda t: np.full_like(t, 1.0))
+    vctrl[500] = np.nan
+    with pytest.raises(MeasureError):
+        reading(time, clock, vring, vctrl, LEVEL, 100e-9, WIDTH)
+    with pytest.raises(MeasureError):
+        reading(time, clock, vring, np.full_like(time, 1.0), LEVEL, 100e-9, 0.0)
+
+
 def test_stopped_clock_fails():
     time, _, vring, vctrl = record(lambda t: np.full_like(t, 800e6), lambda t: np.full_like(t, 1.0))
     with pytest.raises(MeasureError):
@@ -102,6 +111,11 @@ def test_unsettled_record_returns_last_pair():
     assert not done
     assert found.start == pytest.approx(40e-9 + 9 * WIDTH)
     assert found.error_mv > 2.0
+
+
+def test_search_needs_two_windows():
+    with pytest.raises(MeasureError):
+        first_settled(*settling_record(0.02), LEVEL, 40e-9, WIDTH, 1, 2.0, 0.1)
 
 
 def test_search_past_the_record_fails():
@@ -133,6 +147,15 @@ def test_worst_in_both_orders():
     assert (error, error_at, drift, drift_at) == (pytest.approx(1.2), 0, pytest.approx(0.05), 1)
 
 
-def test_worst_of_nothing_fails():
+def test_worst_reads_magnitudes_in_both_orders():
+    rising = Reading(800e6, 1.5, 0.04, 0.0)
+    falling = Reading(800e6, -1.8, -0.07, 0.0)
+    assert worst_settling([rising, falling]) == ((pytest.approx(1.8), 1), (pytest.approx(0.07), 1))
+    assert worst_settling([falling, rising]) == ((pytest.approx(1.8), 0), (pytest.approx(0.07), 0))
+
+
+def test_worst_of_nothing_or_non_finite_fails():
     with pytest.raises(MeasureError):
         worst_settling([])
+    with pytest.raises(MeasureError):
+        worst_settling([Reading(800e6, 0.3, 0.01, 0.0), Reading(800e6, np.nan, 0.01, 0.0)])
