@@ -7,12 +7,12 @@ from omega_measure.errors import MeasureError
 from benches import spice
 
 BANDS = range(8)
-WINDOW = 20e-9
+WINDOW = 40e-9
 START = 320e-9
-SLOT = 140e-9
+SLOT = 240e-9
 STEP = 10e-12
 STEPS_PER_CYCLE = 60
-RERUN_WINDOWS = 20
+RERUN_WINDOWS = 15
 ERROR_LIMIT_MV = 2.0
 DRIFT_LIMIT_PCT = 0.1
 ERROR_STEP_MV = 0.1
@@ -112,8 +112,8 @@ def _read(wave, where, begin, end, gate):
         search = arrived[0] if len(arrived) else end
     count = int((end - search) / WINDOW + 1e-6)
     if count < 2:
-        found = settling.reading(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half, end - 2 * WINDOW, WINDOW)
-        return found, False, found
+        raise MeasureError(f"the gate arrives {(search - begin) * 1e9:.0f} ns into the slot, leaving less than two "
+                           f"windows")
     found, done = settling.first_settled(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half, search,
                                          WINDOW, count, ERROR_LIMIT_MV, DRIFT_LIMIT_PCT)
     earlier = settling.reading(time, wave["v(ck)"], wave["v(vring)"], wave["v(vctrl)"], half,
@@ -134,7 +134,10 @@ def row(where, vctrl, step, name):
     found = []
     for band, begin in zip(BANDS, starts):
         end = begin + (START if band == 0 else SLOT)
-        found.append(_read(wave, where, begin, end, gates[band - 1] if band else None))
+        try:
+            found.append(_read(wave, where, begin, end, gates[band - 1] if band else None))
+        except MeasureError as error:
+            raise MeasureError(f"band {band} at {vctrl:.4f} V: {error}") from None
     return found
 
 
@@ -145,7 +148,10 @@ def single(where, band, vctrl, step, name):
     control = f"save {vectors}\ntran {step:.3e} {stop:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
     spice.run(where, name, bench_body(vctrl, spice.enables(spice.band_levels(band))), control)
     wave = raw.read(where.folder / f"{name}.raw")
-    found, done, _ = _read(wave, where, 0.0, stop, None)
+    try:
+        found, done, _ = _read(wave, where, 0.0, stop, None)
+    except MeasureError as error:
+        raise MeasureError(f"band {band} at {vctrl:.4f} V, run alone: {error}") from None
     return found, done
 
 

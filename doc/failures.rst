@@ -20,6 +20,13 @@ regulator
 - DC rejection at 0.3 V of headroom was only 34 dB, because the OTA input pair fell into triode behind a 0.77 V mirror
   and a narrow level-shift PMOS. Widening both gave 46.6 dB at ss.
 - An 8:1 NMOS mirror slowed the sink node and cut the phase margin to 29°, so the mirror stays at 5:1.
+- Once the ring bench read settled values, vring sat 3.0 mV above vctrl at VCTRL_LO (0.809 V), 2.3 mV mid-window and
+  1.6 mV at VCTRL_HI at tt, against the 2 mV of design review L5. The error hardly moves with the band and stays put from
+  one window to the next, so it is the error amplifier's offset and not slow settling. At light load the pass gate rises
+  toward VDD and the OTA output (amp) rises with it, away from the mirror's diode node. An operating point at 0.809 V
+  gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA (67 mV). The fix is an
+  error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with the regulator's
+  stability rework. Until then ring_settle_error is pending.
 
 window_comp
 -----------
@@ -143,6 +150,15 @@ Benches and measurements
 - Rectangle-rule integration of the pump charge at the cycle boundaries went unseen, because a linear test ramp made the
   two boundary errors cancel. The integral is now trapezoidal at the boundaries, and a coarse, curved test current catches
   the old rule.
+- The ring bench first kicked the ring with ring2 at 1.0 V and read every band 100 ns later. Below a vctrl of about
+  1 V, stage 1's PMOS then lifted vring above vctrl until the pass device shut off, and the readings at VCTRL_LO were
+  taken on a rail that was still moving (design review L5). The kick now puts ring2 at vctrl, and every band is read on
+  the first pair of 20 ns windows with vring within 2 mV of vctrl and less than 0.1% between the two. A point that has
+  not settled and is still moving is run again alone.
+- The settled reading first used 20 ns windows and 140 ns band slots. At the ss_cold_low crossing band 7 runs at
+  114 MHz at VCTRL_LO, so a window could hold two rising edges, and the band gates reach their rail 91 ns into their
+  slot, which left room for one pair of windows. The windows are now 40 ns and the slots 240 ns, and a slot that
+  leaves less than two windows after its gate arrives fails the bench.
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.

@@ -40,8 +40,11 @@ def reading(time, clock, vring, vctrl, level, start, width):
     if not (np.isfinite(width) and width > 0):
         raise MeasureError(f"bad window width {width}")
     middle, stop = start + width, start + 2 * width
-    if stop > time[-1]:
+    if stop > time[-1] + 1e-6 * width:
         raise MeasureError(f"the data end at {time[-1]:.4g} s, before the second window closes at {stop:.4g} s")
+
+    # Window edges come from sums of steps, so a pair that ends at the last sample can overshoot it by rounding.
+    stop = min(stop, time[-1])
     first = frequency(time, clock, level, start, middle)
     second = frequency(time, clock, level, middle, stop)
     error = mean_over(time, vring, middle, stop) - mean_over(time, vctrl, middle, stop)

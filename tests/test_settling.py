@@ -66,6 +66,16 @@ def test_truncated_record_fails():
         reading(time, clock, vring, vctrl, LEVEL, 100e-9, WIDTH)
 
 
+def test_pair_ending_at_the_last_sample_reads():
+    time, clock, vring, vctrl = record(lambda t: np.full_like(t, 800e6), lambda t: np.full_like(t, 1.0), stop=600e-9)
+    time[-1] = 600e-9
+    start = 40e-9 + 12 * 40e-9
+    assert start + 2 * 40e-9 > time[-1]
+    assert reading(time, clock, vring, vctrl, LEVEL, start, 40e-9).frequency == pytest.approx(800e6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        reading(time, clock, vring, vctrl, LEVEL, start + 0.01 * 40e-9, 40e-9)
+
+
 def test_missing_rail_fails():
     time, clock, vring, vctrl = record(lambda t: np.full_like(t, 800e6), lambda t: np.full_like(t, 1.0))
     with pytest.raises(MeasureError):

@@ -96,6 +96,33 @@ make test     # installs the Python package, runs the unit tests, signoff run on
 `make ring` runs the ring bench at the typical corner, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
 corners over the machine's cores.
 
+## How the ring bench runs
+
+The `ring` bench holds the bias, regulator, window comparator, band driver, ring core and CK driver as transistors,
+with vctrl driven through 1 kΩ. It first finds the window comparator's thresholds (VCTRL_LO and VCTRL_HI) from a DC
+sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. Each of these three runs steps
+through every band: band 0 runs from the start for 320 ns, and one more band line rises every 240 ns after that. The
+ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets stage 1 lift
+vring until the pass device shuts off.
+
+A band is read from the moment its gate line reaches 90% of VDD, on 40 ns windows. Its frequency comes from the first
+pair of successive windows in which vring stays within 2 mV of vctrl and the frequency moves less than 0.1% from one
+window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
+point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
+point with its vring error, drift and read time, and the figures follow it. The VCTRL_HI run uses a 10 ps step, and
+its fastest band sets a longer step for the other two that still keeps 60 steps a cycle.
+
+| Figure | Meaning |
+|---|---|
+| `bandN_lo_mhz`, `bandN_mid_mhz`, `bandN_hi_mhz` | settled frequency of band N at VCTRL_LO, midway and VCTRL_HI |
+| `bandN_kvco_lo_mhz_per_v`, `bandN_kvco_hi_mhz_per_v` | slope of band N at each threshold, from the parabola through its three points |
+| `bandN_tuning_ratio`, `tuning_ratio_min`, `tuning_ratio_max` | frequency at VCTRL_HI over that at VCTRL_LO, per band and over the bands |
+| `settle_error_mv` | largest \|vring - vctrl\| over the points, averaged over each point's reading window |
+| `window_drift_pct` | largest change of frequency between the two windows of a reading |
+| `unsettled_points` | points that missed either limit |
+
+RUNTIMES
+
 ## How the loop bench runs
 
 The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
