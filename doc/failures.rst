@@ -20,17 +20,13 @@ regulator
 - DC rejection at 0.3 V of headroom was only 34 dB, because the OTA input pair fell into triode behind a 0.77 V mirror
   and a narrow level-shift PMOS. Widening both gave 46.6 dB at ss.
 - An 8:1 NMOS mirror slowed the sink node and cut the phase margin to 29°, so the mirror stays at 5:1.
-- Once the ring bench read settled values, vring sat 3.0 mV above vctrl at VCTRL_LO (0.809 V), 2.3 mV mid-window and
-  1.6 mV at VCTRL_HI at tt, against the 2 mV of design review L5. The error hardly moves with the band and stays put from
-  one window to the next, so it is the error amplifier's offset and not slow settling. At light load the pass gate rises
-  toward VDD and the OTA output (amp) rises with it, away from the mirror's diode node. An operating point at 0.809 V
-  gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA (67 mV). The fix is an
-  error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with the regulator's
-  stability rework. Until then ring_settle_error is pending.
-
-window_comp
------------
-
+- Once the ring bench read settled values, vring sat 3.0 mV above vctrl at VCTRL_LO (0.809 V), 2.2 mV mid-window and
+  1.5 to 1.8 mV at VCTRL_HI at tt, against the 2 mV of design review L5. The error hardly moves with the band and
+  stays put from one window to the next, so it is the error amplifier's offset and not slow settling. At light load
+  the pass gate rises toward VDD and the OTA output (amp) rises with it, away from the mirror's diode node. An
+  operating point at 0.809 V gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA
+  (67 mV). The fix is an error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with
+  the regulator's stability rework. Until then ring_settle_error is pending.  window_comp -----------
 - The first hysteresis was 20 mV. Halving the hysteresis current brought it to about 10 mV.
 
 ring_core and band_driver
