@@ -26,7 +26,11 @@ regulator
   the pass gate rises toward VDD and the OTA output (amp) rises with it, away from the mirror's diode node. An
   operating point at 0.809 V gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA
   (67 mV). The fix is an error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with
-  the regulator's stability rework. Until then ring_settle_error is pending.  window_comp -----------
+  the regulator's stability rework. Until then ring_settle_error is pending.
+
+window_comp
+-----------
+
 - The first hysteresis was 20 mV. Halving the hysteresis current brought it to about 10 mV.
 
 ring_core and band_driver
