@@ -153,7 +153,7 @@ Benches and measurements
 - The ring bench first kicked the ring with ring2 at 1.0 V and read every band 100 ns later. Below a vctrl of about
   1 V, stage 1's PMOS then lifted vring above vctrl until the pass device shut off, and the readings at VCTRL_LO were
   taken on a rail that was still moving (design review L5). The kick now puts ring2 at vctrl, and every band is read on
-  the first pair of 20 ns windows with vring within 2 mV of vctrl and less than 0.1% between the two. A point that has
+  the first pair of windows with vring within 2 mV of vctrl and less than 0.1% between the two. A point that has
   not settled and is still moving is run again alone.
 - The settled reading first used 20 ns windows and 140 ns band slots. At the ss_cold_low crossing band 7 runs at
   114 MHz at VCTRL_LO, so a window could hold two rising edges, and the band gates reach their rail 91 ns into their
