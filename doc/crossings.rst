@@ -91,10 +91,122 @@ Every row that these benches carry is met at every crossing.
 The PFD holds no kit resistor or capacitor, and the pump's only ones compensate its replica amplifier, which its DC
 figures do not see, so tt_rc_high and tt_rc_low give both blocks the same figures.
 
+Ring bench
+----------
+
+The ring figures come from the schematic, from the settled ring bench run once at each crossing on 2026-12-22 in three
+invocations of ``signoff sim signoff/crossings/crossings.toml ring`` (ss_cold_low alone, ff_hot_low with tt_rc_high,
+and tt_rc_low alone), with tt from ``signoff sim signoff/omega.toml ring --corner tt`` for comparison. Every frequency
+is read once vring has settled, as described in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_low
+     - tt_rc_high
+     - tt_rc_low
+     - Limit
+   * - VCTRL_LO and VCTRL_HI (V)
+     - 0.809, 1.351
+     - 0.769, 1.283
+     - 0.769, 1.283
+     - 0.809, 1.351
+     - 0.811, 1.349
+     -
+   * - Slowest band at VCTRL_LO (MHz)
+     - 285.0
+     - 113.9
+     - 353.1
+     - 260.3
+     - 313.4
+     - at most 560
+   * - Fastest band at VCTRL_HI (MHz)
+     - 1582.7
+     - 1398.6
+     - 1401.1
+     - 1584.6
+     - 1577.2
+     - at least 800
+   * - Least overlap of adjacent bands (%)
+     - 194.0
+     - 495.0
+     - 123.7
+     - 190.7
+     - 193.8
+     - at least 5
+   * - Band tuning ratio between the thresholds
+     - 3.15 to 3.37
+     - 6.41 to 7.14
+     - 2.38 to 2.48
+     - 3.16 to 3.41
+     - 3.10 to 3.30
+     - 1.2 to 1.5
+   * - Kvco at VCTRL_LO over the bands (MHz/V)
+     - 1174 to 1950
+     - 1111 to 2030
+     - 999 to 1585
+     - 1080 to 1951
+     - 1272 to 1948
+     -
+   * - Kvco at VCTRL_HI over the bands (MHz/V)
+     - 1321 to 2033
+     - 1610 to 2564
+     - 1040 to 1576
+     - 1235 to 2043
+     - 1407 to 2025
+     -
+   * - Largest ring gain d ln f / d ln vring
+     - 2.65
+     - 4.62
+     - 1.91
+     - 2.67
+     - 2.63
+     - below 3 (plan)
+   * - Largest \|vring - vctrl\| where read (mV)
+     - 2.99
+     - 2.90
+     - 9.08
+     - 2.82
+     - 3.37
+     - below 2
+   * - Largest change between two windows (%)
+     - 0.025
+     - 0.070
+     - 0.006
+     - 0.053
+     - 0.008
+     - below 0.1
+   * - Points outside either limit, of 24
+     - 16
+     - 15
+     - 24
+     - 8
+     - 24
+     -
+   * - Run time (minutes)
+     - 19.7
+     - 14.6
+     - 20.0
+     - 18.4
+     - 15.9
+     -
+
+The ring misses two of its rows at every crossing, as it does at tt. Each band tunes 2.4 to 7.1 times between the
+thresholds against 1.2 to 1.5 (band_tuning_ratio_high), because the bank and window redesign of design review L3 and L6
+is not built. The regulator holds vring 2.8 to 9.1 mV above vctrl against 2 mV (ring_settle_error). The error is
+steady from window to window, so the frequencies themselves have settled, and it is largest at VCTRL_LO. At
+ff_hot_low every point misses, from 3.0 mV at VCTRL_HI to 9.1 mV at VCTRL_LO. At ss_cold_low the ring gain reaches
+4.6 near VCTRL_LO, above the plan's 3, which is the case of design review L6. The range and overlap rows are met at
+every crossing.
+
+The run times were taken on a machine that was running other simulations on most of its cores.
+
 Not run yet
 -----------
 
-The ring bench (bias, regulator, window comparator, ring core, band driver) and the loop bench, the shortest bench of
-the divider, retime, pulse generator, match delay and loop filter, have not been run at the crossings. Their run is the
-second and third line of ``make crossings``, and the item stays on the pending list until their figures are recorded
-here.
+The loop bench, the shortest bench of the divider, retime, pulse generator, match delay and loop filter, has not been
+run at the crossings. Its run is the third line of ``make crossings``, and the item stays on the pending list until its
+figures are recorded here.

@@ -126,8 +126,16 @@ its fastest band sets a longer step for the other two that still keeps 60 steps 
 | `window_drift_pct` | largest change of frequency between the two windows of a reading |
 | `unsettled_points` | points that missed either limit |
 
-The bench takes one core for 19.7 minutes at tt and 14.6 minutes at the ss_cold_low crossing, both on a machine that
-was running other simulations on most of its cores. CROSSTIMES
+The bench takes one core for each corner. On a machine that was running other simulations on most of its cores, it
+took the times below. It has not been run at ss_hot and ff_cold since it began to read settled values.
+
+| Corner | Minutes |
+|---|---|
+| tt | 19.7 |
+| ss_cold_low (crossing) | 14.6 |
+| ff_hot_low (crossing) | 20.0 |
+| tt_rc_high (crossing) | 18.4 |
+| tt_rc_low (crossing) | 15.9 |
 
 ## How the loop bench runs
 
