@@ -154,7 +154,7 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - high
      - Bands of about 1.3 times between the thresholds, eight bands spanning at least 3.2 times in ratios of about 1.19.
      - The ring bench's rows band_tuning_ratio_low and band_tuning_ratio_high (1.2 to 1.5). The redesign is not
-       built yet, so each band still tunes 3.1 to 3.4 times at tt and the high row is pending.
+       built yet, so each band still tunes 2.9 to 3.4 times at the corners and the high row is pending.
    * - L4
      - The per-band pump units compensate Kvco inside a corner but Icp·Kvco spans 5.2 times across the corners.
      - high
@@ -167,7 +167,7 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Kick at or below vctrl, read after settling, and fail unless vring is within 2 mV of vctrl and the frequency
        moves less than 0.1% between two windows.
      - The ring bench's rows ring_settle_error and ring_window_drift. The drift is met. The regulator still holds
-       vring up to 3 mV above vctrl at tt, so ring_settle_error is pending on the regulator rework.
+       vring up to 3.9 mV above vctrl (ss_hot), so ring_settle_error is pending on the regulator rework.
    * - L6
      - vctrl_lo at 0.45·VDD sits where the ring gain reaches 6 at ss and -40 °C, so pushing reaches 0.16%/%.
      - high

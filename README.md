@@ -38,19 +38,18 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 column names, through `signoff sim` at the corner given. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
 high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
 specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage, the band tuning
-ratio and the ring's settling) come from the design review. The ring figures at tt come from the settled ring bench
-(`signoff sim signoff/omega.toml ring --corner tt`). Those at ss_hot and ff_cold were read by the earlier ring bench,
-100 ns after a kick at 1.0 V and before vring had settled, and have not been rerun.
+ratio and the ring's settling) come from the design review. The ring figures come from the settled ring bench
+(`signoff sim signoff/omega.toml ring --corner tt`, and `--corner ss_hot,ff_cold -j 2`).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Slowest band at VCTRL_LO (MHz) | 285.0 | 194.1 | 431.0 | at most 560 | ring |
-| Fastest band at VCTRL_HI (MHz) | 1582.7 | 1143.4 | 2235.7 | at least 800 | ring |
-| Least overlap of adjacent bands (%) | 194.0 | 191.2 | 198.4 | at least 5 | ring |
-| Largest ring gain d ln f / d ln vring in the window | 2.65 | 2.78 | 2.70 | below 3 (plan) | ring |
-| Band tuning ratio between the thresholds | 3.15 to 3.37 (pending) | | | 1.2 to 1.5 | ring |
-| Largest \|vring - vctrl\| where each frequency is read (mV) | 2.99 (pending) | | | below 2 | ring |
-| Largest frequency change between two windows (%) | 0.025 | | | below 0.1 | ring |
+| Slowest band at VCTRL_LO (MHz) | 285.0 | 210.4 | 432.5 | at most 560 | ring |
+| Fastest band at VCTRL_HI (MHz) | 1582.7 | 1123.1 | 2223.7 | at least 800 | ring |
+| Least overlap of adjacent bands (%) | 194.0 | 164.8 | 195.5 | at least 5 | ring |
+| Largest ring gain d ln f / d ln vring in the window | 2.65 | 2.42 | 2.66 | below 3 (plan) | ring |
+| Band tuning ratio between the thresholds | 3.15 to 3.37 | 2.86 to 3.06 | 3.13 to 3.34 | 1.2 to 1.5 (pending) | ring |
+| Largest \|vring - vctrl\| where each frequency is read (mV) | 2.99 | 3.88 | 2.56 | below 2 (pending) | ring |
+| Largest frequency change between two windows (%) | 0.025 | 0.012 | 0.080 | below 0.1 | ring |
 | CK and CK_B duty at 800 MHz (%) | 49.8 to 50.1 | 50.2 to 51.3 | 48.9 to 49.6 | 46 to 54 | buffer |
 | CK and CK_B duty at 560 MHz (%) | 49.9 to 50.0 | 50.0 to 51.0 | 49.1 to 49.9 | 46 to 54 | buffer |
 | Duty over 20 fixed-seed mismatch samples (%) | 49.0 to 50.8 | | | 46 to 54 | buffer |
@@ -127,11 +126,13 @@ its fastest band sets a longer step for the other two that still keeps 60 steps 
 | `unsettled_points` | points that missed either limit |
 
 The bench takes one core for each corner. On a machine that was running other simulations on most of its cores, it
-took the times below. It has not been run at ss_hot and ff_cold since it began to read settled values.
+took the times below.
 
 | Corner | Minutes |
 |---|---|
 | tt | 19.7 |
+| ss_hot | 18.8 |
+| ff_cold | 21.3 |
 | ss_cold_low (crossing) | 14.6 |
 | ff_hot_low (crossing) | 20.0 |
 | tt_rc_high (crossing) | 18.4 |
