@@ -28,9 +28,10 @@ STEPS_PER_CYCLE = 50
 MARGIN = 1.05
 SCAN_STEP = 30e-12
 SCAN_SETTLE = 30e-9
-SCAN_WINDOW = 10e-9
+SCAN_WINDOW = 20e-9
 SETTLE = 150e-9
 WINDOW = 12.5e-9
+CYCLES = 6
 
 
 def body(where, band, vctrl):
@@ -111,15 +112,15 @@ def nearest_band(fastest, slowest, target):
 Reading = collections.namedtuple("Reading", "frequency vring drift")
 
 
-def settled(wave, step):
+def settled(wave, step, window):
     """Frequency in the last window, mean vring over both windows and the change of frequency between them. The
     edges are read on ring3 at half of vring. CK's edges last about two time steps, so its linear crossings scatter
     by a few ps, which is 0.03%/% on a 1% step, while ring3's slow edges interpolate well below that."""
     time = wave["time"]
-    vring = pushing.mean(time, wave["v(vring)"], SETTLE, SETTLE + 2 * WINDOW)
+    vring = pushing.mean(time, wave["v(vring)"], SETTLE, SETTLE + 2 * window)
     node = wave["v(xring.ring3)"]
-    first = edges.frequency(time, node, vring / 2, SETTLE, SETTLE + WINDOW)
-    second = edges.frequency(time, node, vring / 2, SETTLE + WINDOW, SETTLE + 2 * WINDOW)
+    first = edges.frequency(time, node, vring / 2, SETTLE, SETTLE + window)
+    second = edges.frequency(time, node, vring / 2, SETTLE + window, SETTLE + 2 * window)
     if 1 / (second * step) < STEPS_PER_CYCLE:
         raise spice.SimulationError(f"{1 / (second * step):.0f} steps a cycle at {second / 1e6:.1f} MHz, "
                                     f"{STEPS_PER_CYCLE} needed")
@@ -130,6 +131,7 @@ def window_end(where, end, vctrl, inward, fastest, slowest):
     """Pushing parts at one window end. The .ac comes first, from the operating point at the nominal supply."""
     band, expected = nearest_band(fastest, slowest, (OUTPUT_LOW * OUTPUT_HIGH) ** 0.5)
     step = 1 / (STEPS_PER_CYCLE * MARGIN * expected)
+    window = max(WINDOW, CYCLES / expected)
     cases = {
         "nominal": (where.vdd, vctrl),
         "up": (where.vdd * (1 + SUPPLY_STEP), vctrl),
@@ -141,10 +143,10 @@ def window_end(where, end, vctrl, inward, fastest, slowest):
     control = [f"ac dec 10 {AC_START:.0f} 10meg", f"write {name}_ac.raw v(vring) v(vdd)", f"save {vectors}"]
     for case, (supply, control_volts) in cases.items():
         control += [f"alter vsupply dc={supply:.6f}", f"alter vcontrol dc={control_volts:.6f}",
-                    f"tran {step:.3e} {SETTLE + 2 * WINDOW:.3e} 0 {step:.3e}", f"write {name}_{case}.raw {vectors}"]
+                    f"tran {step:.3e} {SETTLE + 2 * window:.3e} 0 {step:.3e}", f"write {name}_{case}.raw {vectors}"]
     spice.run(where, name, body(where, band, vctrl), "\n".join(control))
 
-    found = {case: settled(raw.read(where.folder / f"{name}_{case}.raw"), step) for case in cases}
+    found = {case: settled(raw.read(where.folder / f"{name}_{case}.raw"), step, window) for case in cases}
     frequency, vring = found["nominal"].frequency, found["nominal"].vring
     shift = {case: found[case].frequency / frequency - 1 for case in ("up", "down")}
     parts = {
