@@ -5,7 +5,8 @@ import numpy as np
 from .edges import trace, window
 from .errors import MeasureError
 
-__all__ = ["mean", "step_pushing", "ratio_at", "direct_pushing", "through_vring", "ripple_pushing", "worst_part"]
+__all__ = ["mean", "cycle_frequency", "tone", "step_pushing", "ratio_at", "least_rejection", "direct_pushing",
+           "through_vring", "ripple_pushing", "worst_part"]
 
 
 def _positive(value, name):
@@ -24,6 +25,37 @@ def mean(time, signal, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, signal)
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def cycle_frequency(rises):
+    """Frequency of each cycle between successive rising edges, placed at the cycle's middle."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 2 or not np.all(np.isfinite(rises)):
+        raise MeasureError("two or more finite rising edges are needed")
+    periods = np.diff(rises)
+    if np.any(periods <= 0):
+        raise MeasureError("the rising edges do not increase")
+    return (rises[1:] + rises[:-1]) / 2, 1 / periods
+
+
+def tone(time, signal, frequency, start, stop):
+    """Peak amplitude of a tone at frequency in [start, stop], fitted by least squares together with an offset and a
+    slope, so that a slow drift does not leak into it. The window must hold at least one period of the tone."""
+    time, signal = trace(time, signal)
+    start, stop = window(start, stop)
+    frequency = _positive(frequency, "tone frequency")
+    if (stop - start) * frequency < 1 - 1e-9:
+        raise MeasureError(f"{stop - start:.4g} s holds less than one period at {frequency:.4g} Hz")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the trace covers {time[0]:.4g} to {time[-1]:.4g}, not {start:.4g} to {stop:.4g}")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("fewer than 8 samples in the window")
+    middle = (time[inside] - (start + stop) / 2) / (stop - start)
+    angle = 2 * np.pi * frequency * time[inside]
+    basis = np.column_stack((np.ones_like(middle), middle, np.cos(angle), np.sin(angle)))
+    weights, *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return float(np.hypot(weights[2], weights[3]))
 
 
 def step_pushing(frequency, stepped_frequency, supply, stepped_supply):
@@ -60,6 +92,18 @@ def ratio_at(frequencies, ratio, at):
     magnitude = np.exp(np.interp(np.log(at), axis, np.log(np.abs(ratio))))
     phase = np.interp(np.log(at), axis, np.unwrap(np.angle(ratio)))
     return complex(magnitude * np.exp(1j * phase))
+
+
+def least_rejection(frequencies, ratio, stop):
+    """Least rejection -20 log10 |vring / vdd| in dB from the sweep's first point up to stop, with its frequency."""
+    frequencies = np.real(np.asarray(frequencies)).astype(float)
+    ratio = np.asarray(ratio, dtype=complex)
+    end = ratio_at(frequencies, ratio, stop)
+    inside = frequencies < stop
+    candidates = np.concatenate((frequencies[inside], [float(stop)]))
+    rejection = -20 * np.log10(np.abs(np.concatenate((ratio[inside], [end]))))
+    index = int(np.argmin(rejection))
+    return float(rejection[index]), float(candidates[index])
 
 
 def direct_pushing(stepped_up, stepped_down, supply_step, ratio, gain, supply, vring):

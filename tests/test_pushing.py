@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.pushing import (direct_pushing, mean, ratio_at, ripple_pushing, step_pushing, through_vring,
-                                   worst_part)
+from omega_measure.pushing import (cycle_frequency, direct_pushing, least_rejection, mean, ratio_at, ripple_pushing,
+                                   step_pushing, through_vring, tone, worst_part)
 
 
 # mean
@@ -31,6 +31,54 @@ def test_mean_truncated_trace():
         mean(time, np.ones(10), 0, 5e-9)
     with pytest.raises(MeasureError):
         mean(time[:1], np.ones(1), 0, 5e-9)
+
+
+# cycle frequency
+def test_cycle_frequency_known():
+    middles, frequencies = cycle_frequency([0, 2e-9, 3e-9])
+    assert middles == pytest.approx([1e-9, 2.5e-9])
+    assert frequencies == pytest.approx([500e6, 1e9])
+
+
+@pytest.mark.parametrize("rises", [[1e-9], [0, 2e-9, 1e-9], [0, np.nan, 2e-9]])
+def test_cycle_frequency_bad_input(rises):
+    with pytest.raises(MeasureError):
+        cycle_frequency(rises)
+
+
+# tone fit
+def test_tone_on_a_drift():
+    time = np.linspace(0, 1.5e-6, 3001)
+    signal = 500e6 + 2e13 * time + 3e5 * np.sin(2 * np.pi * 1e6 * time + 0.7)
+    assert tone(time, signal, 1e6, 0.3e-6, 1.3e-6) == pytest.approx(3e5, rel=1e-6)
+
+
+def test_tone_in_both_phases():
+    time = np.linspace(0, 1e-6, 501)
+    assert tone(time, 0.018 * np.cos(2 * np.pi * 1e6 * time), 1e6, 0, 1e-6) == pytest.approx(0.018)
+    assert tone(time, -0.009 * np.sin(2 * np.pi * 1e6 * time), 1e6, 0, 1e-6) == pytest.approx(0.009)
+
+
+def test_tone_ignores_another_frequency():
+    time = np.linspace(0, 2e-6, 2001)
+    signal = np.cos(2 * np.pi * 1e6 * time) + 0.5 * np.cos(2 * np.pi * 3e6 * time)
+    assert tone(time, signal, 1e6, 0, 2e-6) == pytest.approx(1.0, rel=5e-3)
+    assert tone(time, signal, 3e6, 0, 2e-6) == pytest.approx(0.5, rel=5e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0, 0.5e-6), (0.5e-6, 1.6e-6), (-0.1e-6, 1e-6)])
+def test_tone_short_or_outside_window(start, stop):
+    time = np.linspace(0, 1.5e-6, 301)
+    with pytest.raises(MeasureError):
+        tone(time, np.sin(2 * np.pi * 1e6 * time), 1e6, start, stop)
+
+
+def test_tone_truncated_trace():
+    time = np.linspace(0, 1.5e-6, 301)
+    with pytest.raises(MeasureError):
+        tone(time, np.ones(300), 1e6, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        tone(time[:5], np.ones(5), 1e6, 0, 1e-6)
 
 
 # step pushing
@@ -105,6 +153,28 @@ def test_ratio_truncated_sweep():
         ratio_at(frequencies[::-1], ratio[::-1], 1e5)
     with pytest.raises(MeasureError):
         ratio_at(frequencies, np.zeros(5), 1e5)
+
+
+# least rejection up to a stop frequency
+def test_least_rejection_at_the_stop():
+    frequencies, ratio = sweep()
+    assert least_rejection(frequencies, ratio, 1e6) == pytest.approx((40.0, 1e6))
+    assert least_rejection(frequencies, ratio, 10 ** 5.5) == pytest.approx((50.0, 10 ** 5.5))
+
+
+def test_least_rejection_inside_the_range():
+    frequencies = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    ratio = np.array([1e-5, 1e-2, 1e-3, 1e-4, 1e-1])
+    assert least_rejection(frequencies, ratio, 1e6) == pytest.approx((40.0, 1e4))
+    assert least_rejection(frequencies, ratio[::-1] * 1j, 1e6) == pytest.approx((20.0, 1e3))
+
+
+def test_least_rejection_truncated_sweep():
+    frequencies, ratio = sweep()
+    with pytest.raises(MeasureError):
+        least_rejection(frequencies[:3], ratio[:3], 1e6)
+    with pytest.raises(MeasureError):
+        least_rejection(frequencies, ratio[:-1], 1e6)
 
 
 # pushing through vring and the direct path
