@@ -68,9 +68,9 @@ def body(where, band, vctrl, ripple=None, sign=1):
         "xbias vdd 0 enable vbn vbp bias",
         "xreg vdd 0 enable vbn vctrl vring regulator",
         "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
-        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(7)) + " "
-        + " ".join(f"g{line}" for line in range(7)) + " band_driver",
-        "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(7)) + " vbn null cko ring_core",
+        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
+        + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " band_driver",
+        "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " vbn null cko ring_core",
         "xck vdd 0 cko ck ckb ck_driver",
         "* next-stage loads",
         "cload_ck ck 0 100f",
@@ -111,7 +111,7 @@ def scan(where, points):
 
 def ties(band):
     """Pull-up and pull-down of each thermometer line for one band."""
-    return [(line, *((1e3, OPEN) if line < band else (OPEN, 1e3))) for line in range(7)]
+    return [(line, *((1e3, OPEN) if line < band else (OPEN, 1e3))) for line in range(spice.BAND_LINES)]
 
 
 def band_lines(band):

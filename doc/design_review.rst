@@ -45,15 +45,18 @@ that it is not built yet.
      - high
      - At least 40 dB of rejection from DC to 1 MHz, low-threshold ring PMOS with wells on vring, and a ring gain
        below 3 in the window.
-     - The ring bench reports the gain per band. The pushing bench is not built yet.
+     - The pushing bench at both thresholds and the hold level at every corner, with 1% steps of VDD behind the
+       package, ripple at 100 kHz and 1 MHz from an .ac to 10 MHz, and the least rejection from DC to 1 MHz as its own
+       row (38.0 dB at ss_hot, pending). The ring bench reports the gain per band.
    * - R5
      - At -40 °C the ring PMOS has almost no overdrive at 0.95 V, and at ss_hot and 1.71 V the top of the window
        leaves the pass device below its dropout.
      - high
      - The dropout is defined at full rejection and full ring current. vctrl_hi sits 20 mV below 1.71 V less that
        dropout, and vctrl_lo 0.2 V above the ring PMOS threshold at ss and -40 °C.
-     - The ring bench at every corner reports the thresholds and the largest gain. The pushing bench and the
-       crossing runs are not built yet.
+     - The ring bench at every corner reports the thresholds and the largest gain. The pushing bench runs at both
+       thresholds, as the comparator's schematic sets them at each corner, with VDD stepped 1% down. The crossing runs
+       are not built yet.
    * - R6
      - A fixed pump current lets the bandwidth vary 3.3 times over bands and the window, against the 2.14 times that 1
        to 2 MHz allows.

@@ -20,6 +20,12 @@ regulator
 - DC rejection at 0.3 V of headroom was only 34 dB, because the OTA input pair fell into triode behind a 0.77 V mirror
   and a narrow level-shift PMOS. Widening both gave 46.6 dB at ss.
 - An 8:1 NMOS mirror slowed the sink node and cut the phase margin to 29°, so the mirror stays at 5:1.
+- Behind the package, the rejection at 1 MHz is 38.0 dB at VCTRL_LO at ss_hot and 39.9 dB at the hold level, short of
+  the 40 dB from DC to 1 MHz that Design review, R4 asks for (tt gives 40.5 dB and ff_cold 42.8 dB). From 100 kHz to
+  1 MHz it falls about 21 dB a decade at every corner, as the loop gain rolls off, and at ss_hot it starts 2.5 dB
+  lower. No fix has gone in yet. The loop needs about 2 dB more gain at 1 MHz at ss_hot, and its phase margin must be
+  checked again after the change. Supply pushing still holds there at 0.078%/%, and the supply_rejection row is
+  pending.
 
 window_comp
 -----------

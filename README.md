@@ -57,6 +57,8 @@ review.
 | Reference spur on CK (dBc) | -48.7 | -41.1 | -47.1 | at most -35 | loop |
 | Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
 | Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 47.0 | below 20 | loop |
+| Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.068 | 0.078 | 0.057 | at most 0.15 | pushing |
+| Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 38.0 (pending) | 42.8 | at least 40 | pushing |
 
 The loop figures are read over 1 to 2 µs. The ss_hot and ff_cold columns come from the loop bench in a run of
 .ci/run on a clean clone, whose preset secant then took two injected steps (ss_hot reached 1.7 ps and ff_cold 12.2 ps).
@@ -75,6 +77,20 @@ The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 5
 function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
 `signoff sim`), and never from a noiseless transient. The jitter note under `doc/` gives the method and the plot of
 phase noise by source. No model bench prints it yet, so the random_jitter row stays pending.
+
+The pushing bench runs the ring with its regulator, bias, window comparator, band driver and CK driver on a VDD that
+comes through the package (0.1 Ω and 1.5 nH, with 1 nF of on-die decoupling behind 1 Ω). It works at three control
+voltages, found from the comparator's schematic at the corner: both thresholds and the hold level vmid, each in the
+band nearest 670 MHz. There it steps VDD by ±1% and vctrl by 10 mV in separate runs and compares the frequencies 150 to
+175 ns after the start. The ripple at 100 kHz and 1 MHz is the .ac ratio vring / vdd times the ring's gain, plus the
+part of the DC steps that does not pass through vring, added in magnitude. The pushing and rejection figures come from
+the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22.
+The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board
+supply, run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase), gave
+0.058%/% where the .ac gives 0.068%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB at 1 MHz at
+VCTRL_LO and 39.9 dB at the hold level, below the 40 dB that the design review asks for (Design review, R4), so that row is pending. The
+bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.09 at tt, ss_hot and ff_cold. The bench takes
+3.5 minutes at tt on one core alone, and 6 to 10 minutes a corner with three corners sharing a loaded machine.
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
@@ -119,7 +135,7 @@ piecewise-linear CK waveform over whole REF periods.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `pushing`, `loop`, `logic`) |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic and the datasheet |
