@@ -26,6 +26,7 @@ crossings: setup
 	$(SIGNOFF) sim signoff/crossings/crossings.toml buffer pfd pump --corner $(CROSSINGS) --samples 0 --out build/crossings/short
 	$(SIGNOFF) sim signoff/crossings/crossings.toml ring --corner $(CROSSINGS) --out build/crossings/ring
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop --corner $(CROSSINGS) --out build/crossings/loop
+	$(SIGNOFF) sim signoff/crossings/crossings.toml pushing --corner $(CROSSINGS) --out build/crossings/pushing
 
 logic: setup
 	$(SIGNOFF) sim signoff/omega.toml logic --corner tt

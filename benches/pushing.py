@@ -26,10 +26,10 @@ RIPPLE = {"100khz": 100e3, "1mhz": 1e6}
 AC_START = 1e3
 
 STEPS_PER_CYCLE = 50
-MARGIN = 1.05
+MARGIN = 1.1
 SCAN_STEP = 30e-12
 SCAN_SETTLE = 30e-9
-SCAN_WINDOW = 20e-9
+SCAN_WINDOW = 30e-9
 
 # settled read
 # The steps are read while vring still creeps by about 1 mV after the ring starts. Every case starts the same way,
@@ -139,7 +139,7 @@ def settled(wave, step, window):
     first = edges.frequency(time, node, vring / 2, SETTLE, SETTLE + window)
     second = edges.frequency(time, node, vring / 2, SETTLE + window, SETTLE + 2 * window)
     if 1 / (second * step) < STEPS_PER_CYCLE:
-        raise spice.SimulationError(f"{1 / (second * step):.0f} steps a cycle at {second / 1e6:.1f} MHz, "
+        raise spice.SimulationError(f"{1 / (second * step):.1f} steps a cycle at {second / 1e6:.1f} MHz, "
                                     f"{STEPS_PER_CYCLE} needed")
     return Reading(second, vring, second / first - 1)
 

@@ -91,6 +91,46 @@ Every row that these benches carry is met at every crossing.
 The PFD holds no kit resistor or capacitor, and the pump's only ones compensate its replica amplifier, which its DC
 figures do not see, so tt_rc_high and tt_rc_low give both blocks the same figures.
 
+Supply pushing
+--------------
+
+The pushing bench was run from the schematic at ss_cold_low and ff_hot_low, the two crossings that Design review, R5
+names, with ``signoff sim signoff/crossings/crossings.toml pushing --corner ss_cold_low,ff_hot_low`` on 2026-12-22. It
+has not been run at tt_rc_high and tt_rc_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - Limit
+   * - Supply pushing, worst of DC and ripple to 1 MHz (%/%)
+     - 0.177
+     - 0.066
+     - at most 0.15
+   * - Least rejection of VDD at vring, DC to 1 MHz (dB)
+     - 39.6
+     - 37.4
+     - at least 40
+   * - Ring gain d ln f / d ln vring at VCTRL_LO
+     - 6.0
+     - 2.1
+     - below 3 (plan)
+   * - VCTRL_LO (V)
+     - 0.769
+     - 0.769
+     -
+   * - Band 0 at VCTRL_LO (MHz)
+     - 220.5
+     - 598.7
+     -
+
+At ss_cold_low the pushing row is missed. VCTRL_LO is the ladder's tap at 0.45 of VDD and does not follow the ring's
+thresholds, which rise at ss and -40 °C, so the ring's gain there doubles to 6.0 and the 1 MHz ripple at VCTRL_LO gives
+0.177%/%. This is the failing case of Design review, R5. At ff_hot_low the pushing holds, but the rejection at
+VCTRL_LO is only 45 dB at DC and 37.4 dB at 1 MHz.
+
 Not run yet
 -----------
 

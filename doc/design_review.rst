@@ -55,8 +55,9 @@ that it is not built yet.
      - The dropout is defined at full rejection and full ring current. vctrl_hi sits 20 mV below 1.71 V less that
        dropout, and vctrl_lo 0.2 V above the ring PMOS threshold at ss and -40 °C.
      - The ring bench at every corner reports the thresholds and the largest gain. The pushing bench runs at both
-       thresholds, as the comparator's schematic sets them at each corner, with VDD stepped 1% down. The crossing runs
-       are not built yet.
+       thresholds, as the comparator's schematic sets them at each corner, with VDD stepped 1% down. At the
+       ss_cold_low crossing it finds a ring gain of 6.0 at VCTRL_LO and 0.177%/% of pushing, so the fix is not met
+       there yet.
    * - R6
      - A fixed pump current lets the bandwidth vary 3.3 times over bands and the window, against the 2.14 times that 1
        to 2 MHz allows.

@@ -24,7 +24,7 @@ regulator
   the 40 dB from DC to 1 MHz that Design review, R4 asks for (tt gives 40.5 dB and ff_cold 42.8 dB). From 100 kHz to
   1 MHz it falls about 21 dB a decade at every corner, as the loop gain rolls off, and at ss_hot it starts 2.5 dB
   lower. No fix has gone in yet. The loop needs about 2 dB more gain at 1 MHz at ss_hot, and its phase margin must be
-  checked again after the change. Supply pushing still holds there at 0.078%/%, and the supply_rejection row is
+  checked again after the change. Supply pushing still holds there at 0.0775%/%, and the supply_rejection row is
   pending.
 
 window_comp
@@ -54,6 +54,11 @@ ring_core and band_driver
   that holds over the corners is still to be designed.
 - Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
   start from the operating point with a kick on stage 1.
+- At the ss_cold_low crossing the ring's gain at VCTRL_LO is 6.0, and the pushing bench gives 0.177%/% against the
+  0.15%/% row, from the 1 MHz ripple at VCTRL_LO. VCTRL_LO is the window ladder's tap at 0.45 of VDD (0.769 V), while
+  the ring's thresholds rise at ss and -40 °C. No fix has gone in yet. VCTRL_LO must sit at least 0.2 V above the ring
+  PMOS threshold at ss and -40 °C (Design review, R5), for example from a tap that follows a replica of the ring's
+  threshold. The specification's corners all hold the row.
 
 coupling buffer and ck_driver
 -----------------------------

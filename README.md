@@ -57,7 +57,7 @@ review.
 | Reference spur on CK (dBc) | -48.7 | -41.1 | -47.1 | at most -35 | loop |
 | Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
 | Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 47.0 | below 20 | loop |
-| Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.068 | 0.078 | 0.057 | at most 0.15 | pushing |
+| Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.078 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 38.0 (pending) | 42.8 | at least 40 | pushing |
 
 The loop figures are read over 1 to 2 µs. The ss_hot and ff_cold columns come from the loop bench in a run of
@@ -84,13 +84,15 @@ voltages, found from the comparator's schematic at the corner: both thresholds a
 band nearest 670 MHz. There it steps VDD by ±1% and vctrl by 10 mV in separate runs and compares the frequencies 150 to
 175 ns after the start. The ripple at 100 kHz and 1 MHz is the .ac ratio vring / vdd times the ring's gain, plus the
 part of the DC steps that does not pass through vring, added in magnitude. The pushing and rejection figures come from
-the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22.
+the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22,
+which took 4.3, 3.3 and 6.3 minutes.
+
 The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board
-supply, run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase), gave
-0.058%/% where the .ac gives 0.068%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB at 1 MHz at
-VCTRL_LO and 39.9 dB at the hold level, below the 40 dB that the design review asks for (Design review, R4), so that row is pending. The
-bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.09 at tt, ss_hot and ff_cold. The bench takes
-3.5 minutes at tt on one core alone, and 6 to 10 minutes a corner with three corners sharing a loaded machine.
+supply, run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase, 2.8 minutes
+more), gave 0.058%/% where the .ac gives 0.067%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB
+at 1 MHz at VCTRL_LO and 39.9 dB at the hold level, below the 40 dB asked for in Design review, R4, so that row is
+pending. The bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt, ss_hot and ff_cold. At
+the ss_cold_low crossing it is 6.0 and the pushing reaches 0.177%/% (crossings document under `doc/`).
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
