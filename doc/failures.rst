@@ -55,10 +55,10 @@ ring_core and band_driver
 - Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
   start from the operating point with a kick on stage 1.
 - At the ss_cold_low crossing the ring's gain at VCTRL_LO is 6.0, and the pushing bench gives 0.177%/% against the
-  0.15%/% row, from the 1 MHz ripple at VCTRL_LO. VCTRL_LO is the window ladder's tap at 0.45 of VDD (0.769 V), while
-  the ring's thresholds rise at ss and -40 °C. No fix has gone in yet. VCTRL_LO must sit at least 0.2 V above the ring
-  PMOS threshold at ss and -40 °C (Design review, R5), for example from a tap that follows a replica of the ring's
-  threshold. The specification's corners all hold the row.
+  0.15%/% row, from the .ac estimate of the 1 MHz ripple at VCTRL_LO (the ripple transient gives 0.137%/%). VCTRL_LO is
+  the window ladder's tap at 0.45 of VDD (0.769 V), while the ring's thresholds rise at ss and -40 °C. No fix has gone
+  in yet. VCTRL_LO must sit at least 0.2 V above the ring PMOS threshold at ss and -40 °C (Design review, R5), for
+  example from a tap that follows a replica of the ring's threshold. The specification's corners all hold the row.
 
 coupling buffer and ck_driver
 -----------------------------

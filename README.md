@@ -87,12 +87,13 @@ part of the DC steps that does not pass through vring, added in magnitude. The p
 the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22,
 which took 4.3, 3.3 and 6.3 minutes.
 
-The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board
-supply, run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase, 2.8 minutes
-more), gave 0.058%/% where the .ac gives 0.067%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB
-at 1 MHz at VCTRL_LO and 39.9 dB at the hold level, below the 40 dB asked for in Design review, R4, so that row is
-pending. The bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt, ss_hot and ff_cold. At
-the ss_cold_low crossing it is 6.0 and the pushing reaches 0.177%/% (crossings document under `doc/`).
+The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board supply,
+run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase, 2.8 minutes more),
+gave 0.058%/% where the .ac gives 0.067%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB at 1 MHz
+at VCTRL_LO and 39.9 dB at the hold level, below the 40 dB asked for in Design review, R4, so that row is pending. The
+bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt, ss_hot and ff_cold. At the ss_cold_low
+crossing it is 6.0 and the pushing reaches 0.177%/% by the .ac and 0.137%/% by the ripple transient (crossings document
+under `doc/`).
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
