@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring buffer crossings logic test unit signoff pending lock clean
+.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -12,6 +12,9 @@ loop: setup
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt
+
+pushing: setup
+	$(SIGNOFF) sim signoff/omega.toml pushing --corner tt
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt
@@ -23,6 +26,7 @@ crossings: setup
 	$(SIGNOFF) sim signoff/crossings/crossings.toml buffer pfd pump --corner $(CROSSINGS) --samples 0 --out build/crossings/short
 	$(SIGNOFF) sim signoff/crossings/crossings.toml ring --corner $(CROSSINGS) --out build/crossings/ring
 	$(SIGNOFF) sim signoff/crossings/crossings.toml loop --corner $(CROSSINGS) --out build/crossings/loop
+	$(SIGNOFF) sim signoff/crossings/crossings.toml pushing --corner $(CROSSINGS) --out build/crossings/pushing
 
 logic: setup
 	$(SIGNOFF) sim signoff/omega.toml logic --corner tt

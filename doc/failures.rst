@@ -27,6 +27,12 @@ regulator
   operating point at 0.809 V gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA
   (67 mV). The fix is an error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with
   the regulator's stability rework. Until then ring_settle_error is pending.
+- Behind the package, the rejection at 1 MHz is 38.0 dB at VCTRL_LO at ss_hot and 39.9 dB at the hold level, short of
+  the 40 dB from DC to 1 MHz that Design review, R4 asks for (tt gives 40.5 dB and ff_cold 42.8 dB). From 100 kHz to
+  1 MHz it falls about 21 dB a decade at every corner, as the loop gain rolls off, and at ss_hot it starts 2.5 dB
+  lower. No fix has gone in yet. The loop needs about 2 dB more gain at 1 MHz at ss_hot, and its phase margin must be
+  checked again after the change. Supply pushing still holds there at 0.0775%/%, and the supply_rejection row is
+  pending.
 
 window_comp
 -----------
@@ -55,6 +61,11 @@ ring_core and band_driver
   that holds over the corners is still to be designed.
 - Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
   start from the operating point with a kick on stage 1.
+- At the ss_cold_low crossing the ring's gain at VCTRL_LO is 6.0, and the pushing bench gives 0.177%/% against the
+  0.15%/% row, from the .ac estimate of the 1 MHz ripple at VCTRL_LO (the ripple transient gives 0.137%/%). VCTRL_LO is
+  the window ladder's tap at 0.45 of VDD (0.769 V), while the ring's thresholds rise at ss and -40 °C. No fix has gone
+  in yet. VCTRL_LO must sit at least 0.2 V above the ring PMOS threshold at ss and -40 °C (Design review, R5), for
+  example from a tap that follows a replica of the ring's threshold. The specification's corners all hold the row.
 
 coupling buffer and ck_driver
 -----------------------------
