@@ -11,14 +11,14 @@ from benches import spice
 from benches.loop import nearest_band, secant
 
 RATIO = 8
-SCAN = 80e-9
-FREE = 140e-9
+SCAN = 50e-9
+FREE = 110e-9
 MEASURE = 20e-9
 STEP = 20e-12
 TOLERANCE = 0.01
 SECANT_STEPS = 4
-PULSES = 28
-DETUNING = 0.05
+PULSES = 20
+DETUNING = 0.04
 CENTRE_DELAY = 290e-12
 REF_HIGH = 2e-9
 REF_EDGE = 100e-12

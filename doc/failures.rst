@@ -89,6 +89,10 @@ pulse_gen, match_delay, divider and retime
   moves against the detector's own corner spread. The static path offset is within 12 ps in every case run.
 - Started 300 ps away from the watched crossing, the ring took the other crossing in 4 of 10 runs of the path bench,
   because 300 ps is 0.48 of half a period and both crossings attract the ring. This is not fixed.
+- The RC pulse is 141 ps at tt, 11.2% of the ring period at 800 MHz, against 7.2 to 9%. Its width follows the
+  resistor and capacitor corners rather than the ring, so the fraction also changes with the corner and the REF end
+  (inject bench). The fix is the delay line of ring-stage copies with a bank unit copy on each band line (Design
+  review, P1), which is not built yet.
 
 pfd, charge_pump and loop_filter
 --------------------------------
@@ -143,6 +147,12 @@ Benches and measurements
 - Rectangle-rule integration of the pump charge at the cycle boundaries went unseen, because a linear test ramp made the
   two boundary errors cancel. The integral is now trapezoidal at the boundaries, and a coarse, curved test current catches
   the old rule.
+- The injected-charge bench first fired its pulses at a fixed spacing of 6.38 ring periods, to step through the ring
+  phases. The injection is strong enough (β about 1.1) that the ring locked to that spacing in a two-pulse cycle,
+  and every pulse after the first few landed on one of two phases. The bench now starts locked on the null and
+  ramps the REF period away from 8 ring periods, so the ring walks along the phase response until it slips.
+- ngspice reports the injector's drain current as a magnitude once drain and source swap, so the first net charge
+  per pulse came out positive at every phase. The sign is now taken from the voltage across the injector.
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.

@@ -13,6 +13,7 @@ __all__ = ["Pulses", "pulses", "Response", "phase_response", "channel_current", 
 AFTER = 1.5
 GUARD = 0.25
 NEAR = 0.08
+MERGE = 0.002
 
 
 def _times(values, name):
@@ -167,16 +168,23 @@ def strength(theta, shift, null, period):
     return float(-np.polyfit(theta[near], shift[near], 1)[0])
 
 
-def _peak(theta, values):
-    """Location of the largest value, refined by a parabola through it and its neighbours."""
+def _peak(theta, values, period):
+    """Location of the largest value, refined by a parabola through it and its neighbours.
+
+    Two pulses can land a fraction of a picosecond apart, and a parabola through such a pair is far off, so points
+    closer than a five-hundredth of a period are averaged first."""
+    groups = np.concatenate(([0], np.cumsum(np.diff(theta) > MERGE * period)))
+    counts = np.bincount(groups)
+    theta = np.bincount(groups, theta) / counts
+    values = np.bincount(groups, values) / counts
     index = int(np.argmax(values))
     if index == 0 or index == values.size - 1:
         raise MeasureError("the phase response peaks at the edge of the phases read")
     x, y = theta[index - 1:index + 2], values[index - 1:index + 2]
-    curve = np.polyfit(x, y, 2)
+    curve = np.polyfit(x - x[1], y, 2)
     if curve[0] >= 0:
-        return float(theta[index])
-    return float(np.clip(-curve[1] / (2 * curve[0]), x[0], x[-1]))
+        return float(x[1])
+    return float(x[1] + np.clip(-curve[1] / (2 * curve[0]), x[0] - x[1], x[2] - x[1]))
 
 
 def hold_range(theta, shift, null, period):
@@ -190,8 +198,8 @@ def hold_range(theta, shift, null, period):
     early = (theta < null) & (theta > null - period / 2)
     if np.count_nonzero(late) < 3 or np.count_nonzero(early) < 3:
         raise MeasureError("too few phases on one side of the null")
-    late_peak = _peak(theta[late], -shift[late])
-    early_peak = _peak(theta[early], shift[early])
+    late_peak = _peak(theta[late], -shift[late], period)
+    early_peak = _peak(theta[early], shift[early], period)
     return (null - early_peak, late_peak - null, float(shift[early].max()), float(-shift[late].min()))
 
 

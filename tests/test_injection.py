@@ -180,3 +180,12 @@ def test_zero_charge_offset_outside_the_readings_fails():
 def test_zero_charge_offset_needs_three_offsets():
     with pytest.raises(MeasureError):
         injection.zero_charge_offset([-10e-12, 10e-12], [-1e-17, 1e-17])
+
+
+def test_hold_range_with_two_pulses_at_one_phase():
+    theta, shift = sampled(response_curve(250e-12, 180e-12))
+    peak = np.argmax(shift)
+    theta = np.insert(theta, peak + 1, theta[peak] + 0.05e-12)
+    shift = np.insert(shift, peak + 1, shift[peak] + 0.01e-12)
+    found = injection.hold_range(theta, shift, NULL, PERIOD)
+    assert found[0] == pytest.approx(250e-12, abs=5e-12)
