@@ -137,16 +137,18 @@ def operating_point(where, target):
     return band, vctrl, frequency, runs[vctrl]
 
 
-def after_each(events, marks, within):
-    """The first event after each mark, which must come within the given time."""
+def after_each(events, marks, within, missing=False):
+    """The first event after each mark, which must come within the given time. Where missing is set, a mark with no
+    such event gets NaN instead of failing the run."""
     events = numpy.asarray(events)
     index = numpy.searchsorted(events, marks, side="right")
     if numpy.any(index >= events.size):
         raise spice.SimulationError("an edge has no follower before the run ends")
     found = events[index]
-    if numpy.any(found - marks > within):
+    late = found - marks > within
+    if numpy.any(late) and not missing:
         raise spice.SimulationError("an edge's follower comes too late")
-    return found
+    return numpy.where(late, numpy.nan, found)
 
 
 def ramp(first, period, side):
@@ -180,7 +182,9 @@ def readings(wave, half, period, count):
     feedback = edges.crossings(axis, wave["v(fb)"], half, "rise")
     feedback = feedback[feedback > detector[0]]
     retime_delay = numpy.median(feedback - detector[numpy.searchsorted(detector, feedback) - 1])
-    fired = after_each(detector, response.crossing, 0.5 * response.period) + retime_delay
+    # Once the ring has slipped, a pulse can hold ring1 and ring2 together through a crossing so that the detector
+    # never fires. Those pulses lie far from the null and only lose their PFD error.
+    fired = after_each(detector, response.crossing, 0.5 * response.period, missing=True) + retime_delay
     ref = edges.crossings(axis, wave["v(ref)"], half, "rise")
     refd = after_each(edges.crossings(axis, wave["v(refd)"], half, "rise"), ref[1:], 4 * period)
     return response, charge, fired - refd, gate.widths
@@ -206,7 +210,8 @@ def main():
     null = injection.null_phase(theta, charge, ring_period)
     beta = injection.strength(theta, shift, null, ring_period)
     early, late, early_drift, late_drift = injection.hold_range(theta, shift, null, ring_period)
-    offset = injection.offset_at(theta, lead, null, ring_period)
+    read = numpy.isfinite(lead)
+    offset = injection.offset_at(theta[read], lead[read], null, ring_period)
 
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")

@@ -81,10 +81,12 @@ def main():
     wave = inject.simulate(where, "sweep", BAND, VRING, rises[-1] + 8 * period, rises, inject=True, regulated=False)
     response, charge, lead, widths = inject.readings(wave, where.vdd / 2, period, rises.size)
     null = injection.null_phase(response.theta, charge, response.period)
-    path = injection.offset_at(response.theta, lead, null, response.period)
+    read = numpy.isfinite(lead)
+    theta, lead = response.theta[read], lead[read]
+    path = injection.offset_at(theta, lead, null, response.period)
 
     pump = pump_offset(where)
-    balanced = injection.phase_where(response.theta, lead, pump, null, response.period)
+    balanced = injection.phase_where(theta, lead, pump, null, response.period)
     delta = balanced - null
 
     print(f"ring_mhz = {1e-6 / response.period:.2f}")
