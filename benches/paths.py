@@ -12,9 +12,9 @@ BAND = 4
 VRING = 1.104
 FREE = 40e-9
 START = 20e-9
-PULSES = 16
-DETUNING = 0.015
-PFD_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
+PULSES = 20
+DETUNING = 0.019
+PFD_OFFSETS = (-100e-12, -35e-12, 35e-12, 100e-12)
 PFD_PERIOD = 10e-9
 PFD_EDGE = 60e-12
 PUMP_SAVED = "i(vpump)"
@@ -28,7 +28,7 @@ def ring_period(crossings):
 
 
 def sweep_edges(first, period):
-    """REF edges whose period runs from 1.5% long to 1.5% short of 8 ring periods, so that the locked ring walks
+    """REF edges whose period runs from 1.9% long to 1.9% short of 8 ring periods, so that the locked ring walks
     from the early side of the null to the late side."""
     detuning = DETUNING * numpy.linspace(1, -1, PULSES)
     return first + numpy.concatenate(([0.0], numpy.cumsum(8 * period * (1 + detuning))))

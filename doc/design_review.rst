@@ -22,8 +22,11 @@ that it is not built yet.
      - high
      - The feedback edge comes from a null detector across stage 1. The REF path carries replicas of the AND with a
        dummy injector load (ref_c at the pulse centre), an edge shaper on vring, the null detector and the retime flop.
-     - The loop bench at every corner (spur and static error). The injected-charge bench of ring and pulse_gen is not
-       built yet.
+     - The loop bench at every corner (spur and static error), and the inject bench at every corner and both REF
+       ends, which finds the null from the net injector charge per pulse and reads the REF-path offset there. In the
+       schematic runs of 2026-12-22 the offset is +1.3, -10.6 and +8.8 ps at 100 MHz (tt, ss_hot, ff_cold) and
+       -9.4, -22.5 and -6.4 ps at 70 MHz. ss_hot at 70 MHz misses the 12 ps row and stays pending until the L1
+       replicas.
    * - R2
      - The integrator drives the PFD error to the PFD's own offset, so pump mismatch times overlap and leakage add to
        the path mismatch. 60 ps of offset gives -34.3 dBc.
@@ -142,12 +145,14 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - high
      - The shaper is built from scaled copies of the ring's own devices on vring, with a bank unit copy on each band
        line and an injector copy. No resistor or MIM sets its timing.
-     - Not built yet. The loop bench at ff_cold shows the miss (lock_corners pending).
+     - The inject bench's REF-path offset at every corner and both REF ends (22.5 ps at ss_hot and 70 MHz, pending).
+       The replicas are not built yet.
    * - L2
      - The RC pulse spreads 110 to 189 ps over the corners, and at ff_cold injection holds only 0.2% on the fast side.
      - high
      - The pulse width is set by gates on vring that follow the ring period, holding at least 0.5% on each side.
-     - Not built yet (injected-charge bench).
+     - The inject bench's pulse fraction and δ held at every corner and both REF ends. The RC pulse is 107 to 193 ps
+       and 5.99 to 15.26% of the ring period (pending). The gate delay line is not built yet.
    * - L3
      - Each band tunes 3.1 to 3.6 times and the bank only 1.64 times, so vctrl absorbs process and temperature, Kvco
        spreads 2.7 times inside one band and the temperature ramp never steps a band.
@@ -207,7 +212,9 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Lock is shown at 100 MHz only.
      - high
      - The loop rows also run at 70 MHz, as own rows.
-     - Not built yet.
+     - The paths bench: 20 fixed-seed mismatch samples at tt of ring, pulse_gen, match_delay, divider, retime,
+       PFD and pump, each giving δ from the null to where the pump balances, held to 56 ps. In the schematic run of 2026-12-22 δ was 0.9 to 131.8 ps in 19 samples, 11 beyond 56 ps,
+       and seed 3 balanced beyond the walk (pending). The pump offset reached ±52 ps.
    * - L13
      - Injection can capture the other crossing of stage 1 from a 300 ps start error, and the count still reads 8.
      - high
@@ -219,7 +226,7 @@ a loop run at every corner. Where the last column says not built yet, the item s
        of the ring period.
      - high
      - The delay line is built from ring-stage copies with a bank unit copy on each band line.
-     - Not built yet (injected-charge bench).
+     - The inject bench's pulse fraction at every corner and both REF ends. Not built yet.
    * - P2
      - A 19% band step cannot glide at 0.1%/µs within 250 µs.
      - high
@@ -230,7 +237,8 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - ±0.5% of hold range holds only 107 ps of δ, less than a glide at a corner of the same sign needs.
      - high
      - Injection holds at least 200 ps of δ on each side at both REF ends.
-     - Not built yet (injected-charge bench).
+     - The inject bench's δ held on each side. It holds 199.7 to 510.7 ps, and only the late side at ff_cold and
+       100 MHz falls short of 200 ps (pending).
    * - P4
      - Starting the settling run with injection on and a 300 ps error can capture the other crossing, on every CI run.
      - medium to high

@@ -108,6 +108,11 @@ pfd, charge_pump and loop_filter
   most 4.7 kΩ.
 - The first pump bench took the UP and DN currents from different instances, which means nothing under device mismatch.
   Both are now read from one instance.
+- Under mismatch the PFD and pump balance with FB up to 76 ps after refd at tt (paths bench), against the 12 ps that
+  the plan gives pump mismatch times overlap. The pump's current mismatch (sigma 0.84%) times the 245 ps overlap
+  gives about 2 ps, so most of it comes from elsewhere in the PFD and pump, and it has not been traced yet. With the path mismatch
+  of -15 to +26 ps this puts the ring up to 131.8 ps from the null, so the matched_paths_mismatch row is pending. This is
+  not fixed.
 
 Closed loop
 -----------
@@ -153,6 +158,8 @@ Benches and measurements
   ramps the REF period away from 8 ring periods, so the ring walks along the phase response until it slips.
 - ngspice reports the injector's drain current as a magnitude once drain and source swap, so the first net charge
   per pulse came out positive at every phase. The sign is now taken from the voltage across the injector.
+- The paths bench first read the pump's balance from offsets of -30 to +30 ps and walked the ring over ±1.5% of
+  detuning. Seven of 20 samples balanced outside that range, so the offsets now reach ±100 ps and the walk ±1.9%.
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.

@@ -58,6 +58,43 @@ review.
 | Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
 | Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 47.0 | below 20 | loop |
 
+The injection figures below come from the schematic, simulated by the `inject` bench through `signoff sim` at each
+corner and REF end (runs of 2026-12-22). The limits are the design review's own rows. The offsets are read from the
+injection null, which lies 22 to 47 ps after the pulse centre.
+
+| Figure | REF | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Pulse width (ps) | 100 MHz | 141.2 | 193.2 | 107.4 | |
+| Pulse width as a share of the ring period (%) | 100 MHz | 11.22 | 15.26 | 8.57 | 7.2 to 9 |
+| | 70 MHz | 7.84 | 10.65 | 5.99 | 7.2 to 9 |
+| Injection strength β | 100 MHz | 1.073 | 1.077 | 1.103 | |
+| | 70 MHz | 1.029 | 1.016 | 1.082 | |
+| δ held on the early side (ps) | 100 MHz | 282.7 | 268.7 | 301.4 | at least 200 |
+| | 70 MHz | 380.7 | 373.4 | 510.7 | at least 200 |
+| δ held on the late side (ps) | 100 MHz | 213.3 | 226.6 | 199.7 | at least 200 |
+| | 70 MHz | 290.7 | 313.2 | 276.5 | at least 200 |
+| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | -10.6 | +8.8 | within ±12 |
+| | 70 MHz | -9.4 | -22.5 | -6.4 | within ±12 |
+
+The pulse generator's delay line is still res_high_po and MIM, so the pulse is 107 to 193 ps whatever the band and
+vring, and its share of the ring period misses the row at four of the six points. The REF path's edge shaper is timed
+the same way and misses the offset row at ss_hot and 70 MHz. Both wait for the replicas of ring stages and bank units
+(Design review, L1, L2 and P1). The injection is much stronger than the plan's β of 0.4, because one 140 ps pulse at
+full gate drive pulls stage 1's crossing most of the way onto itself. It removes all of a small phase error in one
+pulse and holds about 2% of detuning at 100 MHz. Note that the top of the phase response is broad, so the held δ is
+read to about 10 ps (the 100 MHz ff_cold run printed 320.5 ps on the early side, where two pulses landed 0.06 ps
+apart; the 301.4 ps above is that run's waveforms read by the bench's present code). At ff_cold and 70 MHz the first
+run stopped at a pulse whose crossing the detector missed after the slip, and its figures are that run's waveforms
+read by the present code, which drops such a pulse. On the early side there the ring held until the ramp's last
+pulse, so the figure is read between that pulse and the other crossing's branch.
+
+The matched paths were run in the `paths` bench at tt over the 20 fixed-seed mismatch samples (seeds 1 to 20,
+schematic, `signoff sim`, 2026-12-22). The REF path's offset from the injection null spread from -15.9 to +25.5 ps,
+and the PFD and pump balanced with FB from -51.1 to +52.0 ps after refd. Together they put the ring's edge 0.9 to
+131.8 ps from the null in 19 samples, 11 of them beyond the 56 ps row (seed 8 worst). In seed 3 the pump balanced
+beyond the range over which the ring was walked (about 76 ps), so that sample gave no value. The pump offset is the
+larger term, and the row is pending.
+
 The loop figures are read over 1 to 2 µs. The ss_hot and ff_cold columns come from the loop bench in a run of
 .ci/run on a clean clone, whose preset secant then took two injected steps (ss_hot reached 1.7 ps and ff_cold 12.2 ps).
 The tt column comes from a loop bench run at tt with four injected steps, the bench's present setting, that ran on to
@@ -112,6 +149,43 @@ below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift ove
 The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
 piecewise-linear CK waveform over whole REF periods.
 
+## How the injection benches run
+
+The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
+and the retime flop, with the regulator feeding vring and the PFD as the load on refd and FB. Each run takes one REF
+end (100 MHz, or 70 MHz for the rows ending in `_70`). Two short free-running runs of bands 0 and 7 pick the band,
+and a secant on vctrl brings the free-running ring within 1% of 8 × REF.
+
+Two more runs then fire a REF edge about every 8 ring periods, the first one centred on the ring's watched crossing
+(ring1 falling through ring2, the crossing that the null detector fires on). From there the REF period moves 0.2% a
+pulse away from 8 ring periods, longer in one run and shorter in the other. The locked ring walks away from the
+injection null until the injection can no longer hold it, then slips and passes through every other phase. Every
+pulse gives one point, read as follows.
+
+| Quantity | Read from |
+|---|---|
+| θ, the offset of the free-running edge from the pulse centre | the line through the ring's crossings before the pulse |
+| phase shift of the pulse | the line through the crossings from 1.5 ring periods after the pulse, against θ's line |
+| net injector charge | the injector's channel current over the pulse |
+| PFD error | the detector edge of the pulse's crossing plus the retime delay, against refd |
+| pulse width | the injector gate at VDD/2 |
+
+The injection null is the θ at which the net injector charge falls through zero, which is where the tracking loop
+must put the ring's own edge. β is the share of a small phase error that one pulse removes, the slope of the shift at
+the null. The δ held on each side is the offset from the null at which the shift peaks. A ring detuned by more than
+that peak shift per REF cycle cannot be held, so that peak is the largest static offset that injection holds. The
+bench also prints that peak as a share of the REF period (hold_early_pct and hold_late_pct). The REF-path offset is
+the PFD error with the ring at the null, positive when FB comes after refd.
+
+The `paths` bench runs the same blocks with the PFD and the charge pump at tt, in the 20 mismatch samples that signoff
+draws with the fixed seeds 1 to 20 for a row with `samples = 20`. The ring runs on a bench supply behind 10 Ω and
+290 pF, the regulator's decoupling, because the regulator plays no part in the path match and leaving it out starts
+the ring at once. Each sample walks the locked ring through the null with a REF period running from 1.5% long to
+1.5% short, which gives the null and the PFD error against θ as above. A separate run of the PFD and pump, two REF
+cycles at each of -30, -10, 10 and 30 ps between refd and FB, gives the PFD error at which the pump's net charge is
+zero, which is where the tracking loop settles. δ is the distance from the null to the phase at which the PFD error
+equals that pump offset, so it holds the path mismatch, the pulse centre and the pump offset together.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -119,7 +193,7 @@ piecewise-linear CK waveform over whole REF periods.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`, `inject`, `paths`) |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic and the datasheet |
