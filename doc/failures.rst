@@ -107,6 +107,10 @@ pulse_gen, match_delay, divider and retime
   moves against the detector's own corner spread. The static path offset is within 12 ps in every case run.
 - Started 300 ps away from the watched crossing, the ring took the other crossing in 4 of 10 runs of the path bench,
   because 300 ps is 0.48 of half a period and both crossings attract the ring. This is not fixed.
+- The RC pulse is 141 ps at tt, 11.2% of the ring period at 800 MHz, against 7.2 to 9%. Its width follows the
+  resistor and capacitor corners rather than the ring, so the fraction also changes with the corner and the REF end
+  (inject bench). The fix is the delay line of ring-stage copies with a bank unit copy on each band line (Design
+  review, P1), which is not built yet.
 
 pfd, charge_pump and loop_filter
 --------------------------------
@@ -122,6 +126,11 @@ pfd, charge_pump and loop_filter
   most 4.7 kΩ.
 - The first pump bench took the UP and DN currents from different instances, which means nothing under device mismatch.
   Both are now read from one instance.
+- Under mismatch the PFD and pump balance with FB up to 76 ps after refd at tt (paths bench), against the 12 ps that
+  the plan gives pump mismatch times overlap. The pump's current mismatch (sigma 0.84%) times the 245 ps overlap
+  gives about 2 ps, so most of it comes from elsewhere in the PFD and pump, and it has not been traced yet. With the path mismatch
+  of -15 to +26 ps this puts the ring up to 131.8 ps from the null, so the matched_paths_mismatch row is pending. This is
+  not fixed.
 
 Closed loop
 -----------
@@ -170,6 +179,14 @@ Benches and measurements
   114 MHz at VCTRL_LO, so a window could hold two rising edges, and the band gates reach their rail 91 ns into their
   slot, which left room for one pair of windows. The windows are now 40 ns and the slots 240 ns, and a slot that
   leaves less than two windows after its gate arrives fails the bench.
+- The injected-charge bench first fired its pulses at a fixed spacing of 6.38 ring periods, to step through the ring
+  phases. The injection is strong enough (β about 1.1) that the ring locked to that spacing in a two-pulse cycle,
+  and every pulse after the first few landed on one of two phases. The bench now starts locked on the null and
+  ramps the REF period away from 8 ring periods, so the ring walks along the phase response until it slips.
+- ngspice reports the injector's drain current as a magnitude once drain and source swap, so the first net charge
+  per pulse came out positive at every phase. The sign is now taken from the voltage across the injector.
+- The paths bench first read the pump's balance from offsets of -30 to +30 ps and walked the ring over ±1.5% of
+  detuning. Seven of 20 samples balanced outside that range, so the offsets now reach ±100 ps and the walk ±1.9%.
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
