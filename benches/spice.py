@@ -37,15 +37,15 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff run or signoff sim") from None
 
 
-def run(where, name, body, control, minutes=30):
-    """Write NAME.sp in the corner's folder, run it, and return the log text. Any ngspice error raises."""
+def run(where, name, body, control, minutes=30, transistors=True):
+    """Write NAME.sp in the corner's folder, run it, and return the log text. Any ngspice error raises. A behavioural
+    deck (transistors=False) leaves out the corner's models and cells."""
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
+    cells = [f'.include "{where.header}"', f'.include "{where.netlist}"', f'.include "{TOP}"'] if transistors else []
     text = "\n".join([
         f"* {name} at {where.name}",
-        f'.include "{where.header}"',
-        f'.include "{where.netlist}"',
-        f'.include "{TOP}"',
+        *cells,
         body.strip(),
         ".control",
         "set num_threads=1",

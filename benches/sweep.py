@@ -86,13 +86,13 @@ def thresholds(where):
     return Thresholds(low=low, high=high)
 
 
-def frequencies(where, points, name="ring"):
-    """Ring frequency in Hz at each (band, vctrl) point, read from CK."""
+def frequencies(where, points, name="ring", step=10e-12):
+    """Ring frequency in Hz at each (band, vctrl) point, read from CK, at a time step of at most step."""
     control = []
     for index, (band, vctrl) in enumerate(points):
         for line in range(7):
             control.append(f"alter vband{line} dc={where.vdd if line < band else 0}")
-        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran 10p {SETTLE + WINDOW:.3e} 0 10p", f"write {name}{index}.raw v(ck)"]
+        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran {step:.3e} {SETTLE + WINDOW:.3e} 0 {step:.3e}", f"write {name}{index}.raw v(ck)"]
     spice.run(where, name, bench_body(where.vdd), "\n".join(control))
     found = []
     for index, _ in enumerate(points):
