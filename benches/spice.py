@@ -27,11 +27,11 @@ class Corner:
     netlist: Path
 
 
-def corner():
-    """The corner that signoff hands to a command bench."""
+def corner(folder=None):
+    """The corner that signoff hands to a command bench, with its runs in folder when one is given."""
     try:
         return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
-                      float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
+                      float(os.environ["SIGNOFF_TEMP"]), Path(folder or os.environ["SIGNOFF_DIR"]),
                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: run this bench through signoff run or signoff sim") from None
@@ -67,6 +67,35 @@ def run(where, name, body, control, minutes=30, transistors=True):
         reason = bad[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name} failed ({reason}); see {log}")
     return output
+
+
+BAND_LINES = 7
+
+
+def supply(decoupling=None):
+    """VDD through the package resistance, with a decoupling capacitor where one is given (for example "1n")."""
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.2"]
+    if decoupling:
+        lines.append(f"csupply vdd 0 {decoupling}")
+    return lines
+
+
+def enables(levels):
+    """A source behind 1k for each named input, at VDD where its level is true and at 0 otherwise."""
+    lines = []
+    for name, level in levels.items():
+        lines += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 1k"]
+    return lines
+
+
+def band_levels(band):
+    """The thermometer code of a band: band0 to band(N-1) high, the rest low."""
+    return {f"band{line}": int(line < band) for line in range(BAND_LINES)}
+
+
+def band_alters(band, vdd):
+    """Control lines that move the band sources of a running deck to another band."""
+    return [f"alter vband{line} dc={vdd if line < band else 0}" for line in range(BAND_LINES)]
 
 
 def ring_kick(instance, level):

@@ -146,3 +146,33 @@ Benches and measurements
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
+- The reference spur was first read from a 64-point resampling of each carrier period, which folds harmonics 63 and
+  65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
+  0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners
+  alone. The sidebands are now the exact Fourier integral of the piecewise-linear waveform.
+
+Jitter estimate
+---------------
+
+- The first kick bench read each node's shift on its first edge after a fixed time before the next kick. Where a node's
+  edge fell after that kick, the shift already held the next kick's delay, and the three nodes disagreed by up to
+  1.5 ps against delays of 1 to 3 ps. The shift is now read on the last edge of each node before the next kick
+  starts, and the nodes agree within 20 fs.
+- The per-device vectors of an ngspice noise1 plot are amplitude densities (V/√Hz). Read as powers, a ring device's
+  channel noise came out over 1e11 times too high. They are now squared before any sum or fit.
+
+logic
+-----
+
+- The first missing-reference detector sampled the REF count and counted unchanged samples on the rising FB edge, and
+  gated the pump 3.8 to 4.2 FB cycles after the missing REF edge. In lock the rising FB edge coincides with REF's, so
+  the sample often landed a cycle late. The synchroniser now takes the falling edge, and the pump is off 2.96 to 2.99
+  FB cycles after the missing edge in lock (2.69 to 3.16 before lock).
+- The first testbench ring model held its PFD error at ±1 cycle, so after a cycle slip the pump settled on a phase
+  that the injection did not hold, and injection came on outside its hold range in 4 of 34 cases. The model's PFD
+  now wraps its error by one cycle, as a real PFD does, and the switch-on check reads that error. No case has
+  failed that check since.
+- A frequency step of 3% and then 10% once locked never left lock, because the pump pulled the ring back with at
+  most one slipped cycle in a window. The loss-of-lock cases use a 25% step.
+- Band search keeps the band closest to the target at vmid, so no reference puts a fresh lock near a comparator
+  threshold. The drift cases lock near vmid and then drift the ring by 12%.
