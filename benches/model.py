@@ -304,7 +304,7 @@ def linear_bandwidth(kvco, current, values):
 
 def main():
     where = spice.corner()
-    began = time.monotonic()
+    started = began = time.monotonic()
     window = sweep.thresholds(where)
     cases, band_step, measured = ring_measurements(where, window)
     bands = sorted({case.band for case in cases})
@@ -355,6 +355,7 @@ def main():
     print(f"filter_c2_pf = {second * 1e12:.3f}")
     print(f"measure_minutes = {measure_minutes:.2f}")
     print(f"model_minutes = {model_minutes:.2f}")
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":
