@@ -73,10 +73,13 @@ def thresholds(where):
     return Thresholds(low=low, high=high)
 
 
-def frequencies(where, points, name="ring", step=10e-12):
-    """Ring frequency in Hz at each (band, vctrl) point, read from CK, at a time step of at most step."""
+def frequencies(where, points, name="ring", step=10e-12, temperatures=None):
+    """Ring frequency in Hz at each (band, vctrl) point, read from CK, at a time step of at most step, and at the
+    corner's temperature unless a temperature (degrees C) is given for each point."""
     control = []
     for index, (band, vctrl) in enumerate(points):
+        if temperatures is not None:
+            control.append(f"option temp={temperatures[index]:.2f}")
         control += spice.band_alters(band, where.vdd)
         control += [f"alter vcontrol dc={vctrl:.6f}", f"tran {step:.3e} {SETTLE + WINDOW:.3e} 0 {step:.3e}", f"write {name}{index}.raw v(ck)"]
     spice.run(where, name, bench_body(), "\n".join(control))

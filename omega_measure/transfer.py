@@ -4,7 +4,7 @@ import numpy as np
 
 from .errors import MeasureError
 
-__all__ = ["tone_phasors", "phase_transfer", "bandwidth_3db", "farthest_outside", "filter_values"]
+__all__ = ["tone_phasors", "phase_transfer", "bandwidth_3db", "farthest_outside", "filter_values", "second_order_fit"]
 
 
 def _edges(edges, name):
@@ -116,3 +116,25 @@ def filter_values(low, at_low, high, at_high):
     if second <= 0 or abs(admittance_low.real) * resistance > 0.01:
         raise MeasureError("C2 comes out negative, or the low frequency is not below the filter's zero")
     return float(resistance), float(first), float(second)
+
+
+def second_order_fit(frequency, gain):
+    """Natural frequency and Q of a low-pass 1 / (1 + s/(wn Q) + s^2/wn^2) fitted to a gain magnitude, normalised
+    to its first point, over the points down to -20 dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain))
+    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 8 \
+            or not np.all(np.isfinite(gain)) or np.any(np.diff(frequency) <= 0) or gain[0] <= 0:
+        raise MeasureError("the gain needs at least 8 finite points on rising frequencies")
+    gain = gain / gain[0]
+    falls = np.flatnonzero(gain < 0.1)
+    if falls.size == 0:
+        raise MeasureError("the gain does not fall to -20 dB inside the sweep")
+    used = slice(0, falls[0] + 1)
+    naturals = np.exp(np.linspace(np.log(frequency[1]), np.log(frequency[falls[0]]), 400))
+    qualities = np.exp(np.linspace(np.log(0.2), np.log(10), 200))
+    x = frequency[used][None, None, :] / naturals[:, None, None]
+    model = 1 / np.abs(1 - x ** 2 + 1j * x / qualities[None, :, None])
+    error = np.sum(np.log(model / gain[used][None, None, :]) ** 2, axis=2)
+    row, column = np.unravel_index(np.argmin(error), error.shape)
+    return float(naturals[row]), float(qualities[column])

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.transfer import bandwidth_3db, farthest_outside, filter_values, phase_transfer, tone_phasors
+from omega_measure.transfer import (bandwidth_3db, farthest_outside, filter_values, phase_transfer, second_order_fit,
+                                    tone_phasors)
 
 REF_PERIOD = 1 / 70e6
 TONES = 0.25e6 * np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 20, 24, 32])
@@ -156,3 +157,22 @@ def test_filter_values_swapped_frequencies_fail():
 def test_filter_values_plain_capacitor_fails():
     with pytest.raises(MeasureError):
         filter_values(1e3, filter_impedance(1e3, 0.0, 50e-12, 2.5e-12), 1e6, 1 / (2j * np.pi * 1e6 * 52.5e-12))
+
+
+# regulator response
+@pytest.mark.parametrize("natural, quality", [(4e6, 1.4), (20e6, 0.5)])
+def test_second_order_fit_known_answer(natural, quality):
+    frequency = np.logspace(3, 9, 121)
+    x = frequency / natural
+    gain = 0.98 / np.abs(1 - x ** 2 + 1j * x / quality)
+    found = second_order_fit(frequency, gain)
+    assert found[0] == pytest.approx(natural, rel=0.02)
+    assert found[1] == pytest.approx(quality, rel=0.03)
+
+
+def test_second_order_fit_needs_the_roll_off():
+    frequency = np.logspace(3, 6, 40)
+    with pytest.raises(MeasureError):
+        second_order_fit(frequency, np.ones(40))
+    with pytest.raises(MeasureError):
+        second_order_fit(frequency[:5], np.ones(5))
