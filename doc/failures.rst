@@ -176,3 +176,15 @@ logic
   most one slipped cycle in a window. The loss-of-lock cases use a 25% step.
 - Band search keeps the band closest to the target at vmid, so no reference puts a fresh lock near a comparator
   threshold. The drift cases lock near vmid and then drift the ring by 12%.
+
+model
+-----
+
+- The tracking loop's own bandwidth came out at 4.2 MHz at tt in the model with the ring fed straight from vctrl, and
+  at 6.0 MHz once the regulator's fitted response (Q 1.1 at 8.1 MHz) was put between them, against 1 to 2 MHz. The
+  per-band pump units give 4.4 to 10.9 µA, and with the 10 kΩ filter and Kvco of 1.3 to 2.2 GHz/V the loop crosses
+  far above its design value. The fix is the pump reference of design review L4, with Icp set by a voltage across a
+  res_high_po, and the row stays pending until it lands.
+- The 1 ms ramp from -40 to 125 °C made no band step at 70 or 100 MHz. The ring drifts by about 9% over the ramp,
+  but each band tunes about 3.5 times between the thresholds, so vctrl never reaches VCTRL_HI or VCTRL_LO. The bands
+  must tune about 1.3 times each (design review L3) for drift tracking to act.

@@ -74,7 +74,22 @@ The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 5
 1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
 function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
 `signoff sim`), and never from a noiseless transient. The jitter note under `doc/` gives the method and the plot of
-phase noise by source. No model bench prints it yet, so the random_jitter row stays pending.
+phase noise by source. The model bench calls it at tt and prints it as model.rj_ps.
+
+The behavioural model (`benches/model.py`, described in the model document under `doc/`) is fitted from the blocks
+on the schematic at the corner and run in ngspice with an OpenVAF ring, XSPICE PFD, pump and divider, and the logic
+in d_cosim through Verilator. At tt (`signoff sim`, 2026-12-22, 13.0 minutes on one core) it gave:
+
+| Figure | tt | Limit |
+|---|---|---|
+| Tracking bandwidth with injection off, worst of 70 and 100 MHz near either threshold (MHz) | 6.03 | 1 to 2 (pending) |
+| Ring cycles slipped over the -40 to 125 °C ramp in 1 ms | 0 | 0 |
+| Largest PFD error over the ramp (ps) | 6.1 | at most 150 |
+| Band steps during the ramp | 0 | at least 1 (pending) |
+| Start on the other crossing of stage 1 ends there unflagged (1 = yes) | 0 | 0 |
+
+The bandwidth misses its row because of the per-band pump units and the regulator's peaking, and the ramp makes no
+band step because each band still tunes about 3.5 times between the thresholds. Both are in `doc/failures.rst`.
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
@@ -83,7 +98,7 @@ aims at.
 ## Getting started
 
 The project needs ngspice 45, Python 3.11 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, Verilator 5 and
-Icarus Verilog 12 or later for the logic, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+Icarus Verilog 12 or later for the logic, OpenVAF and g++ for the model, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
@@ -93,7 +108,7 @@ make loop     # installs the Python package, then runs the closed transistor loo
 make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
+`make ring` runs the ring bench at the typical corner, `make model` the behavioural model, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
 corners over the machine's cores.
 
 ## How the loop bench runs
@@ -119,7 +134,8 @@ piecewise-linear CK waveform over whole REF periods.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `model`, `logic`) |
+| `model/` | the model's Verilog-A ring and its narrow d_cosim wrapper of the logic |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic and the datasheet |
