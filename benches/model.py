@@ -23,7 +23,7 @@ FILTER_LOW = 1e3
 FILTER_HIGH = 1e6
 MARGIN = 0.02
 MEASURE_STEPS = 64
-COLD, HOT = -40.0, 125.0
+COLD, ROOM, HOT = -40.0, 27.0, 125.0
 
 # Phase modulation of REF. Every tone is a multiple of 0.25 MHz, so a 4 us window holds a whole number of cycles of
 # each, and the tones reach 8 MHz because L4 of the design review puts the crossover as high as 4.8 MHz.
@@ -177,7 +177,7 @@ def instance(name, cell, nodes):
 
 # window comparator over temperature
 def window_over_temperature(where):
-    temperatures = (COLD, where.temp, HOT)
+    temperatures = (COLD, ROOM, HOT)
     control = []
     for index, temperature in enumerate(temperatures):
         control += [f"option temp={temperature:.2f}",
@@ -224,7 +224,7 @@ def estimate(low, high, scan, band_step, band, target):
 
 def ring_measurements(where, low, high):
     """Transistor ring frequencies: band 0 at vctrl_lo and band 7 at both thresholds, one point at each case's
-    estimated lock, and band 7's point nearest the window's middle at either end of the temperature range. Band 0
+    estimated lock, and band 7's point nearest the window's middle at two more of -40, 27 and 125 C. Band 0
     at vctrl_hi, the slowest run, is left out to keep the bench within its time."""
     corners = [(0, low), (7, low), (7, high)]
     step = 1 / (max(FREFS) * RATIO * MEASURE_STEPS)
@@ -241,8 +241,9 @@ def ring_measurements(where, low, high):
     if not middle:
         raise spice.SimulationError("no case locks on band 7, which the temperature fit is read on")
     middle = min(middle, key=lambda point: abs(point[1] - (low + high) / 2))
+    # the two of -40, 27 and 125 C that the corner is not already at
+    temperatures = [temperature for temperature in (COLD, ROOM, HOT) if abs(temperature - where.temp) > 1][:2]
     hot_cold = [middle, middle]
-    temperatures = [COLD, HOT]
     over = sweep.frequencies(where, hot_cold, name="temperature", step=step, temperatures=temperatures)
     thermal = {(temperature, vctrl): frequency for (_, vctrl), temperature, frequency
                in zip(hot_cold, temperatures, over)}
@@ -261,11 +262,12 @@ def fit_band(measured, band, band_step):
 
 
 def fit_temperature(measured, thermal, reference):
-    """First and second order in temperature through the cold, corner and hot points at one control voltage. The
+    """First and second order in temperature through the corner's point and two others at one control voltage. The
     slope against vctrl (t1v) is left at zero, since only one voltage is run over temperature."""
     (vctrl,) = {vctrl for _, vctrl in thermal}
-    rise = [numpy.log(thermal[(temperature, vctrl)] / measured[(7, vctrl)]) for temperature in (COLD, HOT)]
-    matrix = numpy.array([[COLD - reference, (COLD - reference) ** 2], [HOT - reference, (HOT - reference) ** 2]])
+    others = sorted(temperature for temperature, _ in thermal)
+    rise = [numpy.log(thermal[(temperature, vctrl)] / measured[(7, vctrl)]) for temperature in others]
+    matrix = numpy.array([[other - reference, (other - reference) ** 2] for other in others])
     first, second = numpy.linalg.solve(matrix, rise)
     return Temperature(reference, vctrl, float(first), 0.0, float(second))
 

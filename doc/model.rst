@@ -46,12 +46,13 @@ Every figure below is read on transistors at the corner, in this order.
    * - Block
      - Measurement
    * - window_comp
-     - DC sweeps up and down at -40 °C, the corner's temperature and 125 °C give VCTRL_LO, VCTRL_HI and vmid, each a
+     - DC sweeps up and down at -40, 27 and 125 °C give VCTRL_LO, VCTRL_HI and vmid, each a
        quadratic in temperature in the model.
    * - ring_core, regulator, band_driver
      - Band 0 at VCTRL_LO and band 7 at both thresholds give the band step as an equal ratio. One more point for
        each bandwidth case near its expected lock gives a cubic in vctrl for each band used. Band 7's point nearest
-       the middle of the window at -40 and 125 °C gives the temperature terms.
+       the middle of the window at the two of -40, 27 and 125 °C that the corner is not at gives the temperature
+       terms.
    * - pulse_gen, ring_core
      - 24 pulses from pulse_gen, spaced by seven ring cycles plus a seeded random fraction, hit the free-running ring
        near 800 MHz. Lines fitted through the null edges before each pulse and after it has died away give the phase
