@@ -195,7 +195,7 @@ def window_over_temperature(where):
 
 
 # ring
-def band_frequency(window, scan, band_step, band, vctrl):
+def band_frequency(scan, band_step, band, vctrl):
     """A band's frequency at a threshold, from band 7 there, taking the bank's steps as equal ratios."""
     return scan[(7, vctrl)] * numpy.exp((7 - band) * band_step)
 
@@ -207,8 +207,8 @@ def choose_bands(low, high, scan, band_step):
     cases = []
     for fref in FREFS:
         target = RATIO * fref
-        slow = [band for band in range(BANDS) if band_frequency(None, scan, band_step, band, low) <= target]
-        fast = [band for band in range(BANDS) if band_frequency(None, scan, band_step, band, high) >= target]
+        slow = [band for band in range(BANDS) if band_frequency(scan, band_step, band, low) <= target]
+        fast = [band for band in range(BANDS) if band_frequency(scan, band_step, band, high) >= target]
         cases.append(Case(fref, "low", slow[0] if slow else 7))
         cases.append(Case(fref, "high", fast[-1] if fast else 0))
     return cases
@@ -216,7 +216,7 @@ def choose_bands(low, high, scan, band_step):
 
 def estimate(low, high, scan, band_step, band, target):
     """vctrl for the target in a band, taking f as a power of vctrl between the thresholds."""
-    ends = [band_frequency(None, scan, band_step, band, edge) for edge in (low, high)]
+    ends = [band_frequency(scan, band_step, band, edge) for edge in (low, high)]
     gain = numpy.log(ends[1] / ends[0]) / numpy.log(high / low)
     vctrl = low * (target / ends[0]) ** (1 / gain)
     return float(numpy.clip(vctrl, low + MARGIN, high - MARGIN))
@@ -250,10 +250,15 @@ def ring_measurements(where, low, high):
     return cases, band_step, measured, thermal
 
 
-def fit_band(measured, band, band_step):
-    """ln f against vctrl as a polynomial through the band's points, cubic at most, held inside their span."""
+def fit_band(measured, band, band_step, shape=None):
+    """ln f against vctrl as a polynomial through the band's points, cubic at most, held inside their span. A band
+    with one point takes the shape of another band's fit, moved to pass through it."""
     volts = numpy.array(sorted(vctrl for key, vctrl in measured if key == band))
     logs = numpy.log([measured[(band, vctrl)] for vctrl in volts])
+    if volts.size == 1 and shape is not None:
+        offset = logs[0] - shape.log_frequency(volts[0])
+        coefficients = (shape.coefficients[0] + offset,) + tuple(shape.coefficients[1:])
+        return RingFit(band, shape.center, coefficients, shape.low, shape.high, band_step)
     center = float(volts.mean())
     degree = min(len(volts) - 1, 3)
     coefficients = numpy.polyfit(volts - center, logs, degree)[::-1]
@@ -370,7 +375,9 @@ def injection_response(where, band, vctrl, frequency):
     if rising.size != PULSES or falling.size != PULSES:
         raise MeasureError(f"{rising.size} injection pulses seen, {PULSES} were sent")
     centres = (rising + falling) / 2
-    phases, advances = injection.phase_response(nulls[nulls > sweep.SETTLE / 2], centres, before=3, skip=3, after=3)
+    # A pulse that lands on the crossing can hide a null edge, so such pulses are dropped, up to a quarter of them.
+    phases, advances = injection.phase_response(nulls[nulls > sweep.SETTLE / 2], centres, before=3, skip=3, after=3,
+                                                keep=PULSES * 3 // 4)
     mean, cosines, sines = injection.fourier_fit(phases, advances, PULSE_ORDER)
     stable = injection.stable_phases(mean, cosines, sines)
     if len(stable) != 2:
@@ -756,7 +763,8 @@ def main():
     window = window_over_temperature(where)
     low, high = window.at("low", where.temp), window.at("high", where.temp)
     cases, band_step, measured, thermal = ring_measurements(where, low, high)
-    fits = {band: fit_band(measured, band, band_step) for band in {case.band for case in cases} | {7}}
+    fits = {7: fit_band(measured, 7, band_step)}
+    fits |= {band: fit_band(measured, band, band_step, fits[7]) for band in {case.band for case in cases} - {7}}
     temperature = fit_temperature(measured, thermal, where.temp)
     pumps = pump_currents(where, sorted({0, 7} | {case.band for case in cases}))
     values = filter_values(where)

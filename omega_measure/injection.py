@@ -25,12 +25,14 @@ def _line(times):
     return start, period
 
 
-def phase_response(edges, pulses, before=4, skip=3, after=4, guard=0.25):
+def phase_response(edges, pulses, before=4, skip=3, after=4, guard=0.25, keep=None):
     """Phase of each pulse in the cycle and the phase advance it caused, both in cycles.
 
     The edges before a pulse and the edges once it has died away are each fitted with a line, and both lines are
     read at the pulse. The phase counts from the last edge before the pulse, and an advance means earlier edges.
-    Edges nearer a pulse than guard cycles, and the skip cycles after it, are left out."""
+    Edges nearer a pulse than guard cycles, and the skip cycles after it, are left out. A pulse with an edge
+    missing around it fails the reading, unless keep is given: then such pulses are dropped, and at least keep
+    pulses must remain."""
     edges, pulses = _times(edges, "edges"), _times(pulses, "pulses")
     period = np.median(np.diff(edges))
     phases, advances = [], []
@@ -42,13 +44,17 @@ def phase_response(edges, pulses, before=4, skip=3, after=4, guard=0.25):
             raise MeasureError(f"pulse {number} at {pulse:.4e} s has {early.size} edges before it and {late.size} "
                                f"after it, {before} and {after} are needed")
         if abs((edges[late[0]] - edges[early[-1]]) / period - (late[0] - early[-1])) > 0.5:
-            raise MeasureError(f"edges are missing around pulse {number} at {pulse:.4e} s")
+            if keep is None:
+                raise MeasureError(f"edges are missing around pulse {number} at {pulse:.4e} s")
+            continue
         start, cycle = _line(edges[early])
         late_start, late_cycle = _line(edges[late])
         position = (pulse - start) / cycle
         shift = (late_start + late_cycle * (position - (late[0] - early[0]))) - pulse
         advances.append(-shift / cycle)
         phases.append(position % 1.0)
+    if keep is not None and len(phases) < keep:
+        raise MeasureError(f"only {len(phases)} of {pulses.size} pulses have every edge around them, {keep} are needed")
     return np.array(phases), np.array(advances)
 
 

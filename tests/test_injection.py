@@ -92,3 +92,14 @@ def test_rotate_moves_the_origin(phase):
     assert fourier_value(mean, *turned, 0.0) == pytest.approx(response(phase), abs=1e-9)
     assert fourier_value(mean, *turned, 0.3) == pytest.approx(response(phase + 0.3), abs=1e-9)
     assert fourier_value(mean, *turned, 0.3) != pytest.approx(response(0.3 - phase), abs=1e-3)
+
+
+def test_pulses_with_missing_edges_can_be_dropped():
+    edges, pulses, expected = ring_with_pulses()
+    gap = np.flatnonzero((edges > pulses[3]) & (edges < pulses[3] + 3.5 * PERIOD))[:2]
+    thinned = np.delete(edges, gap)
+    phases, advances = phase_response(thinned, pulses, keep=12)
+    assert phases.size == 15
+    assert advances == pytest.approx(response(np.delete(expected, 3)), abs=1e-9)
+    with pytest.raises(MeasureError):
+        phase_response(thinned, pulses, keep=16)
