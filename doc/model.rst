@@ -50,13 +50,15 @@ Every figure below is read on transistors at the corner, in this order.
        quadratic in temperature in the model.
    * - ring_core, regulator, band_driver
      - Band 0 at VCTRL_LO and band 7 at both thresholds give the band step as an equal ratio. One more point for
-       each bandwidth case near its expected lock gives a cubic in vctrl for each band used. Band 7's point nearest
+       each bandwidth case near its expected lock gives a cubic in vctrl for each band used. A band with a single point
+       takes band 7's shape, moved to pass through it. Band 7's point nearest
        the middle of the window at the two of -40, 27 and 125 °C that the corner is not at gives the temperature
        terms.
    * - pulse_gen, ring_core
      - 24 pulses from pulse_gen, spaced by seven ring cycles plus a seeded random fraction, hit the free-running ring
        near 800 MHz. Lines fitted through the null edges before each pulse and after it has died away give the phase
-       advance against the pulse centre's phase. The advance has two stable zeros, the two crossings of stage 1. The
+       advance against the pulse centre's phase. A pulse that lands on the crossing can hide a null edge, so
+       such pulses are dropped, and the reading fails if more than a quarter of them are. The advance has two stable zeros, the two crossings of stage 1. The
        one just before a null edge is the watched crossing, and the distance to the null edge is the null
        detector's delay, which match_delay cancels in the product.
    * - regulator
