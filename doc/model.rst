@@ -159,6 +159,10 @@ for the jitter estimate).
      - 2.22
      - 8 (6 stretch)
 
+The same bench was run once at ss_hot and ff_cold (``signoff sim``, 2026-12-22, 11.3 and 13.1 minutes with no jitter
+estimate). The worst bandwidth was 4.60 and 7.69 MHz, the ramps slipped no cycle and made no band step, their largest
+PFD error was 7.8 and 7.0 ps, and the start on the other crossing ended on the watched one at both.
+
 The fit at tt gave the thresholds 0.809 and 1.351 V, a band step of 8.5% (ln ratio 0.0814), -550 ppm/°C of the ring
 at constant vctrl, a regulator with Q 1.11 at 8.12 MHz, a 143 ps pulse whose phase advance reaches 0.37 of a cycle,
 and the other crossing 0.566 of a cycle from the watched one. The null detector fires 221 ps after the watched

@@ -88,7 +88,8 @@ in d_cosim through Verilator. At tt (`signoff sim`, 2026-12-22, 13.0 minutes on 
 | Band steps during the ramp | 0 | at least 1 (pending) |
 | Start on the other crossing of stage 1 ends there unflagged (1 = yes) | 0 | 0 |
 
-The bandwidth misses its row because of the per-band pump units and the regulator's peaking, and the ramp makes no
+A single run at ss_hot and ff_cold gave a bandwidth of 4.60 and 7.69 MHz, no slipped cycle, no band step, a largest
+PFD error of 7.8 and 7.0 ps and no false lock on the other crossing. The bandwidth misses its row because of the per-band pump units and the regulator's peaking, and the ramp makes no
 band step because each band still tunes about 3.5 times between the thresholds. Both are in `doc/failures.rst`.
 
 The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
