@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean
+.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -15,6 +15,9 @@ ring: setup
 
 pushing: setup
 	$(SIGNOFF) sim signoff/omega.toml pushing --corner tt
+
+model: setup
+	$(SIGNOFF) sim signoff/omega.toml model --corner tt
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt

@@ -2,6 +2,8 @@
 
 import dataclasses
 
+import numpy
+
 from omega_measure import bands, edges, raw, settling
 from omega_measure.errors import MeasureError
 from benches import spice
@@ -178,3 +180,28 @@ def frequencies(where, volts):
         if fastest is None:
             fastest = max(point.reading.frequency for point in table.values())
     return [[table[band, index] for index in range(len(volts))] for band in BANDS]
+
+
+# Single points for the model's fit. Each point reads one early window, which is enough for a fit that the model
+# bench checks against its own figures, and far cheaper than the settled grid above.
+POINT_SETTLE = 100e-9
+POINT_WINDOW = 20e-9
+
+
+def point_frequencies(where, points, name="ring", step=STEP, temperatures=None):
+    """Ring frequency in Hz at each (band, vctrl) point, read from CK, at a time step of at most step, and at the
+    corner's temperature unless a temperature (degrees C) is given for each point."""
+    control = []
+    for index, (band, vctrl) in enumerate(points):
+        if temperatures is not None:
+            control.append(f"option temp={temperatures[index]:.2f}")
+        control += spice.band_alters(band, where.vdd)
+        control += [f"alter vcontrol dc={vctrl:.6f}", f"tran {step:.3e} {POINT_SETTLE + POINT_WINDOW:.3e} 0 {step:.3e}",
+                    f"write {name}{index}.raw v(ck)"]
+    spice.run(where, name, bench_body(1.0, spice.enables(spice.band_levels(0))), "\n".join(control))
+    found = []
+    for index, _ in enumerate(points):
+        wave = raw.read(where.folder / f"{name}{index}.raw")
+        found.append(edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, POINT_SETTLE,
+                                     POINT_SETTLE + POINT_WINDOW))
+    return numpy.array(found)
