@@ -159,6 +159,22 @@ Closed loop
 - To shorten CI the injected secant was cut to two steps. At tt it then stopped 2.4 ps short, and the 2 µs run still
   carried 33 aC per REF cycle in its window, so tt missed lock. The secant is back to four steps, which reach 0.35 ps.
 
+Closed loop on the redesigned blocks
+------------------------------------
+
+- The bank, window and pump redesign of Design review, L3, L4 and L6 met the ring and pump rows at every corner
+  (bands of 1.25 to 1.43 times between the thresholds, at least 7.7% overlap, window from the bias at 1.15 to 1.33 V
+  at tt, Icp as vctrl across copies of the filter resistor). The loop bench then no longer locked at tt or ss_hot. It
+  counted 8 in every REF cycle but carried 88 and 93 aC per REF cycle over the window, and the spur at tt was
+  -34.7 dBc. In a pfd bench deck at zero phase error the single pump nets -126 aC a cycle against -63 aC for the
+  per-band units, because the steering gate drive was trimmed against the old sources. The redesign stays out of the
+  main design until the steering drive is re-sized and the loop locks again (first attempt).
+- The regulator's redesign for phase margin (zero capacitor 9 pF, gate mirror at 1/4 of the pass device, 0.3 mA
+  minimum load, 52 to 58 degrees in its stability bench at every corner) and the glide set by a REF-counted duty
+  were run in the loop bench together at ss_hot. The loop carried 90 aC per REF cycle, with 19.5 ps of static error
+  and a spur of -28.2 dBc, where it had locked at -41.1 dBc before. The two changes have not been run in the loop
+  apart, so neither is in the main design yet, and both stay pending (first attempt).
+
 Benches and measurements
 ------------------------
 
