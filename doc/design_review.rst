@@ -168,7 +168,8 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - The per-band pump units compensate Kvco inside a corner but Icp·Kvco spans 5.2 times across the corners.
      - high
      - Icp is a voltage across a res_high_po of the filter resistor's type, and the per-band units go with L3.
-     - Not built yet (the pump redesign and the model's bandwidth runs).
+     - The model bench's bandwidth row, pending at 4.6 to 7.7 MHz. A first pump redesign met the pump rows but the
+       loop did not lock on it (design failures, closed loop on the redesigned blocks), so it is not in the design.
    * - L5
      - The ring bench kick pulls vring above vctrl, the pass device shuts off, and the frequencies are read before
        vring settles.
@@ -181,17 +182,21 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - vctrl_lo at 0.45·VDD sits where the ring gain reaches 6 at ss and -40 °C, so pushing reaches 0.16%/%.
      - high
      - Thresholds from the bias, with the window near 1.1 to 1.25 V.
-     - Not built yet (the window redesign and the pushing bench).
+     - The pushing bench (pushing met at every corner) and the ring bench's largest gain. The window redesign is not in
+       the design yet, and VCTRL_LO at the ss_cold_low crossing still gives a gain of 6.0 (window_low_cold pending).
    * - L7
      - The subthreshold glide current spreads 3.6 times over the corners, and a step took over 395 µs at ss_hot.
      - high
      - The glide rate is set by time, a switched MIM at the REF rate or a REF-counted duty.
-     - Not built yet (glide record).
+     - Not in the design yet. A REF-counted duty glide with its glide bench met both glide rows at tt but missed at
+       ss_hot (800 µs) and ff_cold (0.132%/µs), and has not yet run in the loop on its own.
    * - L8
      - The regulator has 21 to 30° of phase margin with the ring stopped and 38.5 to 40 dB of rejection at 1 MHz.
      - medium
      - A lower fast-path gain and a minimum load of about 0.3 mA.
-     - Not built yet (the stability run and the pushing bench).
+     - The pushing bench (least rejection 38.0 dB at ss_hot, pending). A stability bench and a redesign giving 52 to
+       58° at every corner are not in the design yet, because the loop has not yet run on them alone (design
+       failures, closed loop on the redesigned blocks).
    * - L9
      - A 2 µs run from the pump-off zero cannot show convergence, and the secant's 1 mV point moves the ring by as much
        as the fast-side hold range.

@@ -57,10 +57,10 @@ ratio and the ring's settling) come from the design review. The ring figures com
 | Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
 | Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
 | Closed loop locked (1 = yes) | 1 | 1 | 0 (pending) | 1 | loop |
-| Static phase error at the PFD (ps) | 0.09 | 2.07 | 10.6 | at most 100 | loop |
-| Reference spur on CK (dBc) | -48.7 | -41.1 | -47.1 | at most -35 | loop |
+| Static phase error at the PFD (ps) | 0.09 | 2.07 | 10.5 | at most 100 | loop |
+| Reference spur on CK (dBc) | -48.8 | -41.2 | -46.7 | at most -35 | loop |
 | Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
-| Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 47.0 | below 20 | loop |
+| Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 44.5 | below 20 | loop |
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.078 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 38.0 (pending) | 42.8 | at least 40 | pushing |
 
@@ -101,13 +101,12 @@ and the PFD and pump balanced with FB from -51.1 to +52.0 ps after refd. Togethe
 beyond the range over which the ring was walked (about 76 ps), so that sample gave no value. The pump offset is the
 larger term, and the row is pending.
 
-The loop figures are read over 1 to 2 µs. The ss_hot and ff_cold columns come from the loop bench in a run of
-.ci/run on a clean clone, whose preset secant then took two injected steps (ss_hot reached 1.7 ps and ff_cold 12.2 ps).
-The tt column comes from a loop bench run at tt with four injected steps, the bench's present setting, that ran on to
-3 µs (`signoff sim`), read over the same 1 to 2 µs window with the bench's own measurements. At ff_cold the injected
-ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the loop starts 12 ps off and is
-still settling at 47 aC per cycle. It counts 8 CK cycles in every REF cycle but is not counted as locked, and the row is
-pending.
+The loop figures are read over 1 to 2 µs. All three loop columns come from the loop bench in the run of `.ci/run` on
+a clean clone of 2026-12-22 (commit a3098b1), which also reproduced every ring, pushing, inject, paths and model figure
+given here. Its injected preset secant reached 0.35 ps at tt, 1.7 ps at ss_hot and 12.0 ps at
+ff_cold. At ff_cold the injected ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the
+loop starts 12 ps off and is still settling at 44.5 aC per cycle. It counts 8 CK cycles in every REF cycle but is not
+counted as locked, and the row is pending.
 
 The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`signoff sim`, 2026-12-22). Its 43
 cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
@@ -152,9 +151,11 @@ bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt,
 crossing it is 6.0 and the pushing reaches 0.177%/% by the .ac and 0.137%/% by the ripple transient (crossings document
 under `doc/`).
 
-The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the preset, 9.8 minutes for the 2 µs
-run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
-aims at.
+In that run the loop bench took one core for 30.2 minutes at tt (19.1 minutes to find the preset, 11.2 minutes for
+the 2 µs run), 23.5 minutes at ss_hot (13.7 and 9.7) and 37.0 minutes at ff_cold (25.0 and 12.0). That is over the
+25 minutes a corner that the specification's two loop runs are to take, and those runs are not built yet. The ring
+bench took 19.5, 18.1 and 21.3 minutes and the model bench 12.9, 10.7 and 12.2 minutes. The whole `.ci/run` took
+41 minutes on 8 cores and ended `SIGNOFF OPEN`, with every failure on the pending list.
 
 ## Getting started
 
