@@ -174,6 +174,11 @@ Closed loop on the redesigned blocks
   were run in the loop bench together at ss_hot. The loop carried 90 aC per REF cycle, with 19.5 ps of static error
   and a spur of -28.2 dBc, where it had locked at -41.1 dBc before. The two changes have not been run in the loop
   apart, so neither is in the main design yet, and both stay pending (first attempt).
+- The regulator's redesign was then run in the loop bench alone at ss_hot and gave the same figures (90.1 aC per REF
+  cycle, 19.6 ps, -28.1 dBc), so the regulator moves the loop, not the glide. The model puts the tracking loop's
+  crossover at 4.6 to 7.7 MHz with the present pump, close enough to the regulator's own poles that moving its zero
+  from 2 to 1.5 MHz and raising its minimum load changes the loop. The pump reference of Design review, L4, which
+  brings the crossover to 1 to 2 MHz, should therefore land before the regulator's redesign.
 
 Benches and measurements
 ------------------------
