@@ -182,8 +182,8 @@ def frequencies(where, volts):
     return [[table[band, index] for index in range(len(volts))] for band in BANDS]
 
 
-# Single points for the model's fit. Each point reads one early window, which is enough for a fit that the model
-# bench checks against its own figures, and far cheaper than the settled grid above.
+# Single points for the model's fit, each read in one 20 ns window 100 ns after the start. That is before vring has
+# settled (Design review, L5), so these points keep the few-mV error that the settled grid above reports.
 POINT_SETTLE = 100e-9
 POINT_WINDOW = 20e-9
 
