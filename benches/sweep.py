@@ -24,13 +24,15 @@ def bench_body(band=0):
         "rcontrol control_src vctrl 1k",
         "vinject inject_src 0 0",
         "rinject inject_src inj 100",
+        "vref ref_src 0 0",
+        "rref ref_src ref 50",
     ]
     lines += spice.enables(spice.band_levels(band))
     lines += [
         "xbias vdd 0 enable vbn vbp bias",
         "xreg vdd 0 enable vbn vctrl vring regulator",
         "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
-        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
+        "xband vdd 0 vbn ref fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
         + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " band_driver",
         "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " vbn null cko ring_core",
         "xck vdd 0 cko ck ckb ck_driver",

@@ -9,7 +9,7 @@ xreg vdd vss reg_en vbn vctrl vring regulator
 xwin vdd vss vbn vctrl vctrl_hi vctrl_lo vmid window_comp
 
 * oscillator and band
-xband vdd vss vbn band_fast band0 band1 band2 band3 band4 band5 band6 g0 g1 g2 g3 g4 g5 g6 band_driver
+xband vdd vss vbn ref band_fast band0 band1 band2 band3 band4 band5 band6 g0 g1 g2 g3 g4 g5 g6 band_driver
 xring vdd vss vring inj g0 g1 g2 g3 g4 g5 g6 vbn null cko ring_core
 xck vdd vss cko ck ck_b ck_driver
 
