@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring buffer crossings logic test unit signoff pending lock clean
+.PHONY: setup loop ring glide buffer crossings logic test unit signoff pending lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -12,6 +12,9 @@ loop: setup
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt
+
+glide: setup
+	$(SIGNOFF) sim signoff/omega.toml glide --corner tt
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt

@@ -65,7 +65,9 @@ that it is not built yet.
      - high
      - The glide is set by its frequency rate (0.1%/µs peak), with a fast move to just below the switch threshold and
        a slow ramp through conduction.
-     - Not built yet: the glide record in the ring bench and the model ramp.
+     - The glide bench at every corner records f(t) through one step each way and has own rows on the peak rate
+       (0.1%/µs), the step duration (400 µs) and fast mode (0.5 µs). f(t) is composed from the ring's f(Vg) and the
+       band driver's gate rate. The model ramp is not built yet.
    * - R8
      - The loop cannot settle in 2 µs from a 0.5% preset, and settling fully takes over 95 minutes a corner.
      - high
@@ -175,7 +177,8 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - The subthreshold glide current spreads 3.6 times over the corners, and a step took over 395 µs at ss_hot.
      - high
      - The glide rate is set by time, a switched MIM at the REF rate or a REF-counted duty.
-     - Not built yet (glide record).
+     - The glide current is a strong-inversion mirror gated for half a REF cycle in 16, so its mean does not depend on
+       the reference. The glide bench reports the rate and duration at every corner.
    * - L8
      - The regulator has 21 to 30° of phase margin with the ring stopped and 38.5 to 40 dB of rejection at 1 MHz.
      - medium
@@ -225,7 +228,10 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - high
      - Sub-units with staggered thresholds or a shaped gate rate, a step within 400 µs, and drift tracking that waits
        out the slowest glide.
-     - The logic's glide wait is covered by the logic bench's drift cases. The glide record is not built yet.
+     - The logic's glide wait is covered by the logic bench's drift cases. The gate rate is shaped by its presets,
+       with a fast move to the replica and a uniform gated current through conduction, and the glide bench reports
+       peak rate and duration. With today's 7 to 8% steps no sub-units are needed, and a bank in steps of 19% will
+       need them.
    * - P3
      - ±0.5% of hold range holds only 107 ps of δ, less than a glide at a corner of the same sign needs.
      - high

@@ -43,9 +43,20 @@ ring_core and band_driver
   replica node.
 - Devices of w=0.42 with l of 8 µm or more stop ngspice at ss and 125 °C (negative Pclm). Long devices are l=7.5 µm,
   stacked where needed.
-- The glide currents come from subthreshold mirrors and spread from 1.7 to 6.2 nA over the corners, so glide meets its
-  rate and time only at tt (0.031%/µs and over 395 µs for a step out at ss_hot, 0.113%/µs at ff_cold). A slow current
-  that holds over the corners is still to be designed.
+- The glide currents came from subthreshold mirrors and spread from 1.7 to 6.2 nA over the corners, so glide met its
+  rate and time only at tt (0.031%/µs and over 395 µs for a step out at ss_hot, 0.113%/µs at ff_cold). The glide is
+  now a strong-inversion source or sink gated for the low half of one REF cycle in 16.
+- The first gated source passed its bias through a PMOS, which cannot pull the source gate below about 1 V, while the
+  bias diode sits at 0.54 V. The gate rate came out at 0.13 mV/µs instead of 1.6. The pass device is now an NMOS.
+- Switching the sink's gate onto a shared 0.5 pF bias pulled the bias down by tens of millivolts at every pulse, so the
+  sink's current fell 2.4 times when its diode grew by a third. Each driver now has its own bias diode, and the sink's
+  bias has 2 pF.
+- A bank-switch replica at 0.5 µA/µm put the up preset at 0.62 V, and its follower's tail still pushed 60 mV/µs into
+  the start of the conduction window. The replica runs at 50 nA/µm.
+- The down preset, a 2 µm diode at a tenth of its replica, swept the gate from 1.8 to 1.2 V in about 2 µs. The ring
+  still moves 0.4% above the window at VCTRL_HI, so the glide down peaked at 0.16%/µs (tt). The diode is now two
+  7.5 µm devices at a twentieth of the replica. A series limiter from the sink bias did not work, because the preset
+  node sits too high for its source.
 - Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
   start from the operating point with a kick on stage 1.
 
