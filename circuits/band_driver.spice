@@ -50,15 +50,13 @@ XM14 dnsupply bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XM15 g g presetmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; with XM16 a twentieth of the preset replica, stops above the conduction window
 XM16 presetmid g stop vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; stacked, long so the preset moves the ring's tail under 0.1%/us
 XM17 stop bn presetdown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; enable switch for the preset diode
-XM18 g dngate dnmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; with XM19 an eighth of the XM22 and XM23 diode, sets the glide down rate
-XM19 dnmid dngate dnsupply vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; stacked, l over 7.5 um stops ngspice at ss_hot
-XM20 dngate pulseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; holds the sink off between pulses
-XM21 dngate pulse dnbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; passes the bias during a pulse
+XM18 g dngate dnsupply vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; a twelfth of XM21, sets the glide down rate, single because a stack's floating middle node pumps charge into g at 125 C
+XM19 dngate pulseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; holds the sink off between pulses
+XM20 dngate pulse dnbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1  ; passes the bias during a pulse
 
 * glide down bias
-XM22 dnbias dnbias dnbiasmid vss sky130_fd_pr__nfet_01v8 w=3.36 l=6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1  ; diode stack, 1 uA, eight times XM18 and XM19
-XM23 dnbiasmid dnbias vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1  ; same as XM22
-XM24 dnbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  ; a tenth of the 10 uA diode
+XM21 dnbias dnbias vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=7.5 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 nf=1  ; diode, 1 uA, twelve times XM18
+XM22 dnbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  ; a tenth of the 10 uA diode
 XC2 dnbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF, holds the bias within about 15 mV while the sink gate charges from it
 
 * ramp capacitor

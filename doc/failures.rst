@@ -48,9 +48,9 @@ ring_core and band_driver
   now a strong-inversion source or sink gated for the low half of one REF cycle in 16.
 - The first gated source passed its bias through a PMOS, which cannot pull the source gate below about 1 V, while the
   bias diode sits at 0.54 V. The gate rate came out at 0.13 mV/µs instead of 1.6. The pass device is now an NMOS.
-- Switching the sink's gate onto a shared 0.5 pF bias pulled the bias down by tens of millivolts at every pulse, so the
-  sink's current fell 2.4 times when its diode grew by a third. Each driver now has its own bias diode, and the sink's
-  bias has 2 pF.
+- The first sink was a stack of two 6 µm devices. Its middle node floats between pulses, and the gate's swing kicked it
+  from -0.3 to 2.6 V at ss_hot, so it pumped charge into the ramp and the glide down stalled at 0.84 V. At tt the rate
+  changed 2.4 times for a third more diode width. The sink is now one 7.5 µm device, and its bias has 2 pF.
 - A bank-switch replica at 0.5 µA/µm put the up preset at 0.62 V, and its follower's tail still pushed 60 mV/µs into
   the start of the conduction window. The replica runs at 50 nA/µm.
 - The down preset, a 2 µm diode at a tenth of its replica, swept the gate from 1.8 to 1.2 V in about 2 µs. The ring
