@@ -57,6 +57,11 @@ ring_core and band_driver
   still moves 0.4% above the window at VCTRL_HI, so the glide down peaked at 0.16%/µs (tt). The diode is now two
   7.5 µm devices at a twentieth of the replica. A series limiter from the sink bias did not work, because the preset
   node sits too high for its source.
+- The gated source and sink take their 1 µA from the bias reference through a long NMOS, and the glide rate follows
+  it over the corners. At ss_hot the sink runs at about 0.65 mV/µs against 1.33 at tt, and the down preset stops near
+  1.2 V, so the step back from band 4 to 3 took 800 µs (glide bench, schematic). At ff_cold the current is about 1.7 times
+  the tt value and the peak rate reached 0.13%/µs. Deriving the on current from a
+  switched MIM at the REF rate, and a down replica that tracks the window's top at the high flag, are the next steps.
 - Early sweeps that started with uic never settled, because the detector's tail gate sits on a 10 µA diode. The benches
   start from the operating point with a kick on stage 1.
 

@@ -80,6 +80,54 @@ The loop bench takes one core for 24 minutes at ss_hot (13.9 minutes to find the
 run) and about 31 minutes at tt (19.9 and 11.0 minutes). That is well over the 12 minutes a corner that the plan
 aims at.
 
+## Band glide
+
+In glide mode a band step moves one bank unit's gate in two parts. A fast preset takes the gate to just below where
+the switch starts to conduct (an NMOS follower from a replica of the bank switch, when the unit switches in) or to just
+above the conduction window (a diode to a replica, when it switches out). A gated current then carries the gate
+through conduction at a rate set by time. Every gate driver has its own source and sink, each a long device mirrored
+from a 1 µA diode, and its gate is switched onto the diode only while a shared pulse is high. The pulse is the low half
+of one REF cycle in 16, from a TSPC divide-by-16 on REF, so the mean current is a 32nd of the on current whatever the
+reference frequency. Against the 2.5 pF ramp MIM the gate moves at about 1.25 mV/µs at tt, and no subthreshold current
+sets the rate.
+
+We switch the mirror device's gate rather than its drain or source. The charge that its channel takes when it turns on
+goes back to the same terminals when it turns off, so only the conducted current reaches the ramp. A drain switch would
+instead dump its node's charge, about 1 fC against a 0.6 fC pulse. Each driver has its own bias diode and decoupling
+MIM, so the pulses on the other units' gates do not kick it.
+
+| Figure (schematic, glide bench) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Peak frequency rate, step from band 3 to 4 (%/µs) | 0.090 | 0.094 | 0.129 (pending) | at most 0.1 |
+| Peak frequency rate, step from band 4 to 3 (%/µs) | 0.068 | 0.040 | 0.132 (pending) | at most 0.1 |
+| Step duration, band 3 to 4 (µs) | 245 | 389 | 150 | at most 400 |
+| Step duration, band 4 to 3 (µs) | 319 | 800 (pending) | 177 | at most 400 |
+| Size of the step (%) | 8.2 and 7.2 | 8.9 and 8.0 | 7.1 and 6.2 | |
+| Fast mode, gate within 0.1 V of its rail (µs) | 0.079 | 0.101 | 0.062 | at most 0.5 |
+
+The tt column comes from `signoff sim signoff/omega.toml glide --corner tt` on 2026-12-22, and the other two from the
+same command at ss_hot and ff_cold. At ss_hot the sink moves the gate at about 0.65 mV/µs, half its tt rate, and the down preset stops near
+1.2 V, 0.1 V above the conduction window, so the step back to band 3 takes 800 µs and the duration row is pending. At ff_cold the same currents are about 1.7
+times the tt values, so the peak rate reaches 0.13%/µs and the rate row is pending. The gated current spreads about 2.1 times over the
+corners because it follows the bias reference, and with the conduction window's shape and the presets' tails that is
+more than the two rows leave room for.
+
+The glide bench cannot simulate a 400 µs glide on the ring, so it composes f(t) from two quasi-static parts. Short ring
+runs read the ring frequency at a grid of voltages on the moving unit's gate (25 mV steps through the conduction window),
+with the other units at their rails and vctrl held at the window flag that calls the step (VCTRL_LO for a step to the
+slower band, VCTRL_HI for a step back). Short transients of the band driver alone, with the three bank switches of
+every line and their wire as load and REF at 100 MHz, read the gate's mean rate over one whole count period from each of
+a grid of start voltages. Integrating dV over the rate gives the gate's V(t) and so f(t). The peak rate is the largest
+change of ln f between adjacent grid points over the time the gate took between them, and a step is done when ln f
+stays within 1% of the step from its final value. A run takes about 9 minutes a corner.
+
+The gate rate does not depend on the unit. The frequency rate is that gate rate times d ln f/dVg, which grows with the
+unit's share of the ring's load. At tt the steepest point is 0.69 per volt for the 8.2% step from band 3 to 4. If the
+bank is resized to steps of about 19%, d ln f/dVg roughly doubles, so the gate rate must halve (the XM12 and XM22
+diodes in the gate driver) and the step then needs about 500 µs. That bank therefore needs its units split into
+sub-units with staggered thresholds, and the glide bench must be rerun at every corner. The preset replicas (vthlow and
+vthhigh) must be rechecked if the switch widths change.
+
 ## Getting started
 
 The project needs ngspice 45, Python 3.11 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, Verilator 5 and
@@ -93,7 +141,7 @@ make loop     # installs the Python package, then runs the closed transistor loo
 make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
+`make ring` runs the ring bench at the typical corner, `make glide` the glide bench, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
 corners over the machine's cores.
 
 ## How the loop bench runs
@@ -119,7 +167,7 @@ piecewise-linear CK waveform over whole REF periods.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `glide`, `loop`, `logic`) |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic and the datasheet |
