@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean model
+.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean model glide
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -18,6 +18,9 @@ pushing: setup
 
 model: setup
 	$(SIGNOFF) sim signoff/omega.toml model --corner tt
+
+glide: setup
+	$(SIGNOFF) sim signoff/omega.toml glide --corner tt
 
 buffer:
 	$(SIGNOFF) sim signoff/omega.toml buffer --corner tt

@@ -55,7 +55,7 @@ def deck(where, band, vctrl, rises=(), inject=False, regulated=True):
     lines += spice.enables(spice.band_levels(band))
     lines += ref_source(rises) + rail(vctrl, regulated) + [
         "xbias vdd 0 enable vbn vbp bias",
-        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
+        "xband vdd 0 vbn ref fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
         + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " band_driver",
         "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(spice.BAND_LINES))
         + " vbn null cko ring_core",

@@ -61,6 +61,8 @@ def body(where, band, vctrl, ripple=None, sign=1):
         f"vcontrol control_src 0 {vctrl:.6f}",
         "rcontrol control_src vctrl 1k",
         "rinject inj 0 100",
+        "vref ref_src 0 0",
+        "rref ref_src ref 50",
     ]
     for line, up, down in ties(band):
         lines += [f"rbandup{line} vdd band{line} {up:.0e}", f"rbanddown{line} band{line} 0 {down:.0e}"]
@@ -68,7 +70,7 @@ def body(where, band, vctrl, ripple=None, sign=1):
         "xbias vdd 0 enable vbn vbp bias",
         "xreg vdd 0 enable vbn vctrl vring regulator",
         "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
-        "xband vdd 0 vbn fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
+        "xband vdd 0 vbn ref fast " + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " "
         + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " band_driver",
         "xring vdd 0 vring inj " + " ".join(f"g{line}" for line in range(spice.BAND_LINES)) + " vbn null cko ring_core",
         "xck vdd 0 cko ck ckb ck_driver",
