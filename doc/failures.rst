@@ -197,8 +197,8 @@ Closed loop on the redesigned blocks
   brings the crossover to 1 to 2 MHz, should therefore land before the regulator's redesign.
 - The glide redesign alone in the loop bench kept every loop row that is met today: tt locked with 0.49 ps and
   -47.1 dBc, ss_hot locked with 2.10 ps and -41.2 dBc, and ff_cold gave 7.1 ps, -37.8 dBc and 3.87 mW, still unlocked
-  as before (77 aC per REF cycle). Its spur at ff_cold is 9 dB worse than without it, and it lands after a whole CI run
-  on it.
+  as before (77 aC per REF cycle). Its spur at ff_cold is 9 dB worse than without it. It is now in the main
+  design, with the band driver's REF input fed from a 50 ohm REF source in every bench that holds it.
 - A second pump attempt widened the NOR pull-downs that turn off the DN switch from 1 to 2 µm, which brought the net
   charge at zero phase error from -116 to +8.5 aC at tt (side deck of the pfd bench). The loop then locked at tt with
   2.7 aC per REF cycle, but its spur was -33.0 dBc, and at ss_hot one REF cycle in the window counted 9 (spur
