@@ -348,7 +348,11 @@ def injection_response(where, band, vctrl, frequency):
     for start in starts:
         points += [f"{start:.6e} 0", f"{start + PULSE_EDGE:.6e} {where.vdd}", f"{start + 2e-9:.6e} {where.vdd}",
                    f"{start + 2e-9 + PULSE_EDGE:.6e} 0"]
-    body = sweep.bench_body(1.0, spice.enables(spice.band_levels(band))).replace("vinject inject_src 0 0\nrinject inject_src inj 100", "\n".join([
+    body = sweep.bench_body(1.0, spice.enables(spice.band_levels(band)))
+    quiet_ref = "vref ref_src 0 0\nrref ref_src ref 50\n"
+    if quiet_ref not in body:
+        raise spice.SimulationError("the ring bench body no longer has the quiet REF source that the pulses replace")
+    body = body.replace(quiet_ref, "").replace("vinject inject_src 0 0\nrinject inject_src inj 100", "\n".join([
         f"vref ref_src 0 pwl({' '.join(points)})",
         "rref ref_src ref 50",
         instance("xpulse", "pulse_gen", {"vdd": "vdd", "vss": "0", "ref": "ref", "en": "enable", "inj": "inj",
