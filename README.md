@@ -312,6 +312,23 @@ cycles at each of -30, -10, 10 and 30 ps between refd and FB, gives the PFD erro
 zero, which is where the tracking loop settles. δ is the distance from the null to the phase at which the PFD error
 equals that pump offset, so it holds the path mismatch, the pulse centre and the pump offset together.
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its row must
+fail under the patch and pass without it.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `ck_driver_swapped_output` | NMOS and PMOS widths swapped in the CK_B output inverter | buffer bench, duty_cycle |
+| `pump_sink_reference_halved` | the pump's main I0 sink at half width, its replica at full width | pump bench, pump_mismatch (72.7 to 74.7% at the three corners) |
+| `ref_lost_cleared_by_fb` | the REF domain's clear of ref_lost taken from the FB edge | logic bench, logic_bench |
+
+The pump fault also moves the model. The model bench measures UP and DN from the same netlist, so the fitted pump
+sinks 2.04 µA against 4.43 µA of UP in band 0. At tt the ramp's largest excursion at the PFD grows from 5.9 to
+107.2 ps and the bandwidth falls from 6.03 to 5.14 MHz (`signoff sim signoff/omega.toml model --corner tt` on the
+project and on a patched copy, 2026-12-22, model fitted to the schematic). The row ramp_excursion (150 ps) still
+passes, and its stretch row (75 ps) fails.
+
 ## Layout of the repository
 
 | Folder | Contents |
