@@ -321,6 +321,14 @@ def pump_at(pumps, band, vctrl):
     return float(numpy.interp(vctrl, volts, up)), float(numpy.interp(vctrl, volts, down))
 
 
+def band_pump(pumps, band, vctrl):
+    """UP and DN current of a band, read where it was swept and linear between bands 0 and 7 otherwise."""
+    if band in pumps:
+        return pump_at(pumps, band, vctrl)
+    (up0, down0), (up7, down7) = pump_at(pumps, 0, vctrl), pump_at(pumps, 7, vctrl)
+    return up0 + (up7 - up0) * band / 7, down0 + (down7 - down0) * band / 7
+
+
 def filter_values(where):
     """R, C1 and C2 of the loop filter at the corner, from a short .ac of the block alone."""
     body = "\n".join([
@@ -355,8 +363,12 @@ def injection_response(where, band, vctrl, frequency):
                                          "ref_c": "ref_c"}),
         "cload_refc ref_c 0 10f",
     ]))
-    if "xpulse" not in body:
-        raise spice.SimulationError("the ring bench body no longer has the injection source that the pulse replaces")
+    # The band driver's REF input shares the pulse source, as in the product.
+    quiet_reference = "vref ref_src 0 0\nrref ref_src ref 50\n"
+    if "xpulse" not in body or quiet_reference not in body:
+        raise spice.SimulationError("the ring bench body no longer has the injection and REF sources that the pulse "
+                                    "replaces")
+    body = body.replace(quiet_reference, "")
     body = body.replace("vcontrol control_src 0 1.0", f"vcontrol control_src 0 {vctrl:.6f}")
     body = body.replace("xreg vdd 0 enable vbn vctrl vring regulator",
                         "xreg vdd 0 enable vbn vctrl vring_out regulator\nvmeter vring_out vring 0")
@@ -601,25 +613,49 @@ def write_bus(path, ctrl):
     path.write_text("\n".join(lines) + "\n")
 
 
-def logic_body(fit, temperature, injection, window, pumps, values, regulator, fref, library, temperatures, shift):
+def reference_delay(injection):
+    """REF to the PFD's REF input. FB reaches the PFD through the adc_bridge's delay, so REF waits for it as well
+    as for the pulse centre."""
+    return GATE_DELAY + (injection.width + BRIDGE_EDGE) / 2 + BRIDGE_EDGE
+
+
+def logic_body(fit, temperature, injection, window, pumps, values, regulator, fref, library, temperatures, shift,
+               preset=None, ring_options=None):
     """The loop at fref with the logic in d_cosim: REF, FB and the comparator flags in, enables and band out. The
     ring state turns once a divided cycle (ratio 8), so the time step follows FB rather than the ring. REF is high
     for one pulse width, so that REF itself is the injection pulse and adds no events of its own; the logic and the
-    PFD use its rising edge only."""
+    PFD use its rising edge only.
+
+    A preset (band, vctrl) starts the filter and vring at that vctrl, makes it the level that HOLD pulls to, and
+    keeps the ring on that band with the pump currents read there, so that a run with the band override on starts
+    tracking from the preset itself. ring_options are further parameters of the ring model."""
     glide = GLIDE_RATE / fit.band_step
     fast = 1 / FAST_TIME
     vmid = window.at("vmid", temperatures[0])
     low = window.coefficients("low", temperature.reference)
     high = window.coefficients("high", temperature.reference)
     (up0, down0), (up7, down7) = pump_at(pumps, 0, vmid), pump_at(pumps, 7, vmid)
-    # FB reaches the PFD through the adc_bridge's delay, so REF waits for it as well as for the pulse centre
-    delay = GATE_DELAY + (injection.width + BRIDGE_EDGE) / 2 + BRIDGE_EDGE
+    pump = (f"({up0:.6e}+{(up7 - up0) / 7:.6e}*v(band))*v(up_level)"
+            f"-({down0:.6e}+{(down7 - down0) / 7:.6e}*v(band))*v(down_level)")
+    band_lines = [
+        "btarget target 0 v=" + "+".join(f"v(line{line})" for line in range(7)),
+        f"bglide 0 band i=({fast:.4e}*v(fast_level)+{glide:.4e}*(1-v(fast_level)))*tanh((v(target)-v(band))/0.02)",
+        "cglide band 0 1",
+        ".ic v(band)=0",
+    ]
+    if preset is not None:
+        band, vmid = preset
+        up, down = band_pump(pumps, band, vmid)
+        pump = f"{up:.6e}*v(up_level)-{down:.6e}*v(down_level)"
+        band_lines = [f"vband band 0 {band}"]
+    delay = reference_delay(injection)
     inputs = " ".join(LOGIC_INPUTS)
     outputs = " ".join(LOGIC_OUTPUTS)
     dtemp = f"(v(temperature)-{temperature.reference:.2f})"
     return "\n".join([
         "* ring behind the regulator",
         *ring_line(fit, temperature, injection, RATIO),
+        *([f"+ {ring_options}"] if ring_options else []),
         "nring vring band temperature inj shift fb_out ring_fit",
         *regulator_lines(regulator, vmid),
         f"vtemperature temperature 0 pwl({temperatures[1]})",
@@ -646,36 +682,35 @@ def logic_body(fit, temperature, injection, window, pumps, values, regulator, fr
         *pfd_lines("refd", "fb"),
         "acontrols [up dn track_en hold band_fast inj_en] [up_level down_level track_level hold_level fast_level"
         " inj_level] to_level",
-        f"bpump 0 vctrl i=v(track_level)*(({up0:.6e}+{(up7 - up0) / 7:.6e}*v(band))*v(up_level)"
-        f"-({down0:.6e}+{(down7 - down0) / 7:.6e}*v(band))*v(down_level))",
+        f"bpump 0 vctrl i=v(track_level)*({pump})",
         f"bhold 0 vctrl i=v(hold_level)*({vmid:.6f}-v(vctrl))/{HOLD_RESISTANCE:.1f}",
         *filter_lines(values, vmid),
         "* band lines and their glide",
         "alines [" + " ".join(f"band{line}" for line in range(7)) + "] ["
         + " ".join(f"line{line}" for line in range(7)) + "] to_level",
-        "btarget target 0 v=" + "+".join(f"v(line{line})" for line in range(7)),
-        f"bglide 0 band i=({fast:.4e}*v(fast_level)+{glide:.4e}*(1-v(fast_level)))*tanh((v(target)-v(band))/0.02)",
-        "cglide band 0 1",
-        ".ic v(band)=0",
+        *band_lines,
         f"bshift shift 0 v={shift:.6f}*v(inj_level)",
     ])
 
 
-def logic_run(where, osdi, library, name, fref, stop, ctrl, body_arguments, temperatures, shift=0.0):
+def logic_run(where, osdi, library, name, fref, stop, ctrl, body_arguments, temperatures, shift=0.0, preset=None,
+              delay=0.0, vectors="v(vctrl)", steps=20, ring_options=None):
+    """One run of the loop with the logic, returning its event record. REF's edges fall on whole periods plus
+    delay, the time step is at most a REF period over steps, and vectors are written to NAME.raw."""
     folder = where.folder
     period = 1 / fref
-    rising = period * numpy.arange(1, int(stop / period) + 1)
-    write_clock(folder / "reference.txt", rising, body_arguments[2].width)
+    rising = period * numpy.arange(1, int(stop / period) + 1) + delay
+    write_clock(folder / "reference.txt", rising[rising <= stop], body_arguments[2].width)
     write_bus(folder / "bus.txt", ctrl)
-    body = logic_body(*body_arguments, fref, library, temperatures, shift)
-    step = period / 20
+    body = logic_body(*body_arguments, fref, library, temperatures, shift, preset, ring_options)
+    step = period / steps
     watched = "fb refd ref inj_en track_en hold band_fast hi lo " + " ".join(f"band{line}" for line in range(7))
     control = "\n".join([
         f"pre_osdi {osdi}",
-        "save v(vctrl)",
+        f"save {vectors}",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
         f"eprvcd {watched} > {name}.vcd",
-        f"write {name}.raw v(vctrl)",
+        f"write {name}.raw {vectors}",
     ])
     spice.run(where, name, body, control, minutes=10, transistors=False)
     return ramp.read_vcd(folder / f"{name}.vcd")
@@ -751,15 +786,54 @@ def injection_point(cases, fits):
     return min(chosen, key=distance)
 
 
+def band_fit(fits, band):
+    """The fit of a band, or band 7's moved by the bank's equal steps for a band that was not measured."""
+    if band in fits:
+        return fits[band]
+    shape = fits[7]
+    offset = (7 - band) * shape.band_step
+    coefficients = (shape.coefficients[0] + offset,) + tuple(shape.coefficients[1:])
+    return RingFit(band, shape.center, coefficients, shape.low, shape.high, shape.band_step)
+
+
 def nearest_band(fit, vctrl, target):
     return min(range(BANDS), key=lambda band: abs(fit.log_frequency(vctrl, band) - numpy.log(target)))
 
 
-def main():
-    where = spice.corner()
-    started = time.monotonic()
+@dataclasses.dataclass(frozen=True)
+class Fitted:
+    """Every block measured at the corner and the model's parts fitted from them."""
+    window: Window
+    low: float
+    high: float
+    cases: list
+    band_step: float
+    measured: dict
+    thermal: dict
+    fits: dict
+    temperature: Temperature
+    pumps: dict
+    values: tuple
+    point: Case
+    point_vctrl: float
+    pulse: Injection
+    vring: float
+    ring_current: float
+    natural: float
+    quality: float
+    follow: float
 
-    # blocks on transistors
+    @property
+    def regulator(self):
+        return self.natural, self.quality
+
+    def arguments(self, band=7):
+        """The fitted parts in the order that logic_body takes them."""
+        return (self.fits[band], self.temperature, self.pulse, self.window, self.pumps, self.values, self.regulator)
+
+
+def measure_and_fit(where):
+    """The blocks on transistors at the corner, and the model fitted to them."""
     window = window_over_temperature(where)
     low, high = window.at("low", where.temp), window.at("high", where.temp)
     cases, band_step, measured, thermal = ring_measurements(where, low, high)
@@ -772,7 +846,21 @@ def main():
     point_vctrl = fits[point.band].lock(RATIO * point.fref)
     pulse, vring, ring_current = injection_response(where, point.band, point_vctrl, RATIO * point.fref)
     natural, quality, follow = regulator_response(where, point_vctrl, vring, ring_current)
-    regulator = (natural, quality)
+    return Fitted(window, low, high, cases, band_step, measured, thermal, fits, temperature, pumps, values, point,
+                  point_vctrl, pulse, vring, ring_current, natural, quality, follow)
+
+
+def main():
+    where = spice.corner()
+    started = time.monotonic()
+
+    # blocks on transistors
+    fitted = measure_and_fit(where)
+    window, low, high, cases = fitted.window, fitted.low, fitted.high, fitted.cases
+    band_step, measured, thermal, fits = fitted.band_step, fitted.measured, fitted.thermal, fitted.fits
+    temperature, pumps, values, regulator = fitted.temperature, fitted.pumps, fitted.values, fitted.regulator
+    point, point_vctrl, pulse = fitted.point, fitted.point_vctrl, fitted.pulse
+    natural, quality, follow, ring_current = fitted.natural, fitted.quality, fitted.follow, fitted.ring_current
     measure_minutes = (time.monotonic() - started) / 60
 
     # tracking bandwidth, injection off
@@ -806,7 +894,7 @@ def main():
     # temperature ramp and the other crossing, logic in the loop
     began = time.monotonic()
     library = build_logic(where)
-    arguments = (fits[7], temperature, pulse, window, pumps, values, regulator)
+    arguments = fitted.arguments()
     ramps = {fref: ramp_run(where, osdi, library, fref, arguments) for fref in FREFS}
     for fref, result in ramps.items():
         for key, value in result.items():
