@@ -204,6 +204,20 @@ Closed loop on the redesigned blocks
   2.7 aC per REF cycle, but its spur was -33.0 dBc, and at ss_hot one REF cycle in the window counted 9 (spur
   -42.0 dBc, 0.3 aC). The redesign stays out of the design (second attempt).
 
+Model against transistors
+-------------------------
+
+- The first step comparison at tt agreed within 18.4% with injection off and missed with injection on at 26.1%. Both
+  sides follow the 80 ps step within one REF cycle, but the deck then holds FB 11 to 13 ps after refd and the model
+  8 to 9 ps before it, with the ring 0.16% below 8 × REF on both. Run at exactly 8 × REF, the model holds FB 16 ps
+  before refd, so its REF delay, set by the pulse's nominal centre and the bridge delays, does not put refd on the
+  phase where its own injected ring rests. It also carries none of the deck's REF-path and null-detector offset
+  (Design review, L1). The fix is to read the injected ring's resting error on the model and on transistors at the
+  fit's point and to set the model's REF delay from the two, and model_agreement stays pending until then (first
+  attempt).
+- The merge that gave the band driver a REF input also put a second REF source into the model bench's injection
+  deck, and ngspice stopped on it. The pulse source now drives the band driver's REF input as well, as in the product.
+
 Benches and measurements
 ------------------------
 

@@ -119,6 +119,48 @@ Random jitter
   from the ring's impulse sensitivity function and the .noise of ring, regulator and pump, described in the jitter
   document, and never a figure from these noiseless transients.
 
+Settling run
+------------
+
+The settling run closes the loop on the model with the logic in d_cosim, as the ramp does, and shows lock from a
+preset with a phase error (``benches/settle.py``). The logic is written with START and the band override on the loop
+bench's preset band, and every CONFIG field keeps its reset value, so injection comes on only after four good windows
+of 64 REF cycles and a settle time of 128 REF cycles (Design review, P4 and L13). In this run the band stays on the
+preset and HOLD pulls vctrl to the preset rather than to vmid, so that tracking starts from the preset itself once
+the override has skipped the search. The preset vctrl is where the fitted ring runs at 8 × REF, and REF is placed
+300 ps ahead of FB. Short runs up to the start of tracking correct vctrl for the model's own frequency (see the limits
+below) and move REF until the error at the start is within 5 ps of 300 ps.
+
+From the first REF edge with INJ_EN high the run is cut into windows of 64 REF cycles. A pair of successive windows
+passes when
+
+- every REF cycle of both windows holds 8 ring cycles (the model's ring edges are spread evenly between FB edges),
+- the mean charge into the filter is below 20 aC per REF cycle, read from the voltages on C1 and C2 because the pump
+  is the only current into the filter once HOLD is off,
+- and the magnitude of the mean PFD error grows by no more than 0.25 ps from the first window to the second.
+
+``settle_locked`` is 1 when the last pair passes and INJ_EN never fell after it rose. ``settle_time_us`` runs from
+the start of tracking to the end of the first pair after which every pair passes. The run is 3500 REF cycles long
+and is doubled, at most twice, until its last pair passes.
+
+Step comparison with the transistors
+------------------------------------
+
+The model is held to the transistors on the response of the PFD error (FB less refd at each REF edge) to a REF phase
+step, once with injection off and once with injection on (Design review, S3). The transistor side is the whole deck
+of the loop bench (``benches.loop.deck``). Both sides start free-running at the same ring frequency, the deck at the
+loop's free-running vctrl and the model where it runs at the frequency read in that deck's free-running run. The step
+is the phase error at which tracking (and injection in the second case) switches on, half a REF period before a refd
+edge. That is the same as a step in lock, because the filter starts at rest and the ring at 8 × REF. The step is
+200 ps with injection off. With injection on it is 80 ps, since a start beyond about 90 ps can capture the other
+crossing of stage 1 (Design review, P4).
+
+The agreement of a case is the largest difference between the two errors, each divided by the step, over the REF
+cycles compared, in percent. ``step_agreement_pct`` is the worse of the two cases. For example, errors of 100 and
+110 ps after a 200 ps step differ by 5%. With injection on 20 REF cycles are compared. With injection off the window
+is 1.5 times the cycles that the model takes to stay within 5% of the step, at least 30 and at most 60, which keeps
+the transistor run between 0.5 and 0.8 µs.
+
 Results
 -------
 
@@ -173,6 +215,53 @@ the thresholds. No flag is raised, so drift tracking never steps the band, and t
 tracking loop alone. Started on the other crossing, the ring leaves it within 0.15 µs and ends on the watched one
 with no loss of lock flagged.
 
+The settling run and the step comparison were run once at tt through ``signoff sim``, on 2026-12-22, with
+``benches/settle.py`` as a bench of its own on the loop bench's cells. It fitted the model (4.7 minutes), found its own
+start on the schematic deck (band 4, 778.9 MHz at the model's vctrl of 1.0850 V and 798.69 MHz at 1.0976 V after
+one correction, 3.8 minutes), and ran both parts in 10.1 minutes. The settling figures come from the model and the
+step figures from the model and the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 25
+
+   * - Figure
+     - tt
+     - Limit
+   * - Settling run, locked (model)
+     - 1
+     - 1
+   * - Start error at the start of tracking (ps, model)
+     - 302.3
+     - 300 ± 5
+   * - Injection on after the start of tracking (µs, model)
+     - 4.52
+     -
+   * - Settling time from the start of tracking (µs, model)
+     - 19.25
+     -
+   * - Pump charge over the last two windows (aC per REF cycle, model)
+     - 3.95
+     - 20
+   * - PFD error in the last window, and its growth (ps, model)
+     - 0.38, -0.04
+     - growth at most 0.25
+   * - Step agreement, injection off, 200 ps over 60 REF cycles (%)
+     - 18.44
+     - 20
+   * - Step agreement, injection on, 80 ps over 20 REF cycles (%)
+     - 26.13
+     - 20 (pending)
+   * - Run time of the settling run and of the step comparison (minutes)
+     - 0.34, 9.75
+     -
+
+With injection off the deck's error peaks at 232 ps three REF cycles after the step and the model's at 243 ps after
+four, and they fall through 124 and 118 ps at cycle 10. The deck's tail is slower, and the largest difference is 37 ps at cycle 19. With injection on both
+sides pull the edge in within one REF cycle (21.6 and 7.5 ps at the first edge), but the deck then holds FB 11 to
+13 ps after refd and the model 8 to 9 ps before it. That static difference is the whole miss (design failures,
+model against transistors).
+
 Limits of the model
 -------------------
 
@@ -182,3 +271,8 @@ Limits of the model
 - The glide is the budget's rate, not a measured f(t) of the band driver.
 - The phase response is measured near 800 MHz and used at 560 MHz as well, scaled only by the ring period.
 - The regulator is fitted with the ring as a resistor at its mean current, not its incremental resistance.
+- The ring state turns once an FB cycle, and at the 20 steps a REF period of the ramp the trapezoidal rule runs it
+  about 0.6% slow, which the loop takes up as about 3 mV more vctrl. The settling run and the step comparison take
+  100 steps a REF period and correct vctrl for what is left.
+- The model puts refd exactly at the pulse centre, so it carries none of the transistors' REF-path and null-detector
+  offset, and its injected ring settles on a different static error.
