@@ -215,6 +215,13 @@ Model against transistors
   (Design review, L1). The fix is to read the injected ring's resting error on the model and on transistors at the
   fit's point and to set the model's REF delay from the two, and model_agreement stays pending until then (first
   attempt).
+- At ss_hot the same comparison gave 131.9% with injection off and 38.6% with injection on. The start was 0.28%
+  above 8 × REF, and the model pulled that frequency error in with 347 ps of peak phase error against the deck's
+  221 ps, and much more slowly. The model fits band 0 at ss_hot 14 mV away from where the deck runs at the same
+  frequency (1.0445 against 1.0587 V), so its gain and pump current are read at the wrong point. The ring is fitted
+  from the ring and regulator alone, and the whole deck loads the ring more. The fix is to fit f(vctrl) over the
+  window from the deck's own ring, or to read it at the loop's preset, and to run the comparison from the loop
+  bench's preset, which is within 0.05% of 8 × REF (first attempt).
 - The merge that gave the band driver a REF input also put a second REF source into the model bench's injection
   deck, and ngspice stopped on it. The pulse source now drives the band driver's REF input as well, as in the product.
 

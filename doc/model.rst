@@ -215,52 +215,73 @@ the thresholds. No flag is raised, so drift tracking never steps the band, and t
 tracking loop alone. Started on the other crossing, the ring leaves it within 0.15 µs and ends on the watched one
 with no loss of lock flagged.
 
-The settling run and the step comparison were run once at tt through ``signoff sim``, on 2026-12-22, with
-``benches/settle.py`` as a bench of its own on the loop bench's cells. It fitted the model (4.7 minutes), found its own
-start on the schematic deck (band 4, 778.9 MHz at the model's vctrl of 1.0850 V and 798.69 MHz at 1.0976 V after
-one correction, 3.8 minutes), and ran both parts in 10.1 minutes. The settling figures come from the model and the
-step figures from the model and the schematic.
+The settling run and the step comparison were run once at tt and once at ss_hot through ``signoff sim``, on
+2026-12-22, with ``benches/settle.py`` as a bench of its own on the loop bench's cells. That module fits the model
+(4.7 and 5.1 minutes) and finds its own start on the schematic deck in two free-running runs (3.8 and 3.7 minutes).
+At tt the deck ran band 4 at 778.9 MHz at the model's vctrl of 1.0850 V and at 798.69 MHz at 1.0976 V after one
+correction. At ss_hot it ran band 0 at 778.8 MHz at 1.0424 V and at 802.26 MHz at 1.0587 V. The settling figures
+come from the model and the step figures from the model and the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 15 25
+   :widths: 55 12 12 21
 
    * - Figure
      - tt
+     - ss_hot
      - Limit
    * - Settling run, locked (model)
      - 1
      - 1
+     - 1
    * - Start error at the start of tracking (ps, model)
      - 302.3
+     - 302.1
      - 300 ± 5
    * - Injection on after the start of tracking (µs, model)
+     - 4.52
      - 4.52
      -
    * - Settling time from the start of tracking (µs, model)
      - 19.25
+     - 26.29
      -
    * - Pump charge over the last two windows (aC per REF cycle, model)
      - 3.95
+     - 15.40
      - 20
-   * - PFD error in the last window, and its growth (ps, model)
-     - 0.38, -0.04
-     - growth at most 0.25
+   * - PFD error in the last window (ps, model)
+     - 0.38
+     - 3.01
+     -
+   * - Growth of that error from the window before (ps, model)
+     - -0.04
+     - -0.28
+     - 0.25
    * - Step agreement, injection off, 200 ps over 60 REF cycles (%)
      - 18.44
-     - 20
+     - 131.92
+     - 20 (pending)
    * - Step agreement, injection on, 80 ps over 20 REF cycles (%)
      - 26.13
+     - 38.62
      - 20 (pending)
    * - Run time of the settling run and of the step comparison (minutes)
      - 0.34, 9.75
+     - 0.35, 8.08
      -
 
-With injection off the deck's error peaks at 232 ps three REF cycles after the step and the model's at 243 ps after
-four, and they fall through 124 and 118 ps at cycle 10. The deck's tail is slower, and the largest difference is 37 ps at cycle 19. With injection on both
-sides pull the edge in within one REF cycle (21.6 and 7.5 ps at the first edge), but the deck then holds FB 11 to
-13 ps after refd and the model 8 to 9 ps before it. That static difference is the whole miss (design failures,
-model against transistors).
+At tt, with injection off, the deck's error peaks at 232 ps three REF cycles after the step and the model's at 243 ps
+after four, and they fall through 124 and 118 ps at cycle 10. The deck's tail is slower, and the largest difference
+is 37 ps at cycle 19. With injection on both sides pull the edge in within one REF cycle (21.6 and 7.5 ps at the
+first edge), but the deck then holds FB 11 to 13 ps after refd and the model 8 to 9 ps before it. That static
+difference is the whole miss.
+
+At ss_hot the start was 0.28% above 8 × REF, so with injection off the response is mostly the pull-in of that
+frequency error. The deck's error swings to -221 ps at cycle 16 and settles near -60 ps, while the model's swings to
+-347 ps at cycle 24 and is still at -197 ps after 60 cycles. The model's tracking loop is therefore much slower than
+the deck's at ss_hot. With injection on the deck holds FB 9 to 12 ps before refd at the end and the model 40 ps
+before it (design failures, model against transistors).
 
 Limits of the model
 -------------------
