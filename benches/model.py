@@ -367,12 +367,8 @@ def injection_response(where, band, vctrl, frequency):
                                          "ref_c": "ref_c"}),
         "cload_refc ref_c 0 10f",
     ]))
-    # The band driver's REF input shares the pulse source, as in the product.
-    quiet_reference = "vref ref_src 0 0\nrref ref_src ref 50\n"
-    if "xpulse" not in body or quiet_reference not in body:
-        raise spice.SimulationError("the ring bench body no longer has the injection and REF sources that the pulse "
-                                    "replaces")
-    body = body.replace(quiet_reference, "")
+    if "xpulse" not in body:
+        raise spice.SimulationError("the ring bench body no longer has the injection source that the pulse replaces")
     body = body.replace("vcontrol control_src 0 1.0", f"vcontrol control_src 0 {vctrl:.6f}")
     body = body.replace("xreg vdd 0 enable vbn vctrl vring regulator",
                         "xreg vdd 0 enable vbn vctrl vring_out regulator\nvmeter vring_out vring 0")
