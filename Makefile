@@ -2,13 +2,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop ring pushing buffer crossings logic test unit signoff pending lock clean model glide
+.PHONY: setup loop loop-runs loop-full ring pushing buffer crossings logic test unit signoff pending lock clean model glide
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 loop: setup
 	$(SIGNOFF) sim signoff/omega.toml loop --corner tt
+
+# Outside CI: the specification's loop runs, and the full transistor run from a 90 ps phase error, at every corner
+# and both REF ends
+LOOP_JOBS ?= 2
+loop-runs: setup
+	$(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_runs --corner tt,ss_hot,ff_cold --at fref=70e6,100e6 \
+		-j $(LOOP_JOBS) --out build/loop-runs
+
+loop-full: setup
+	OMEGA_LOOP=full $(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_runs --corner tt,ss_hot,ff_cold \
+		--at fref=70e6,100e6 -j $(LOOP_JOBS) --out build/loop-full
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt

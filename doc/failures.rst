@@ -175,6 +175,29 @@ Closed loop
 - To shorten CI the injected secant was cut to two steps. At tt it then stopped 2.4 ps short, and the 2 µs run still
   carried 33 aC per REF cycle in its window, so tt missed lock. The secant is back to four steps, which reach 0.35 ps.
 
+- The ten-cycle runs first read REF cycles 2 to 12 after the switch-on, and the bracket read the last 4 of 15. With
+  the pump off and vctrl fixed, the PFD error still rose by 0.1 to 0.5 ps a REF cycle at the end of those runs (from
+  -6.5 to +2.2 ps over 100 ns at ss_hot), because the regulator follows the injector's current over some 50 ns. A
+  zero read in one window then left the runs at the zero several ps off in the other. The bracket and the ten-cycle
+  runs now read the same ten cycles, from the fifth REF cycle after the switch-on.
+- The ten-cycle runs show that at tt the pump's net charge runs against the PFD error near the zero. From the zero
+  plus 0.5 mV the injected ring sat 4.3 ps early and the pump still added 24.2 aC per REF cycle, and from the zero
+  less 0.5 mV it sat 4.3 ps late and the pump took 23.5 aC, where the pump's 7.23 µA and the bracket's -8.64 ps/mV
+  call for about 31 aC the other way. vctrl moved away from the zero in both runs. At ss_hot both runs restore, within
+  1.1 times of the bracket. The 2 µs run could not show this, because injection holds the phase while 24 aC a cycle
+  moves vctrl by only 0.1 mV in 2 µs. The likely cause is the pump's steering charge, which nets tens of aC a cycle
+  at zero phase error (pfd bench deck, see below) and changes with the order of the UP and DN edges by more than
+  Icp times a few ps. At 70 MHz the run below the zero changes the charge by only -3.4 aC where +90 aC is expected.
+  The specification's runs therefore do not show lock at tt, and they stay outside CI (make loop-runs) until the
+  steering drive is re-sized, while the CI loop bench's 2 µs run still locks there (loop runs, `signoff sim` at tt,
+  2026-12-22, schematic).
+- At ff_cold and 100 MHz the injected error falls by only about 8 ps a mV, from +12.6 ps at the free-running vctrl to
+  +4.3 ps 1 mV above it, so the zero lies some 1.7 mV away. In 0.2 mV steps that is more points than fit in
+  25 minutes (each injected run takes about 3 minutes there), and the bracket stops without a sign change. The run at
+  the best point carries -75 aC per REF cycle at +4.75 ps of error, which is again against the error's sign. At
+  70 MHz the bracket is found, but the run at the zero carries 35 aC per REF cycle and the run above it pushes the
+  wrong way. ff_cold stays unlocked at both REF ends.
+
 Closed loop on the redesigned blocks
 ------------------------------------
 

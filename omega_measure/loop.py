@@ -74,9 +74,16 @@ def pfd_error_ps(ref_edges, fb_edges):
     return float(np.mean(error)) * 1e12
 
 
-def counts_per_cycle(ref_edges, out_edges):
+def counts_per_cycle(ref_edges, out_edges, cycles=None):
+    """Output edges in each REF cycle, over the first cycles cycles when given, which must all be there."""
     ref = _edges(ref_edges, "ref")
     out = _edges(out_edges, "out")
+    if cycles is not None:
+        if ref.size < cycles + 1:
+            raise MeasureError(f"{max(ref.size - 1, 0)} whole REF cycles, {cycles} needed")
+        ref = ref[:cycles + 1]
+        if out.size == 0 or out[-1] < ref[-2]:
+            raise MeasureError("the output edges stop before the last REF cycle")
     bounds = np.searchsorted(out, ref, side="left")
     return [int(count) for count in np.diff(bounds)]
 

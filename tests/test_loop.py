@@ -103,6 +103,23 @@ def test_locked_needs_counts():
     assert counts_per_cycle(REF, []) == [0] * (REF.size - 1)
 
 
+def test_counts_over_ten_cycles():
+    out = out_edges()
+    assert counts_per_cycle(REF, out, 10) == [8] * 10
+    out = np.delete(out, 75)
+    assert counts_per_cycle(REF, out, 10) == [8] * 9 + [7]
+    assert counts_per_cycle(REF[10:], out, 8) == [8] * 8
+
+
+def test_counts_over_ten_cycles_need_them_all():
+    with pytest.raises(MeasureError):
+        counts_per_cycle(REF[:10], out_edges(), 10)
+    with pytest.raises(MeasureError):
+        counts_per_cycle(REF, out_edges()[:60], 10)
+    with pytest.raises(MeasureError):
+        counts_per_cycle(REF, [], 10)
+
+
 # charge per cycle
 def test_charge_of_dc_current():
     time = uneven_time(200e-9, 5000, 11)

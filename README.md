@@ -275,6 +275,93 @@ below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift ove
 The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
 piecewise-linear CK waveform over whole REF periods.
 
+## The specification's loop runs
+
+`make loop-runs` runs `benches/loop_runs.py` at every corner and both REF ends (REF from `SIGNOFF_FREF`), outside CI.
+It holds the specification's two runs, a bracketed zero and ten REF cycles on transistors at it and 0.5 mV either
+side, and at 100 MHz the settling run on the fitted model and the phase-step comparison with the model (model
+document). They are not yet CI's loop bench, because at tt the pump pushes vctrl away from the zero, and the lock row
+that the preset and 2 µs run meets there would then fail (design failures, closed loop).
+
+The free-running part of the preset runs on the ring and regulator alone (bias, regulator, window comparator, band
+driver, ring core and CK driver with their loads, as in the ring bench). Bands 0 and 7 at one vctrl pick the band, and
+a secant on vctrl brings the ring to 8 × REF within 0.05%, read 250 ns after the start. One free-running run of the
+whole deck at that vctrl then gives the edges from which every later run is scheduled. The ring sits still at the
+operating point and the regulator takes some 200 ns to settle once it oscillates, so every run of the whole deck lets
+the ring run free for 200 ns and switches injection on (and tracking, where it is used) half a REF period before a
+reference edge that is placed against a feedback edge. The feedback edges of that free-running run are moved by the
+ring's gain for a run at another vctrl, because the ring drifts by some 300 ps a mV before the switch-on.
+
+The loop runs then bracket the zero on the whole deck, with injection on and the pump off so that vctrl stays put. They
+step vctrl by at most 0.2 mV until two neighbouring points change the sign of the mean PFD error with a restoring
+slope (the error falls as vctrl rises), both on the watched crossing of stage 1, which is taken as an error below a
+quarter of a ring period. They try at most five points, to stay within 25 minutes a corner. The zero is the line
+through those two points. Every run reads the same ten REF cycles,
+five REF cycles after the switch-on, because the regulator takes some 50 ns to follow the injector's current and the
+PFD error drifts by a few ps meanwhile.
+
+Three runs of the whole deck with pump and injection on follow, from the zero and from 0.5 mV either side. A short
+operating point of the pump alone, with UP or DN held and vctrl held at the zero, gives the pump current. The current
+times the bracket's slope times the offset is the mean charge per REF cycle that each offset run should add to the run
+at the zero. `locked` is 1 only when all three runs count 8 CK cycles in every one of their ten REF cycles, the mean
+pump charge at the zero is below 20 aC per REF cycle, and each offset run moves vctrl back toward the zero with a
+change of charge within 2 times of the expected one. Static phase error, spur, power and pump charge are read in the
+run at the zero. The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral
+of the piecewise-linear CK waveform over the ten REF cycles. Where no bracket is found, the run at the zero starts
+from the watched point of least error, the offset runs are left out and `locked` is 0.
+
+| Figure | Meaning |
+|---|---|
+| `bracket_low_vctrl_v`, `bracket_high_vctrl_v` and their `_error_ps` | the two points of the bracket |
+| `bracket_slope_ps_per_mv`, `bracket_slope_ac_per_mv` | the slope between them, as PFD error and as pump charge per REF cycle |
+| `zero_vctrl_v` | the zero, from which the three runs start |
+| `plus_charge_ac`, `minus_charge_ac` | mean pump charge per REF cycle of the runs 0.5 mV above and below the zero |
+| `plus_expected_ac`, `minus_expected_ac` | the charge expected from the bracket's slope |
+| `locked`, `static_phase_ps`, `ref_spur_dbc`, `power_mw`, `pump_charge_ac` | the loop figures, named as the loop rows name them |
+| `ring_preset_minutes`, `bracket_minutes`, `zero_run_minutes`, `plus_run_minutes`, `minus_run_minutes` | run times |
+
+`make loop-full` runs the longer check at every corner and both REF ends. It sets `OMEGA_LOOP=full`,
+finds the same preset and then runs 2 µs of the whole deck from 90 ps of phase error with injection and tracking on
+from the switch-on, and reads the last 1 µs. A start error of 300 ps captured the other crossing of stage 1 in 4 of 10
+runs of the path bench, so the full run starts well inside a quarter of a ring period.
+
+The figures below come from the ten-cycle runs on the schematic, one `signoff sim ... --corner C --at fref=F -j 1`
+for each corner and REF end on 2026-12-22, made with the same code before it moved from the `loop` bench name to
+`loop_runs`, on a machine that was busy on most of its cores. Static phase error, spur, power and pump charge are read over the ten REF
+cycles of the run at the bracketed zero. The expected charge of an offset run is the charge at the zero plus the pump
+current times the bracket's slope times the offset, and the run restores when its charge pulls vctrl back and its
+change from the zero is within 2 times of the expected change.
+
+| Figure | REF | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band | 100 MHz | 3 | 0 | 7 |
+| | 70 MHz | 7 | 4 | 7 |
+| Bracket, V at ps | 100 MHz | 1.06134 at +1.08, 1.06152 at -0.48 | 1.05704 at +0.40, 1.05724 at -1.45 | none in six points, +12.56 ps at 1.06293 V falling to +4.29 ps at 1.06393 V |
+| | 70 MHz | 1.03765 at +0.87, 1.03785 at -2.43 | 1.04353 at +0.64, 1.04368 at -1.29 | 0.92685 at +0.29, 0.92705 at -3.83 |
+| Bracket slope (ps/mV) | 100 MHz | -8.64 | -9.27 | about -8 |
+| | 70 MHz | -16.52 | -13.34 | -20.61 |
+| Pump current (µA) | 100 MHz | 7.23 | 4.41 | |
+| | 70 MHz | 10.93 | 7.87 | 11.62 |
+| Charge at the zero (aC per REF cycle) | 100 MHz | +18.52 | -6.02 | -74.97 at +4.75 ps |
+| | 70 MHz | +7.81 | -13.66 | +34.99 |
+| Charge at +0.5 mV, found and expected (aC) | 100 MHz | +24.20, -12.71 | -28.09, -26.45 | |
+| | 70 MHz | -39.32, -82.51 | -68.65, -66.17 | +20.55, -84.71 |
+| Charge at -0.5 mV, found and expected (aC) | 100 MHz | -23.48, +49.75 | +15.79, +14.40 | |
+| | 70 MHz | +4.38, +98.12 | +29.52, +38.85 | +235.14, +154.68 |
+| Locked (1 = yes) | 100 MHz | 0 | 1 | 0 |
+| | 70 MHz | 0 | 1 | 0 |
+| Static phase error (ps) | 70 MHz | 0.17 | 1.04 | 1.32 |
+| Reference spur (dBc) | 70 MHz | -42.88 | -33.63 | -51.10 |
+| Power (mW) | 70 MHz | 2.92 | 2.65 | 2.94 |
+| Bench minutes | 100 MHz | 21.3 | 17.2 | 28.8 |
+| | 70 MHz | 22.2 | 24.5 | 23.2 |
+
+At tt the pump's net charge runs against the PFD error near the zero. At 100 MHz both offset runs push vctrl further
+away, and at 70 MHz the run below the zero changes the charge by -3.4 aC where +90 aC is expected, so tt misses lock
+at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run at the zero carries 35 aC per REF cycle
+and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
+-33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
+
 ## How the injection benches run
 
 The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
