@@ -205,13 +205,17 @@ a loop run at every corner. Where the last column says not built yet, the item s
        as the fast-side hold range.
      - high
      - Bracket the zero in steps of at most 0.2 mV, and judge the closed run on two windows.
-     - Not built yet. The loop bench still uses its four-step secant.
+     - The loop runs (``make loop-runs``, outside CI) bracket the zero in steps of at most 0.2 mV with a restoring
+       slope on the watched crossing, and print both points and the slope. The CI loop bench still uses its four-step
+       secant, because at tt the ten-cycle runs do not restore. The full run's two windows are not built yet.
    * - L10
      - The transistor loop takes 31 to over 45 minutes a corner.
      - high
      - The specification's two runs judge the loop rows: a settling run on the behavioural oscillator and ten REF
        cycles on transistors.
-     - Not built yet. The loop bench prints its run times.
+     - Both runs are built in ``make loop-runs`` and print their run times (17 to 29 minutes a corner and REF end on a
+       loaded machine for the transistor part, and about 15 more for the model fit, the settling run and the step
+       comparison). They are not yet the CI loop bench (L9), and the full run is ``make loop-full``.
    * - L11
      - The spur measurement reads about 1 dB high on sharp edges, because resampling at 64 points a period folds
        harmonics 63 and 65 onto the sidebands.
@@ -226,7 +230,8 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Lock is shown at 100 MHz only.
      - high
      - The loop rows also run at 70 MHz, as own rows.
-     - The paths bench: 20 fixed-seed mismatch samples at tt of ring, pulse_gen, match_delay, divider, retime,
+     - The loop runs take REF from ``SIGNOFF_FREF`` and ran at 70 MHz at every corner (loop_70_rows pending). The paths
+       bench: 20 fixed-seed mismatch samples at tt of ring, pulse_gen, match_delay, divider, retime,
        PFD and pump, each giving δ from the null to where the pump balances, held to 56 ps. In the schematic run of 2026-12-22 δ was 0.9 to 131.8 ps in 19 samples, 11 beyond 56 ps,
        and seed 3 balanced beyond the walk (pending). The pump offset reached ±52 ps.
    * - L13
@@ -260,10 +265,11 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Starting the settling run with injection on and a 300 ps error can capture the other crossing, on every CI run.
      - medium to high
      - The settling run starts with injection off and lets the logic enable it.
-     - Not built yet (settling run).
+     - The settling run on the fitted model (``make loop-runs``) starts with injection off and locks at tt and
+       ss_hot. The full run of ``make loop-full`` starts with injection on from 90 ps.
    * - P5
      - Ten cycles from the zero-charge preset cannot show the sign of the correction.
      - medium
      - Two more ten-cycle runs 0.5 mV above and below the zero, each with a restoring pump charge within 2 times of
        the bracket's slope.
-     - Not built yet (ten-cycle runs).
+     - The loop runs. At tt both offset runs push vctrl away from the zero (design failures, closed loop).
