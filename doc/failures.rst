@@ -127,6 +127,46 @@ pulse_gen, match_delay, divider and retime
   resistor and capacitor corners rather than the ring, so the fraction also changes with the corner and the REF end
   (inject bench). The fix is the delay line of ring-stage copies with a bank unit copy on each band line (Design
   review, P1), which is not built yet.
+- The first copy-timed pulse started at the pass gate and ended when one stage copy's node tripped a VDD inverter
+  with a weak hvt pull-up. That inverter took 200 ps on the slow copy edge and the pulse was 426 ps at tt. Both
+  edges now come from copies: an early node with several copies in parallel and a line node with one, each sensed
+  by the same inverters, so the fixed gate delays cancel.
+- Gates on VDD that read a 0 to vring signal are ratioed against a PMOS whose gate only reaches vring. At ff_cold
+  and 70 MHz (vring 0.925 V, 0.97 V below VDD) such a pull-up held the AND on and the pulse lasted 9.5 ns, and in a
+  NOR the contention stretched the falling edge by 110 to 185 ps. The sense and the two inverters after it now run
+  on vring, and each edge crosses to VDD through a node precharged while REF is low and pulled down by an NMOS
+  whose gate is at vring, so no PMOS has to turn off from a vring-level gate.
+- With 2 µm pull-downs in that level shift the precharged node took about 200 ps to fall at ss_hot and the pulse
+  was a 1.4 V runt. The pull-downs are 4 µm and the node drives only the two small NORs.
+- With the NOR driving the injector gate directly, the slow NOR edges ate the pulse at ss_hot: 48 ps at the
+  injector and 36 ps on ref_c, against 110 ps at the NOR. Two inverters now drive each gate, and the NOR's series
+  pull-ups are sized so that its rising edge is as fast as its falling one. tt and ss_hot then agreed within 6%.
+- The first REF-path copy was started from a ring-like edge made by two stage copies. Its own crossing came 84 to
+  92 ps ahead of the ring's at ss_hot in band 0, because the pulse passes sense, level shift, NOR and drivers that
+  the tap did not. The ring copy in match_delay is now started from the early path's sense output (ref_s), which
+  shares those gate delays, and its injector copy is driven by ref_c, a second NOR and driver pair.
+- Stage copies with ring-like inputs (two copies in a row on each path) put the pulse 2 ns after the REF edge at
+  ss_hot, as long as the inject bench's REF high time, for no gain in tracking once the level shift and drivers
+  were fixed. Each path has one copy stage behind a driver on vring.
+- With the 3 µm injector and a pulse of 7% of the period, injection held 151 ps on each side at tt and 100 MHz,
+  against 200 ps. The injector in ring_core and its copy in match_delay are now 4 µm.
+- In the inject bench at tt (schematic, signoff sim of 2026-12-23) the pulse is 7.99% of the period at 100 MHz and
+  6.65% at 70 MHz, so the fraction still falls by about a sixth from band 4 near 1.10 V to band 7 near 1.03 V. The
+  REF path is 25.4 ps (100 MHz) and 45.5 ps (70 MHz) late against the ring's null. The copy crossing is pulled onto
+  the pulse as the ring's is (β is 1.03), so the offset comes from the copy's own response under the pulse and not
+  from its start time. Both stay pending.
+- The inject bench started its sweep 290 ps before the free-running crossing, the old delay from REF to the pulse
+  centre. The copy-timed pulse centre lies 0.9 to 1.1 ns after REF, so at ss_hot and 100 MHz the sweep began about
+  800 ps from the null, too few pulses landed near it and the run stopped. The bench now measures that delay in a
+  short run with one REF edge before the sweeps (not yet rerun, and on the redesign only).
+- The first copy-timed pulse_gen took its enable at the pass gate after the REF buffer, as the RC design did, so
+  with injection off ref_s and ref_c stopped and match_delay gave no refd edge. The loop bench at tt and ss_hot
+  (signoff sim, 2026-12-23) stopped in its free-running run for that reason. The enable now acts only on the pulse's
+  own NAND and inverter, and a copy NAND held enabled drives ref_c. A short schematic run at tt with en low showed
+  refd on every REF edge and no pulse on inj. The loop bench was not rerun.
+- The copy-timed pulse_gen and match_delay above are kept out of the main design (first attempt), because the REF
+  path's offset row, met by the RC design (10.6 ps worst), would miss at 25 to 51 ps, and the loop has not yet run on
+  them.
 
 pfd, charge_pump and loop_filter
 --------------------------------
