@@ -266,6 +266,39 @@ Closed loop on the redesigned blocks
   charge at zero phase error from -116 to +8.5 aC at tt (side deck of the pfd bench). The loop then locked at tt with
   2.7 aC per REF cycle, but its spur was -33.0 dBc, and at ss_hot one REF cycle in the window counted 9 (spur
   -42.0 dBc, 0.3 aC). The redesign stays out of the design (second attempt).
+- The third attempt traced both. In the second attempt's tt run, vctrl moved by only 0.29 mV peak to peak within a
+  REF cycle, for about 0.1 ns while the pump switched, and the seven CK periods between pulses were equal within
+  1 ps at 1247 ps, while the period that held the pulse was 1271 ps. The ring was running 0.24% fast and the
+  injection retarded it by 22 ps at every pulse, which is the spur, so neither pump ripple, C2 nor the window
+  comparator set it. With injection on and the pump off, the ring at the vctrl that runs free at 8 × REF put FB
+  12.8 ps after refd at tt (band 2, 1.2145 V) and 4.8 ps at ss_hot (band 0, 1.1489 V), so the PFD balanced only on a
+  detuned ring. The REF path's edge shaper had been matched to the ring at its old band and vring. Its slow node is
+  now set by a 20 kΩ resistor instead of 6.8 kΩ (XR1 in match_delay), which brings that offset to +0.9 ps at tt,
+  -2.0 ps at ss_hot and +11.6 ps at ff_cold (band 4, 1.2306 V). In side runs at tt, 11.3 kΩ gave +7.8 ps, and
+  39 fF instead of 10 fF on refd gave -17.4 ps.
+- The count of 9 at ss_hot was no slip. A CK edge sat 0.0 to 0.2 ps after the REF edge and drifted across it in one
+  cycle, which put two edges in that cycle and none was lost. Counted from a boundary halfway between CK edges
+  (a count kept with the redesign, since the main design's loop runs never put a CK edge on the REF edge), the second
+  attempt's runs count 8 in every cycle at both corners.
+- With both fixes the loop bench gave a spur of -49.15 dBc at tt, with 3.53 ps of static error and 4.00 mW, but the
+  pump carried 66.5 aC per REF cycle and vctrl drifted by 0.255 mV over the window, so tt is not locked. At ss_hot
+  the start with 300 ps of phase error was not pulled in for about 40 REF cycles (PFD error near +500 ps from 0.3 to
+  0.5 µs), the pump raised vctrl by 3 mV meanwhile, and over the window the loop carried 79.1 aC per REF cycle with
+  17.97 ps of static error and -35.85 dBc. A 5 µs run of the tt deck shows why tt does not settle. From 1 µs on
+  the DN pulse grows from 0.5 to 10 ps wider than UP, yet the pump nets +50 to +125 aC per REF cycle, vctrl climbs by
+  0.6 mV and the spur worsens to -37.1 dBc between 4.75 and 5 µs. Taking 6 aC for each ps of UP against DN, the
+  pump's net charge at equal widths grows from about 25 to 130 aC a cycle between 1 and 5 µs as the ring detunes,
+  far above the +8.5 aC of the side deck with ideal edges, and the loop has no restoring force left. Its cause is
+  not found yet. The second attempt's 2.7 aC at tt was the mean of a charge that passed through zero in the window,
+  not a settled lock. At ff_cold the loop bench gave 82.4 aC per REF cycle, 0.07 ps and 4.67 mW, and a spur of
+  -34.71 dBc, since refd there is still 11.6 ps ahead of FB with the ring at the null. The pfd and pump benches,
+  rerun at every corner, still meet their rows (overlap 244.7, 326.8 and 191.8 ps, mismatch at most 0.126%, leakage
+  at most 0.014 nA). The model bench at tt gives 2.685 MHz of bandwidth (1.61 to 1.79 MHz at 70 MHz, 2.38 to
+  2.69 MHz at 100 MHz), one band step over the ramp at 70 MHz and none at 100 MHz, and a 244.6 ps excursion during
+  that step, where it gave 6.1 ps before the redesign. The redesign stays out of the design after this third attempt, and
+  tuning_split and pump_reference stay pending with these figures. Both the loop bench and the ten-cycle runs read the
+  pump charge from the filter capacitors, so any other current into vctrl (for example through the regulator's input
+  pair, whose vring moves with the injection) counts as pump charge; that path has not been checked yet.
 
 Model against transistors
 -------------------------
