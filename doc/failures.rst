@@ -278,7 +278,7 @@ Closed loop on the redesigned blocks
   39 fF instead of 10 fF on refd gave -17.4 ps.
 - The count of 9 at ss_hot was no slip. A CK edge sat 0.0 to 0.2 ps after the REF edge and drifted across it in one
   cycle, which put two edges in that cycle and none was lost. Counted from a boundary halfway between CK edges
-  (a count kept with the redesign, since the main design's loop runs never put a CK edge on the REF edge), the second
+  (a count kept with the redesign, since every REF cycle of the main design's loop runs counted 8 as it is), the second
   attempt's runs count 8 in every cycle at both corners.
 - With both fixes the loop bench gave a spur of -49.15 dBc at tt, with 3.53 ps of static error and 4.00 mW, but the
   pump carried 66.5 aC per REF cycle and vctrl drifted by 0.255 mV over the window, so tt is not locked. At ss_hot
