@@ -237,6 +237,12 @@ Closed loop
   the best point carries -75 aC per REF cycle at +4.75 ps of error, which is again against the error's sign. At
   70 MHz the bracket is found, but the run at the zero carries 35 aC per REF cycle and the run above it pushes the
   wrong way. ff_cold stays unlocked at both REF ends.
+- The same three starts at tt and 100 MHz were run again with the pump left off (a side run of the loop runs' deck,
+  2026-12-23). Over the same ten REF cycles the filter then takes only -1.3, -1.9 and -1.5 aC per REF cycle at the
+  zero and 0.5 mV above and below it, with PFD errors of -0.01, -4.40 and +4.17 ps. So the 18 to 24 aC of the runs
+  with the pump on come from the pump and not from other currents into vctrl. At the zero the pump's charge per cycle
+  also climbs through the ten cycles (+5 to +48 aC, alternating from one cycle to the next), which points at the
+  pump's own start once TRACK_EN rises together with injection.
 
 Closed loop on the redesigned blocks
 ------------------------------------
@@ -297,8 +303,9 @@ Closed loop on the redesigned blocks
   2.69 MHz at 100 MHz), one band step over the ramp at 70 MHz and none at 100 MHz, and a 244.6 ps excursion during
   that step, where it gave 6.1 ps before the redesign. The redesign stays out of the design after this third attempt, and
   tuning_split and pump_reference stay pending with these figures. Both the loop bench and the ten-cycle runs read the
-  pump charge from the filter capacitors, so any other current into vctrl (for example through the regulator's input
-  pair, whose vring moves with the injection) counts as pump charge; that path has not been checked yet.
+  pump charge from the filter capacitors, so any other current into vctrl would count as pump charge. On the main
+  design at tt a run with the pump off put only -1.3 to -1.9 aC per REF cycle into the filter (closed loop, above),
+  and on the redesign that has not been checked.
 
 Model against transistors
 -------------------------
