@@ -362,6 +362,12 @@ at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run a
 and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
 -33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
 
+`make loop-runs` at tt and 100 MHz (`signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-23)
+gave the same transistor figures and took 20.0 minutes for them, 4.8 minutes for the model fit, 0.3 minutes for the
+settling run and 8.3 minutes for the step comparison. The settling run on the model locked 17.97 µs after tracking
+started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
+injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
+
 ## How the injection benches run
 
 The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
