@@ -119,7 +119,9 @@ that it is not built yet.
      - high
      - A second transistor run with injection off and a reference phase step, with its PFD error and vctrl response
        held to the same 20% agreement.
-     - Not built yet: comes with the model.
+     - The step comparison in the settle module runs a 200 ps step with injection off and an 80 ps step with it on,
+       on the whole deck and on the model, and prints the worse agreement. At tt from the loop runs' preset it gave
+       25.78% off and 23.91% on (model_agreement pending). It runs in ``make loop-runs``, not in CI.
    * - S4
      - No random term is budgeted for the matched paths. 25 ps of random offset gives δ = 64 ps and -33.8 dBc, while
        every nominal run passes.
