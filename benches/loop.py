@@ -43,10 +43,9 @@ def filter_node():
     return found[1].lower()
 
 
-def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
+def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None, period=1 / FREF):
     """The whole IP at one corner. Injection and tracking stay off until their times, or for good when None."""
     vdd = "{vdd}"
-    period = 1 / FREF
     lines = spice.supply() + [
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
         "rref ref_src ref 50",

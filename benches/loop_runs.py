@@ -3,7 +3,6 @@ either side, and at 100 MHz the settling run on the fitted model and the phase-s
 
 import math
 import os
-import re
 import sys
 import time
 
@@ -11,7 +10,7 @@ import numpy
 
 from omega_measure import bracket, edges, loop, raw
 from omega_measure.errors import MeasureError
-from benches import settle, spice, sweep
+from benches import loop as loop_bench, settle, spice, sweep
 
 
 def reference_frequency():
@@ -32,7 +31,6 @@ RATIO = 8
 STEP = 25e-12
 REF_START = 5e-9
 SWITCH_ON = 200e-9
-FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
 
 # free-running preset on the ring and regulator
 SETTLE = 250e-9
@@ -59,45 +57,8 @@ RUN = 2e-6
 WINDOW = 1e-6
 
 
-def filter_capacitors():
-    names = re.findall(r"(?im)^(xc[12]_\w+)\s", FILTER.read_text())
-    if not names:
-        raise spice.SimulationError("loop_filter holds no xc1_*/xc2_* capacitors to read the pump charge from")
-    return [f"@c.xdut.xlf.{name.lower()}.c1[i]" for name in names]
-
-
-def filter_node():
-    """The node between the filter resistor and C1, which .ic presets with vctrl."""
-    found = re.search(r"(?im)^xc1_\w+\s+(\S+)\s", FILTER.read_text())
-    return found[1].lower()
-
-
 def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
-    """The whole IP at one corner. Injection and tracking stay off until their times, or for good when None."""
-    vdd = "{vdd}"
-    lines = spice.supply() + [
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
-        "rref ref_src ref 50",
-    ]
-    lines += spice.enables({"bias_en": 1, "reg_en": 1, "hold": 0, "band_fast": 1} | spice.band_levels(band))
-    for name, start in (("inj_en", inject_at), ("track_en", track_at)):
-        if start is None:
-            lines += spice.driven(name, 0)
-        else:
-            lines += spice.driven(name, f"pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {vdd})")
-    lines += [
-        "xdut vdd 0 ref bias_en reg_en hold track_en inj_en band_fast "
-        + " ".join(f"band{line}" for line in range(spice.BAND_LINES)) + " ck ck_b fb vctrl_hi vctrl_lo omega_clock",
-        "* next-stage loads",
-        "cload_ck ck 0 100f",
-        "cload_ckb ck_b 0 100f",
-        "cload_fb fb 0 5f",
-        "cload_hi vctrl_hi 0 5f",
-        "cload_lo vctrl_lo 0 5f",
-        f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.{filter_node()})={vctrl:.6f}",
-    ]
-    lines.append(spice.ring_kick("xdut.xring", vctrl))
-    return "\n".join(lines)
+    return loop_bench.deck(where, band, vctrl, ref_delay, inject_at, track_at, PERIOD)
 
 
 def minutes_since(began):
@@ -284,7 +245,8 @@ def pump_current(where, band, vctrl):
 def ten_cycles(where, band, vctrl, name, timing, capacitors):
     """Ten REF cycles with pump and injection on, read in the bracket's window."""
     ref_delay, switch_on = timing
-    vectors = (f"v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) v(xdut.xlf.{filter_node()}) i(vsupply) "
+    vectors = (f"v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) v(xdut.xlf.{loop_bench.filter_node()}) "
+               "i(vsupply) "
                + " ".join(capacitors))
     control = f"save {vectors}\ntran {STEP:.3e} {run_length(switch_on):.3e} 0 {STEP:.3e}\nwrite {name}.raw {vectors}"
     began = time.monotonic()
@@ -360,7 +322,7 @@ def transistor_runs(where):
     """The bracketed preset, then ten REF cycles at the zero and 0.5 mV either side."""
     began = time.monotonic()
     band, found, schedule = preset(where)
-    capacitors = filter_capacitors()
+    capacitors = loop_bench.filter_capacitors()
     zero = ten_cycles(where, band, found.zero, "zero", schedule(found.zero), capacitors)
     print(f"zero_run_minutes = {zero['minutes']:.2f}")
 
@@ -400,7 +362,7 @@ def transistor_runs(where):
 def full_run(where):
     """The bracketed preset, then 2 us from a phase error with injection and tracking on, read over the last 1 us."""
     band, found, schedule = preset(where)
-    capacitors = filter_capacitors()
+    capacitors = loop_bench.filter_capacitors()
     delay, switch_on = schedule(found.zero, PHASE_ERROR)
     vectors = "v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) i(vsupply) " + " ".join(capacitors)
     control = f"save {vectors}\ntran {STEP:.3e} {RUN:.3e} 0 {STEP:.3e}\nwrite loop.raw {vectors}"
@@ -441,7 +403,7 @@ def main():
         print(f"settling run and step comparison: left out at {FREF / 1e6:.0f} MHz, built for {settle.FREF / 1e6:.0f} MHz")
         return
     parts = settle.model_parts(where)
-    _, wave = settle.loop.free_running(where, band, free_vctrl, "step_free")
+    _, wave = loop_bench.free_running(where, band, free_vctrl, "step_free")
     settle.loop_figures(where, band, free_vctrl, wave, parts)
 
 
