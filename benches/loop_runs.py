@@ -400,7 +400,8 @@ def main():
 
     # The model's two runs take the preset of the CI loop bench's deck, which runs at 100 MHz.
     if FREF != settle.FREF:
-        print(f"settling run and step comparison: left out at {FREF / 1e6:.0f} MHz, built for {settle.FREF / 1e6:.0f} MHz")
+        print(f"settling run and step comparison: left out at {FREF / 1e6:.0f} MHz, "
+              f"built for {settle.FREF / 1e6:.0f} MHz")
         return
     parts = settle.model_parts(where)
     _, wave = loop_bench.free_running(where, band, free_vctrl, "step_free")
