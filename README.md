@@ -218,8 +218,11 @@ make loop     # installs the Python package, then runs the closed transistor loo
 make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner, `make glide` the glide bench, `make model` the behavioural model, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run` spreads the
-corners over the machine's cores.
+`make ring` runs the ring bench at the typical corner, `make glide` the glide bench, `make model` the behavioural
+model, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run`
+spreads the corners over the machine's cores. Outside CI, `make loop-runs` and `make loop-full` run the
+specification's loop runs and the full transistor run at every corner and both REF ends (`LOOP_JOBS` cores, 2 by
+default), and `make crossings` runs the benches at the crossings beyond the specification's corners.
 
 ## How the ring bench runs
 
