@@ -245,9 +245,70 @@ every crossing.
 
 The run times were taken on a machine that was running other simulations on most of its cores.
 
-Not run yet
------------
+Loop bench
+----------
 
-The loop bench, the shortest bench of the divider, retime, pulse generator, match delay and loop filter, has not been
-run at the crossings. Its run is the third line of ``make crossings``, and the item stays on the pending list until its
-figures are recorded here.
+The loop bench, the shortest bench of the divider, retime, pulse generator, match delay and loop filter, ran once at
+each crossing (``signoff sim signoff/crossings/crossings.toml loop --corner ... -j 3``, 2026-12-23, schematic). It is
+the CI loop bench: a secant preset, then 2 µs from 300 ps of phase error, read over the last 1 µs. The loop locks at
+none of the four crossings, because the pump still carries far more than 20 aC per REF cycle over the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - tt_rc_high
+     - tt_rc_low
+   * - Band
+     - 0
+     - 3
+     - 3
+     - 4
+   * - Injected preset error (ps)
+     - 5.61 (not converged)
+     - 1.15
+     - 15.70 (not converged)
+     - 0.79
+   * - Locked
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Pump charge per REF cycle (aC)
+     - 142.8
+     - 50.7
+     - 113.2
+     - 363.3
+   * - Static phase error (ps)
+     - 0.42
+     - 3.26
+     - 14.97
+     - 32.91
+   * - Reference spur (dBc)
+     - -37.58
+     - -67.62
+     - -43.22
+     - -36.79
+   * - Power (mW)
+     - 2.71
+     - 3.60
+     - 3.30
+     - 3.75
+   * - vctrl drift over the window (mV)
+     - 0.21
+     - 0.09
+     - 0.21
+     - 4.08
+   * - Minutes (preset and 2 µs run)
+     - 23.4 and 12.8
+     - 15.2 and 11.4
+     - 23.2 and 11.9
+     - 21.3 and 13.9
+
+At ss_cold_low and tt_rc_high the injected secant stopped 5.6 and 15.7 ps short, and the loop then carried 143 and
+113 aC per REF cycle. At tt_rc_low the preset converged, but vctrl moved 4.1 mV over the window with 363 aC per REF
+cycle and 32.9 ps of static error, so the loop was walking away. ff_hot_low came closest (1.15 ps preset, 50.7 aC).
+The spur and power rows are met at every crossing. The crossings stay on the pending list with these figures, since
+the closed loop at tt does not yet restore in the specification's ten-cycle runs either (design failures, closed loop).
