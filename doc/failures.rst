@@ -241,8 +241,14 @@ Closed loop
   2026-12-23). Over the same ten REF cycles the filter then takes only -1.3, -1.9 and -1.5 aC per REF cycle at the
   zero and 0.5 mV above and below it, with PFD errors of -0.01, -4.40 and +4.17 ps. So the 18 to 24 aC of the runs
   with the pump on come from the pump and not from other currents into vctrl. At the zero the pump's charge per cycle
-  also climbs through the ten cycles (+5 to +48 aC, alternating from one cycle to the next), which points at the
-  pump's own start once TRACK_EN rises together with injection.
+  also climbs through the ten cycles (+5 to +48 aC, alternating from one cycle to the next). A run of the loop runs
+  with 20 REF cycles of lead before the ten instead of 5 (side run at tt, 2026-12-23) ruled out a start transient.
+  The charges then settle into a steady alternation, and the runs give +6.31 aC at the zero (-0.06 ps), +23.65 aC at
+  0.5 mV above it (-4.3 ps) and -25.80 aC at 0.5 mV below it (+4.40 ps), against -26.0 and +38.6 aC expected. Near
+  the zero at tt the net charge therefore falls by about 5.7 aC for each ps that FB lags refd, where the pump current
+  alone gives +7.2 aC a ps, so some charge that grows with the timing of the UP and DN edges, about 13 aC a ps,
+  outweighs the pump current. At ss_hot the same runs restore. The pump's steering and the PFD's reset timing near
+  zero error at tt are the next thing to trace, and the lead stays at 5 cycles to keep the runs short.
 
 Closed loop on the redesigned blocks
 ------------------------------------
