@@ -371,6 +371,29 @@ settling run and 8.3 minutes for the step comparison. The settling run on the mo
 started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
 injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
 
+### Full transistor runs
+
+`make loop-full LOOP_JOBS=6` ran once at every corner and both REF ends on 2026-12-23 (schematic, `signoff sim`
+through `signoff/loopruns/loopruns.toml`). Each run takes the loop runs' bracketed preset, then 2 µs of the whole
+deck from 90 ps of phase error with injection and tracking on, and reads the last 1 µs. Locked means 8 counts in every
+REF cycle and less than 20 aC per REF cycle.
+
+| Corner | REF | Locked | Static error (ps) | Spur (dBc) | Power (mW) | Charge (aC per REF cycle) | vctrl drift (mV) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 MHz | 1 | 0.03 | -48.99 | 3.43 | 6.13 | 0.024 | 26.3 |
+| tt | 70 MHz | 1 | 0.61 | -42.48 | 2.92 | 13.27 | 0.014 | 23.6 |
+| ss_hot | 100 MHz | 1 | 3.02 | -39.84 | 3.09 | 7.66 | 0.006 | 21.5 |
+| ss_hot | 70 MHz | 1 | 3.38 | -32.66 (misses) | 2.66 | 5.86 | 0.004 | 26.2 |
+| ff_cold | 100 MHz | 1 | 6.42 | -37.03 | 3.87 | 9.87 | 0.063 | 36.8 |
+| ff_cold | 70 MHz | 0 | 3.34 | -59.73 | 2.95 | 22.19 (misses) | 0.014 | 27.5 |
+
+At ff_cold and 100 MHz the bracket found no sign change in five points, so the run started from the best point
+(+6.57 ps), and it still locked over the last 1 µs. This is the first full run that locks at ff_cold, where the CI loop
+bench's secant preset stops 12 ps short. ff_cold at 70 MHz carries 22.2 aC per REF cycle, just over the limit, and
+ss_hot at 70 MHz has a spur of -32.7 dBc. The runs read one window of 1 µs, not the two windows of design review L9,
+so they do not show whether the PFD error still shrinks. The minutes are the ring preset, bracket and full run
+together, with six runs sharing the machine.
+
 ## How the injection benches run
 
 The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
