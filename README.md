@@ -157,6 +157,13 @@ the 2 µs run), 23.5 minutes at ss_hot (13.7 and 9.7) and 37.0 minutes at ff_col
 bench took 19.5, 18.1 and 21.3 minutes and the model bench 12.9, 10.7 and 12.2 minutes. The whole `.ci/run` took
 41 minutes on 8 cores and ended `SIGNOFF OPEN`, with every failure on the pending list.
 
+The next clean-clone `.ci/run` (2026-12-23, commit 2c8f8c7, with the glide bench and the third planted fault) exited 0
+in 2876 s, 47.9 minutes on 8 cores, over the 45 minutes aimed at. It ended `SIGNOFF OPEN` with 28 of 50 spec items
+passed, every failure on the pending list, and the three faults caught. The loop bench took 31, 24 and 41 minutes at
+tt, ss_hot and ff_cold, the ring bench 25, 23 and 27, the model bench 12, 10 and 12, and the glide bench 8, 8 and 10.
+The loop bench gave tt and ss_hot locked (0.49 and 2.10 ps, -47.05 and -41.16 dBc) and ff_cold unlocked (77.4 aC per
+REF cycle, 7.08 ps, -37.76 dBc).
+
 ## Band glide
 
 In glide mode a band step moves one bank unit's gate in two parts. A fast preset takes the gate to just below where
