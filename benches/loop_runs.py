@@ -27,16 +27,17 @@ def reference_frequency():
 
 FREF = reference_frequency()
 PERIOD = 1 / FREF
-RATIO = 8
-STEP = 25e-12
-REF_START = 5e-9
-SWITCH_ON = 200e-9
 
-# free-running preset on the ring and regulator
-SETTLE = 250e-9
-MEASURE = 20e-9
-TOLERANCE = 5e-4
-SECANT_STEPS = 8
+# timing, preset and lock limits shared with the CI loop bench
+RATIO = loop_bench.RATIO
+STEP = loop_bench.STEP
+REF_START = loop_bench.REF_START
+SWITCH_ON = loop_bench.SWITCH_ON
+SETTLE = loop_bench.SETTLE
+MEASURE = loop_bench.MEASURE
+TOLERANCE = loop_bench.TOLERANCE
+SECANT_STEPS = loop_bench.SECANT_STEPS
+CHARGE_LIMIT_AC = loop_bench.CHARGE_LIMIT_AC
 
 # injected bracket with the pump off, and ten-cycle runs with it on
 # Both read the same ten REF cycles after the same lead. The regulator takes some 50 ns to follow the injector's
@@ -48,7 +49,6 @@ CYCLES = 10
 LEAD_CYCLES = 5
 OFFSET = 0.5e-3
 WITHIN = 2.0
-CHARGE_LIMIT_AC = 20.0
 
 # full run, make loop-full only
 FULL = os.environ.get("OMEGA_LOOP") == "full"
@@ -92,12 +92,6 @@ def ring_alone(where, band, vctrl, name):
     return ring_frequency(where, raw.read(where.folder / f"{name}.raw"))
 
 
-def nearest_band(fastest, slowest, target):
-    """The band whose frequency at one vctrl lies nearest the target, taking the bank's steps as equal ratios."""
-    step = numpy.log(fastest / slowest) / 7
-    return int(numpy.clip(numpy.rint(numpy.log(fastest / target) / step), 0, 7))
-
-
 def secant(function, first, second, goal, tolerance, steps, low, high):
     """Solve function(x) = goal from two starting points. Returns every point tried, best first, and whether the best
     is within tolerance."""
@@ -117,7 +111,7 @@ def ring_preset(where):
     target = RATIO * FREF
     middle = 1.08 * where.vdd / 1.8
     fastest, slowest = band_scan(where, middle, (0, 7))
-    band = nearest_band(fastest, slowest, target)
+    band = loop_bench.nearest_band(fastest, slowest, target)
     print(f"scan: band 0 {fastest / 1e6:.2f} MHz, band 7 {slowest / 1e6:.2f} MHz at vctrl {middle:.3f} V, "
           f"band {band} chosen")
     names = iter(range(100))
