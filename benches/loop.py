@@ -19,7 +19,9 @@ SETTLE = 250e-9
 MEASURE = 20e-9
 TOLERANCE = 5e-4
 SECANT_STEPS = 8
-INJECTED_STEPS = 4
+INJECTED_RUNS = 6
+INJECTED_PROBE = 0.2e-3
+OTHER_CROSSING_PS = 300.0
 REF_START = 5e-9
 CHARGE_LIMIT_AC = 20.0
 INJECTED_RUN = 150e-9
@@ -147,6 +149,34 @@ def secant(function, first, second, goal, tolerance, steps, low, high):
     return best[0], best[1], abs(best[1] - goal) <= tolerance
 
 
+def zero_error(error, start, tolerance, probe=INJECTED_PROBE, runs=INJECTED_RUNS, low=0.6, high=1.6):
+    """vctrl of zero PFD error with injection on, searched from the free-running vctrl. Returns the best point and
+    whether it is within tolerance.
+
+    A point whose error is over OTHER_CROSSING_PS has jumped to the other crossing of stage 1, so the next point
+    goes halfway back towards the nearest point that did not, and no later step passes it."""
+    points = [(start, error(start))]
+    kept = [points[0]]
+    jump = None
+    step = start + probe
+    while abs(min(kept, key=lambda point: abs(point[1]))[1]) > tolerance and len(points) < runs:
+        found = error(step)
+        points.append((step, found))
+        if abs(found) > OTHER_CROSSING_PS:
+            jump = step if jump is None or abs(step - kept[-1][0]) < abs(jump - kept[-1][0]) else jump
+            step = (kept[-1][0] + step) / 2
+            continue
+        kept.append((step, found))
+        (x0, y0), (x1, y1) = kept[-2], kept[-1]
+        if y1 == y0:
+            break
+        step = min(max(x1 - y1 * (x1 - x0) / (y1 - y0), low), high)
+        if jump is not None and (step - x1) * (jump - x1) > 0 and abs(step - x1) >= abs(jump - x1):
+            step = (x1 + jump) / 2
+    best = min(kept, key=lambda point: abs(point[1]))
+    return best[0], best[1], abs(best[1]) <= tolerance
+
+
 def preset(where):
     """Band and vctrl: 8 x REF free-running to the tolerance, then zero mean PFD error with injection on.
 
@@ -154,15 +184,18 @@ def preset(where):
     microseconds. Starting where the injected ring shows no PFD error puts the run near its end state."""
     target = RATIO * FREF
     middle = 1.08 * where.vdd / 1.8
-    fastest, slowest = band_scan(where, middle, (0, 7))
-    band = nearest_band(fastest, slowest, target)
-    print(f"scan: band 0 {fastest / 1e6:.2f} MHz, band 7 {slowest / 1e6:.2f} MHz at vctrl {middle:.3f} V, band {band} chosen")
+    scanned = dict(zip((0, 7), band_scan(where, middle, (0, 7))))
+    band = nearest_band(scanned[0], scanned[7], target)
+    print(f"scan: band 0 {scanned[0] / 1e6:.2f} MHz, band 7 {scanned[7] / 1e6:.2f} MHz at vctrl {middle:.3f} V, band {band} chosen")
     names = iter(range(100))
 
     waves = {}
 
     def ring(vctrl):
-        frequency, waves[vctrl] = free_running(where, band, vctrl, f"free{next(names)}")
+        if vctrl == middle and band in scanned:
+            frequency = scanned[band]
+        else:
+            frequency, waves[vctrl] = free_running(where, band, vctrl, f"free{next(names)}")
         print(f"free-running: band {band}, vctrl {vctrl:.5f} V, {frequency / 1e6:.3f} MHz")
         return frequency
 
@@ -170,6 +203,8 @@ def preset(where):
                                          where.vdd - 0.2)
     if not converged:
         raise spice.SimulationError(f"the free-running preset is {frequency / target - 1:+.3%} from 8 x REF after {SECANT_STEPS} steps")
+    if vctrl not in waves:
+        _, waves[vctrl] = free_running(where, band, vctrl, f"free{next(names)}")
     wave = waves[vctrl]
     aligned = schedule(where, wave, 0.0)
 
@@ -179,8 +214,7 @@ def preset(where):
         return found
 
     free_vctrl = vctrl
-    vctrl, found, converged = secant(error, vctrl, vctrl + 0.001, 0.0, ERROR_TOLERANCE_PS, INJECTED_STEPS, 0.6,
-                                     where.vdd - 0.2)
+    vctrl, found, converged = zero_error(error, vctrl, ERROR_TOLERANCE_PS, low=0.6, high=where.vdd - 0.2)
     print(f"preset_error_ps = {abs(found):.2f}")
     print(f"preset_converged = {int(converged)}")
     return band, vctrl, free_vctrl, frequency, wave

@@ -11,6 +11,8 @@ TOP = ROOT / "circuits" / "omega_clock.spice"
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|doanalyses: .*failed|"
                      r"unable to open|no such command|undefined parameter|could not find a valid modelname")
 
+NOISE = re.compile(r"(?im)^\s*noise\b")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -43,9 +45,13 @@ def run(where, name, body, control, minutes=30, transistors=True):
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
     cells = [f'.include "{where.header}"', f'.include "{where.netlist}"', f'.include "{TOP}"'] if transistors else []
+    # KLU solves the transistor decks about a tenth faster than Sparse 1.3 with the same waveforms (within nV over
+    # 200 ns of the whole deck). It breaks .noise, so noise runs keep Sparse.
+    solver = [".options klu"] if transistors and not NOISE.search(control) else []
     text = "\n".join([
         f"* {name} at {where.name}",
         *cells,
+        *solver,
         body.strip(),
         ".control",
         "set num_threads=1",
