@@ -365,6 +365,13 @@ Benches and measurements
 - The window comparator's threshold sweep first ran with the ring in the deck. Every DC point then solved the ring's
   metastable operating point and the sweep took almost four minutes. The threshold sweep now holds only the bias and the
   comparator.
+- The whole sign-off once failed its spec check on a machine that ran it 1.27 times slower (61 minutes against 48
+  here). The part of its output that was kept does not name the failing row, and the figures it does show match the
+  run here. The likely cause is a bench time-out, because they had been set only 1.4 to 1.7 times over the run times
+  measured here (the inject bench took 7.2 of its 10 minutes at ff_cold and 70 MHz, the glide bench 10.5 of 15), and
+  a bench that times out fails rows that the design meets. The time-outs are now about three times the run time here,
+  and the benches take less time: KLU for every transistor deck without .noise, a loop preset that reuses the band
+  scan and stops once the injected error is within 2 ps, and ring bench slots of 200 ns at 50 steps a cycle.
 - The reference spur was first read from a 64-point resampling of each carrier period, which folds harmonics 63 and
   65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
   0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners
