@@ -11,7 +11,7 @@ from benches import spice
 BANDS = range(8)
 WINDOW = 40e-9
 START = 320e-9
-SLOT = 200e-9
+SLOT = 240e-9
 STEP = 10e-12
 STEPS_PER_CYCLE = 50
 RERUN_WINDOWS = 15
