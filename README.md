@@ -245,7 +245,7 @@ pair of successive windows in which vring stays within 2 mV of vctrl and the fre
 window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
 point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
 point with its vring error, drift and read time, and the figures follow it. The VCTRL_HI run uses a 10 ps step, and
-its fastest band sets a longer step for the other two that still keeps 60 steps a cycle.
+its fastest band sets a longer step for the other two that still keeps 50 steps a cycle.
 
 | Figure | Meaning |
 |---|---|
@@ -273,8 +273,12 @@ took the times below.
 
 The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
 finds its own starting point. Two free-running runs of the whole deck pick the band, and a secant on vctrl brings the
-free-running ring to 8 × REF within 0.05%. A second secant, over short runs with injection on and the pump off, finds
-the vctrl at which the injected ring shows no mean PFD error, which is where the pump's mean charge is zero. The ring
+free-running ring to 8 × REF within 0.05% (the scan's run stands for the secant's first point when it is the chosen
+band). A search over short runs with injection on and the pump off then finds the vctrl at which the injected ring
+shows no mean PFD error, within 0.3 ps, because at tt the pump's charge in the main run moves about 8 aC per ps of
+preset error. It starts from the free-running vctrl and a point 0.2 mV above it and goes on by secant. A point that
+has jumped to the other crossing of stage 1 (over 300 ps of error) is never kept, and the search then halves its way
+back towards the last point that did not, for at most six runs. The ring
 sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
 the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
 first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
