@@ -160,9 +160,11 @@ def pushing_at(where, label, vctrl, inward, fastest, slowest):
     name = f"pushing_{label}"
     vectors = "v(ck) v(vring) v(xring.ring3)"
     control = [f"ac dec 10 {AC_START:.0f} 10meg", f"write {name}_ac.raw v(vring) v(vdd)", f"save {vectors}"]
+    # Each run ends one step past the read, because a stop time rounded to the deck's digits can fall short of it.
     for case, (supply, control_volts) in cases.items():
         control += [f"alter vsupply dc={supply:.6f}", f"alter vcontrol dc={control_volts:.6f}",
-                    f"tran {step:.3e} {SETTLE + 2 * window:.3e} 0 {step:.3e}", f"write {name}_{case}.raw {vectors}"]
+                    f"tran {step:.3e} {SETTLE + 2 * window + step:.6e} 0 {step:.3e}",
+                    f"write {name}_{case}.raw {vectors}"]
     spice.run(where, name, body(where, band, vctrl), "\n".join(control))
 
     found = {case: settled(raw.read(where.folder / f"{name}_{case}.raw"), step, window) for case in cases}
