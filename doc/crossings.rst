@@ -235,9 +235,10 @@ is read once vring has settled, as described in the README.
      - 15.9
      -
 
-The ring misses two of its rows at every crossing, as it does at tt. Each band tunes 2.4 to 7.1 times between the
+The ring missed two of its rows at every crossing in that run. Each band tunes 2.4 to 7.1 times between the
 thresholds against 1.2 to 1.5 (band_tuning_ratio_high), because the bank and window redesign of design review L3 and L6
-is not built. The regulator holds vring 2.8 to 9.1 mV above vctrl against 2 mV (ring_settle_error). The error is
+is not built. The regulator held vring 2.8 to 9.1 mV above vctrl against 2 mV (ring_settle_error), before its error
+amplifier's systematic offset was cancelled, and the crossings have not been run since. The error is
 steady from window to window, so the frequencies themselves have settled, and it is largest at VCTRL_LO. At
 ff_hot_low every point misses, from 3.0 mV at VCTRL_HI to 9.1 mV at VCTRL_LO. At ss_cold_low the ring gain reaches
 4.6 near VCTRL_LO, above the plan's 3, which is the case of design review L6. The range and overlap rows are met at

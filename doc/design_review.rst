@@ -180,8 +180,9 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - high
      - Kick at or below vctrl, read after settling, and fail unless vring is within 2 mV of vctrl and the frequency
        moves less than 0.1% between two windows.
-     - The ring bench's rows ring_settle_error and ring_window_drift. The drift is met. The regulator still holds
-       vring up to 3.9 mV above vctrl (ss_hot), so ring_settle_error is pending on the regulator rework.
+     - The ring bench's rows ring_settle_error and ring_window_drift, both met at every corner. The error
+       amplifier's input pair is ratioed 21/20 to cancel its mirror's systematic offset, which leaves vring within
+       1.13 mV of vctrl (ff_cold).
    * - L6
      - vctrl_lo at 0.45·VDD sits where the ring gain reaches 6 at ss and -40 °C, so pushing reaches 0.16%/%.
      - high

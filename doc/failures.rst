@@ -25,8 +25,20 @@ regulator
   stays put from one window to the next, so it is the error amplifier's offset and not slow settling. At light load
   the pass gate rises toward VDD and the OTA output (amp) rises with it, away from the mirror's diode node. An
   operating point at 0.809 V gives 3.2 mV with 0.2 mA on vring (amp 208 mV above the diode node) and 1.0 mV with 1 mA
-  (67 mV). The fix is an error amplifier whose mirror halves see equal drain voltages, or more gain, and it goes with
-  the regulator's stability rework. Until then ring_settle_error is pending.
+  (67 mV).
+- The offset is systematic. XMQ carries 1/40 of the pass current at a low current density, so over the ring's load
+  (0.1 to 1.2 mA beside the fixed sink) amp sits 50 to 220 mV above the mirror's diode, and the error amplifier's
+  gain of 55 to 65 turns that into 1.0 to 3.9 mV at its input. The load at each point of the ring bench was found
+  from operating points of the regulator alone with a current sink standing in for the ring, matched to the error
+  that the bench read. XMA1, on vring, is now drawn 21/20 as wide as XMA2, which moves the balance down by 2.5 mV at
+  tt, 3.1 mV at ss_hot and 2.1 mV at ff_cold. The pair runs near weak inversion, so its gm hardly changes. In an AC
+  run of the regulator alone from ring stopped to 2 mA, the crossover moved by at most 0.5% and the phase margin by
+  at most 0.2 degrees at every corner. The ring bench (`signoff sim` at each corner) then read at most 0.94 mV at
+  tt, 0.75 mV at ss_hot and 1.13 mV at ff_cold. The points now pass the 2 mV test sooner and are read earlier, so the
+  largest change between two windows rose to 0.074 to 0.084%, still below 0.1%. Widening XMA4 by 5% gave the same
+  shift, but it raised the loop gain by 2.5% and took up to 1 degree of phase margin at 2 mA. The loop bench still
+  locks on the ratioed pair, with 0.17 ps and -48.3 dBc at tt and 2.11 ps and -41.2 dBc at ss_hot, and the pushing
+  bench gives 0.082%/% at ss_hot (`signoff sim` at each corner).
 - Behind the package, the rejection at 1 MHz is 38.0 dB at VCTRL_LO at ss_hot and 39.9 dB at the hold level, short of
   the 40 dB from DC to 1 MHz that Design review, R4 asks for (tt gives 40.5 dB and ff_cold 42.8 dB). From 100 kHz to
   1 MHz it falls about 21 dB a decade at every corner, as the loop gain rolls off, and at ss_hot it starts 2.5 dB
@@ -337,6 +349,9 @@ Model against transistors
 Benches and measurements
 ------------------------
 
+- The pushing bench's settled runs stopped at a time printed to four digits, which can fall just short of the end of
+  the read. Once the regulator's offset was cancelled, the ring at VCTRL_LO at ss_hot ran slightly slower, its run
+  ended at 179.60 ns against a read to 179.63 ns, and the bench failed. Each run now ends one time step past the read.
 - The buffer bench first measured past the end of its run, and a measurement loop printed stale values after a failed
   measure, because ngspice keeps a failed measure's old value. Each measure now starts from -1, and the start time follows
   the frequency.

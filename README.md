@@ -39,17 +39,17 @@ column names, through `signoff sim` at the corner given. The corners are tt (27 
 high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
 specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage, the band tuning
 ratio and the ring's settling) come from the design review. The ring figures come from the settled ring bench
-(`signoff sim signoff/omega.toml ring --corner tt`, and `--corner ss_hot,ff_cold -j 2`).
+(`signoff sim signoff/omega.toml ring --corner tt`, one run for each corner).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Slowest band at VCTRL_LO (MHz) | 285.0 | 210.4 | 432.5 | at most 560 | ring |
-| Fastest band at VCTRL_HI (MHz) | 1582.7 | 1123.1 | 2223.7 | at least 800 | ring |
-| Least overlap of adjacent bands (%) | 194.0 | 164.8 | 195.5 | at least 5 | ring |
-| Largest ring gain d ln f / d ln vring in the window | 2.65 | 2.42 | 2.66 | below 3 (plan) | ring |
-| Band tuning ratio between the thresholds | 3.15 to 3.37 | 2.86 to 3.06 | 3.13 to 3.34 | 1.2 to 1.5 (pending) | ring |
-| Largest \|vring - vctrl\| where each frequency is read (mV) | 2.99 | 3.88 | 2.56 | below 2 (pending) | ring |
-| Largest frequency change between two windows (%) | 0.025 | 0.012 | 0.080 | below 0.1 | ring |
+| Slowest band at VCTRL_LO (MHz) | 282.3 | 208.0 | 429.0 | at most 560 | ring |
+| Fastest band at VCTRL_HI (MHz) | 1578.9 | 1119.8 | 2218.5 | at least 800 | ring |
+| Least overlap of adjacent bands (%) | 196.6 | 167.9 | 197.4 | at least 5 | ring |
+| Largest ring gain d ln f / d ln vring in the window | 2.67 | 2.44 | 2.68 | below 3 (plan) | ring |
+| Band tuning ratio between the thresholds | 3.18 to 3.39 | 2.90 to 3.08 | 3.15 to 3.35 | 1.2 to 1.5 (pending) | ring |
+| Largest \|vring - vctrl\| where each frequency is read (mV) | 0.94 | 0.75 | 1.13 | below 2 | ring |
+| Largest frequency change between two windows (%) | 0.084 | 0.074 | 0.080 | below 0.1 | ring |
 | CK and CK_B duty at 800 MHz (%) | 49.8 to 50.1 | 50.2 to 51.3 | 48.9 to 49.6 | 46 to 54 | buffer |
 | CK and CK_B duty at 560 MHz (%) | 49.9 to 50.0 | 50.0 to 51.0 | 49.1 to 49.9 | 46 to 54 | buffer |
 | Duty over 20 fixed-seed mismatch samples (%) | 49.0 to 50.8 | | | 46 to 54 | buffer |
@@ -61,8 +61,8 @@ ratio and the ring's settling) come from the design review. The ring figures com
 | Reference spur on CK (dBc) | -48.8 | -41.2 | -46.7 | at most -35 | loop |
 | Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
 | Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 44.5 | below 20 | loop |
-| Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.078 | 0.054 | at most 0.15 | pushing |
-| Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 38.0 (pending) | 42.8 | at least 40 | pushing |
+| Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
+| Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
 The injection figures below come from the schematic, simulated by the `inject` bench through `signoff sim` at each
 corner and REF end (runs of 2026-12-22). The limits are the design review's own rows. The offsets are read from the
