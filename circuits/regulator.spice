@@ -9,7 +9,7 @@ XMI2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * error amplifier
 XMT1 tail vbn tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; two bias units, 20 uA
 XMT2 tailsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; wide switch, few mV drop
-* At the ring's load XMQ holds amp 70 to 220 mV above the mirror's diode, which left vring 1.5 to 3.9 mV above
+* At the ring's load XMQ holds amp 50 to 220 mV above the mirror's diode, which left vring 1.0 to 3.9 mV above
 * vctrl. The vring side of the pair is drawn 21/20 wide to cancel that offset, and the pair's gm hardly changes.
 XMA1 mirror vring tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 nf=1  ; 21/20 of XMA2, cancels the mirror's systematic offset
 XMA2 amp vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1  ; low threshold keeps the tail saturated at vctrl 0.8 V
