@@ -37,12 +37,26 @@ def corner(folder=None):
         raise SimulationError(f"{missing} is not set: run this bench through signoff run or signoff sim") from None
 
 
-def run(where, name, body, control, minutes=30, transistors=True):
+def defined(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
+def run(where, name, body, control, minutes=30, transistors=True, blocks=None):
     """Write NAME.sp in the corner's folder, run it, and return the log text. Any ngspice error raises. A behavioural
-    deck (transistors=False) leaves out the corner's models and cells."""
+    deck (transistors=False) leaves out the corner's models and cells. Where blocks are named, the deck takes those
+    the corner's netlist lacks from their schematics in circuits/ and leaves out the top-level wiring, which serves
+    a configuration whose netlist holds one block alone."""
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
-    cells = [f'.include "{where.header}"', f'.include "{where.netlist}"', f'.include "{TOP}"'] if transistors else []
+    cells = []
+    if transistors:
+        cells = [f'.include "{where.header}"', f'.include "{where.netlist}"']
+        if blocks is None:
+            cells.append(f'.include "{TOP}"')
+        else:
+            have = defined(where.netlist)
+            cells += [f'.include "{ROOT / "circuits" / f"{block}.spice"}"' for block in blocks if block not in have]
     text = "\n".join([
         f"* {name} at {where.name}",
         *cells,

@@ -78,15 +78,16 @@ def comparator_body():
     ])
 
 
-def thresholds(where):
-    """The control voltages at which VCTRL_HI and VCTRL_LO assert, with the ring left out to keep the sweep short."""
+def thresholds(where, blocks=None):
+    """The control voltages at which VCTRL_HI and VCTRL_LO assert, with the ring left out to keep the sweep short.
+    Blocks are passed to spice.run."""
     control = "\n".join([
         "dc vcontrol 0.4 1.7 0.002",
         "write thresholds_up.raw v(hi) v(lo)",
         "dc vcontrol 1.7 0.4 -0.002",
         "write thresholds_down.raw v(hi) v(lo)",
     ])
-    spice.run(where, "thresholds", comparator_body(), control)
+    spice.run(where, "thresholds", comparator_body(), control, blocks=blocks)
     up = raw.read(where.folder / "thresholds_up.raw")
     down = raw.read(where.folder / "thresholds_down.raw")
     half = where.vdd / 2

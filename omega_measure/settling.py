@@ -8,7 +8,8 @@ from .edges import frequency, trace, window
 from .errors import MeasureError
 from .worst import worst
 
-__all__ = ["Reading", "mean_over", "reading", "settled", "still_moving", "first_settled", "worst_settling"]
+__all__ = ["Reading", "mean_over", "reading", "settled", "still_moving", "first_settled", "first_steady",
+           "worst_settling"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -71,6 +72,21 @@ def first_settled(time, clock, vring, vctrl, level, start, width, count, error_l
         found = reading(time, clock, vring, vctrl, level, start + index * width, width)
         if settled(found, error_limit_mv, drift_limit_pct):
             return found, True
+    return found, False
+
+
+def first_steady(time, clock, vring, vctrl, level, start, width, count, drift_limit_pct, error_step_mv):
+    """The first pair of successive windows after start that is no longer moving against the pair one window
+    earlier (see still_moving), out of count windows in all. Returns that reading and True, or the last pair's
+    reading and False. This suits a rail fed through a fixed impedance, whose steady error is no fault."""
+    if count < 3:
+        raise MeasureError(f"{count} windows, 3 needed")
+    earlier = reading(time, clock, vring, vctrl, level, start, width)
+    for index in range(1, count - 1):
+        found = reading(time, clock, vring, vctrl, level, start + index * width, width)
+        if not still_moving(earlier, found, drift_limit_pct, error_step_mv):
+            return found, True
+        earlier = found
     return found, False
 
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.settling import Reading, first_settled, mean_over, reading, settled, still_moving, worst_settling
+from omega_measure.settling import (Reading, first_settled, first_steady, mean_over, reading, settled, still_moving,
+                                    worst_settling)
 
 LEVEL = 0.9
 WIDTH = 20e-9
@@ -145,6 +146,45 @@ def test_moving_when_drifting_or_error_changing():
     assert still_moving(earlier, Reading(800e6, 2.60, 0.15, 20e-9), 0.1, 0.1)
     assert not still_moving(earlier, Reading(800e6, 2.58, -0.02, 20e-9), 0.1, 0.1)
     assert not still_moving(Reading(800e6, -3.00, 0.0, 0.0), Reading(800e6, -3.05, 0.01, 20e-9), 0.1, 0.1)
+
+
+# steady search behind a source impedance
+def offset_record(offset_volts, tau=30e-9, excess_volts=0.02):
+    # rail settling to a fixed offset from vctrl, as behind a resistor, with the ring following the rail
+    rail = lambda t: 1.0 + offset_volts + excess_volts * np.exp(-t / tau)
+    return record(lambda t: 800e6 * rail(t), rail, stop=260e-9, steps=52000)
+
+
+def test_steady_offset_is_found():
+    found, done = first_steady(*offset_record(-0.003), LEVEL, 40e-9, WIDTH, 10, 0.1, 0.1)
+    assert done
+    # the window means of a 30 ns decay step by 49% of its excess, which falls below 0.1 mV past about 130 ns
+    assert 130e-9 <= found.start <= 180e-9
+    assert found.error_mv == pytest.approx(-3.0, abs=0.2)
+    assert found.frequency == pytest.approx(800e6 * 0.997, rel=2e-4)
+    assert abs(found.drift_pct) < 0.1
+
+
+def test_steady_search_moves_past_a_late_rise():
+    # a rail that still climbs by about 0.8 mV a window is not steady, though its frequency drifts by under 0.1%
+    found, done = first_steady(*offset_record(0.0, tau=1e-6, excess_volts=-0.05), LEVEL, 40e-9, WIDTH, 10, 0.1, 0.1)
+    assert not done
+    assert found.start == pytest.approx(40e-9 + 9 * WIDTH)
+    assert found.error_mv == pytest.approx(-50 * np.exp(-(found.start + WIDTH / 2) / 1e-6), abs=0.2)
+    assert abs(found.drift_pct) < 0.1
+
+
+def test_steady_search_needs_three_windows_inside_the_record():
+    with pytest.raises(MeasureError):
+        first_steady(*offset_record(-0.003), LEVEL, 40e-9, WIDTH, 2, 0.1, 0.1)
+    with pytest.raises(MeasureError):
+        first_steady(*offset_record(-0.003, tau=1e-6), LEVEL, 40e-9, WIDTH, 12, 0.1, 0.1)
+
+
+def test_steady_search_of_stopped_clock_fails():
+    time, _, vring, vctrl = offset_record(-0.003)
+    with pytest.raises(MeasureError):
+        first_steady(time, np.full_like(time, 1.8), vring, vctrl, LEVEL, 40e-9, WIDTH, 10, 0.1, 0.1)
 
 
 # worst over a sweep

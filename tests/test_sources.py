@@ -1,4 +1,4 @@
-from benches.spice import band_alters, band_levels, enables, supply
+from benches.spice import band_alters, band_levels, defined, enables, supply
 
 
 # supply
@@ -40,3 +40,11 @@ def test_band_two_alters_at_low_supply():
         "alter vband0 dc=1.71", "alter vband1 dc=1.71", "alter vband2 dc=0", "alter vband3 dc=0",
         "alter vband4 dc=0", "alter vband5 dc=0", "alter vband6 dc=0",
     ]
+
+
+# subcircuits a netlist defines
+def test_defined_reads_every_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt ring_stage vring vss in out\n.ends\n  .SUBCKT Ring_Core vdd vss\n.ends\n"
+                       "xstage vring vss a b ring_stage\n")
+    assert defined(netlist) == {"ring_stage", "ring_core"}
