@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring pushing buffer crossings logic test unit signoff pending lock clean model glide
+.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic test unit signoff pending lock clean model glide
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -23,6 +23,9 @@ loop-full: setup
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt
+
+core: setup
+	$(SIGNOFF) sim signoff/ring_core.toml core --corner tt
 
 pushing: setup
 	$(SIGNOFF) sim signoff/omega.toml pushing --corner tt

@@ -225,11 +225,12 @@ make loop     # installs the Python package, then runs the closed transistor loo
 make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner, `make glide` the glide bench, `make model` the behavioural
-model, and `make logic` the logic's testbench and reset test. Each simulation is single-threaded, and `signoff run`
-spreads the corners over the machine's cores. Outside CI, `make loop-runs` and `make loop-full` run the
-specification's loop runs and the full transistor run at every corner and both REF ends (`LOOP_JOBS` cores, 2 by
-default), and `make crossings` runs the benches at the crossings beyond the specification's corners.
+`make ring` runs the ring bench at the typical corner, `make core` the ring core's own bench, `make glide` the glide
+bench, `make model` the behavioural model, and `make logic` the logic's testbench and reset test. Each simulation is
+single-threaded, and `signoff run` spreads the corners over the machine's cores. Outside CI, `make loop-runs` and
+`make loop-full` run the specification's loop runs and the full transistor run at every corner and both REF ends
+(`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the crossings beyond the specification's
+corners.
 
 ## How the ring bench runs
 
@@ -268,6 +269,33 @@ took the times below.
 | ff_hot_low (crossing) | 20.0 |
 | tt_rc_high (crossing) | 18.4 |
 | tt_rc_low (crossing) | 15.9 |
+
+## How the core bench runs
+
+The `core` bench of `signoff/ring_core.toml` judges the ring core alone, so that its row can be held on the extracted
+layout once the core is drawn. It finds VCTRL_HI from the window comparator's own DC sweep, as the ring bench does,
+and then runs the core in band 0 with vring fed from a source at that threshold through 2 Ω and 290 pF, which is the
+regulator's output resistance at low frequency and its decoupling. The band lines and inj are held low through
+resistors, vbn comes from the bias block, and the core drives the CK driver with 100 fF on CK and CK_B, and the
+divider and retime flop on null, with the top-level wire estimates. Because the netlist of that configuration holds
+the ring core alone, the bench takes the other blocks from their schematics in `circuits/`.
+
+The ring is kicked as in the ring bench and run for 240 ns at a 5 ps step. The frequency is read on CK from the first
+pair of 40 ns windows in which it moves less than 0.1% and the mean vring moves less than 0.1 mV from the pair one
+window earlier. vring is not held to the threshold, because the ring's current drops 1 to 2.5 mV across the 2 Ω. The
+bench prints `f_high_mhz` with the threshold (`vctrl_hi_v`), both window frequencies, the drift and the vring error,
+and fails on a simulation error, missing edges or a reading that has not settled.
+
+Until the layout is drawn, `ring_core` has `layout = ""` and signoff simulates its schematic. The schematic gives the
+figures below (`signoff sim signoff/ring_core.toml core --corner tt`, then ss_hot and ff_cold, one corner at a time),
+in under 1.5 minutes a corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| VCTRL_HI (V) | 1.351 | 1.283 | 1.421 | |
+| Fastest band at VCTRL_HI, ring core alone (MHz) | 1577.05 | 1118.31 | 2216.62 | at least 800 |
+| Change between the two windows (%) | 0.0069 | -0.0074 | 0.0078 | |
+| vring less the threshold (mV) | -1.645 | -1.155 | -2.379 | |
 
 ## How the loop bench runs
 
@@ -462,8 +490,8 @@ passes, and its stretch row (75 ps) fails.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `core`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`) |
 | `model/` | the model's Verilog-A ring and its narrow d_cosim wrapper of the logic |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic and the datasheet |
