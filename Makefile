@@ -1,8 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring pushing buffer crossings logic test unit signoff pending lock clean model glide
+.PHONY: setup loop loop-runs loop-full ring pushing buffer crossings logic test unit signoff pending lock clean model glide \
+	layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -53,7 +56,16 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# Magic stays at its prompt after a script error, so its input is closed and the GDS is checked instead.
+layout:
+	rm -f build/layout/ring_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl </dev/null
+	test -s build/layout/ring_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ring_core.gds doc/plots/ring_core_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -27,9 +27,4 @@ Xnull vdd vss vbn ring2 ring1 null null_detector
 
 * output tap on the node the detector does not load
 Xbuffer vdd vss ring3 cko coupling_buffer
-
-* wire loads
-Cw1 ring1 vss 4f  ; wire load estimate
-Cw2 ring2 vss 4f  ; wire load estimate
-Cw3 ring3 vss 4f  ; wire load estimate
 .ends ring_core

@@ -16,13 +16,4 @@ XC5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  ; 16.2 fF for band step 
 XM5 plate5 g5 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1  ; on resistance under a tenth of the unit reactance at 1 GHz
 XC6 node plate6 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8  ; 17.4 fF for band step 7
 XM6 plate6 g6 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1  ; on resistance under a tenth of the unit reactance at 1 GHz
-
-* plate wiring
-Cw0 plate0 vss 0.5f  ; wire load estimate
-Cw1 plate1 vss 0.5f  ; wire load estimate
-Cw2 plate2 vss 0.5f  ; wire load estimate
-Cw3 plate3 vss 0.5f  ; wire load estimate
-Cw4 plate4 vss 0.5f  ; wire load estimate
-Cw5 plate5 vss 0.5f  ; wire load estimate
-Cw6 plate6 vss 0.5f  ; wire load estimate
 .ends bank

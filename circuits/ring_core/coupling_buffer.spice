@@ -13,9 +13,4 @@ XR1 out r1 vss sky130_fd_pr__res_high_po w=0.35 l=50  ; 200 kOhm in four segment
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=50  ; same segment as XR1
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=50  ; same segment as XR1
 XR4 r3 x vss sky130_fd_pr__res_high_po w=0.35 l=50  ; same segment as XR1
-
-* wire loads
-Cw1 in vss 2f  ; wire load estimate
-Cw2 x vss 2f  ; wire load estimate
-Cw3 out vss 5f  ; wire load estimate
 .ends coupling_buffer

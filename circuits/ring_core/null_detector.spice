@@ -25,11 +25,4 @@ XM8 comp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 * output inverters
 XM9 out comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; drives the divider clock net
 XM10 out comp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; 2x n for a mid-rail threshold
-
-* wire loads
-Cw1 tail vss 1f  ; wire load estimate
-Cw2 d1 vss 1f  ; wire load estimate
-Cw3 d2 vss 1f  ; wire load estimate
-Cw4 comp vss 1f  ; wire load estimate
-Cw5 pbias vss 2f  ; wire load estimate
 .ends null_detector
