@@ -51,9 +51,10 @@ proc place {cell x y} {
     return [getcell $cell child 0 0]
 }
 
-# Channel tracks on metal3, top (PMOS side) to bottom (NMOS side). A tap records the x reach of its track.
+# Channel tracks on metal3, top (PMOS side) to bottom (NMOS side). The ring nodes are two pitches
+# apart, so that over the ring they couple to each other as little as the channel allows.
 set channel 13.6
-set order {pbias tail ring2 ring1 ring3 d1 d2 comp null x cko}
+set order {ring2 pbias ring1 tail ring3 d1 d2 comp null x cko}
 foreach net $order {
     set track($net) [expr {$channel - 0.8 - 1.2 * [lsearch $order $net]}]
 }
@@ -73,9 +74,10 @@ proc tap {net x y} {
     reach $net $x
 }
 
-# Rails on metal2: vring and vdd above the PMOS row, vss below the NMOS row
+# Rails on metal2: vring and vdd above the PMOS row, vss below the NMOS row and below the second bank row
 set rail_p {31.2 33.7}
 set rail_n {-19.5 -17.5}
+set rail_b {-38.6 -37.1}
 
 # A transistor with its channel-side gate brought out on a jog. d = 1 puts the channel above the device,
 # -1 below. Terminals: list of {pin net} where pin is s, d or g, net a track, a rail (vss, vdd, vring)
@@ -138,59 +140,66 @@ proc nmos {type w l cx terminals} {
 }
 
 # Ring: three identical slices, each a stage over the bank of its input node
-set slice 42.0
+set slice 25.0
 foreach k {1 2 3} {
     set x0 [expr {($k - 1) * $slice}]
     set in ring$k
     set next ring[expr {$k % 3 + 1}]
-    set cx [expr {$x0 + 6.0}]
+    set cx [expr {$x0 + 3.0}]
     pmos pfet_01v8_lvt 14 0.35 $cx [list s vring d $next g $in] vring
     nmos nfet_01v8_lvt 14 0.5 $cx [list s vss d $next g $in]
 }
 
 # injector across stage 1
-set pins [nmos nfet_01v8 3 0.15 12.0 {s ring1 d ring2 g ""}]
+set pins [nmos nfet_01v8 3 0.15 9.0 {s ring1 d ring2 g ""}]
 lassign [dict get $pins g] x y
 box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
 label inj c metal2
 
-# Band banks: each unit a MIM over its NMOS switch; the plate drops to the switch drain beside the cap,
-# and the top plates join on metal4 and rise to the node's track.
-set unit_y -22.5
-set bank_m4 {-20.3 -19.5}
+# Band banks: each unit a MIM over its NMOS switch, with the plate dropped to the switch drain beside
+# the cap. Units 0 to 3 sit above the band tracks with their gates down, units 4 to 6 below with their
+# gates up. The top plates join on a metal4 bar in each row, and one riser between the first two
+# columns takes both bars up to the node's track.
+set rows {{-22.5 -1 -19.5 {-20.3 -19.5}} {-34.9 1 -37.1 {-33.0 -32.4}}}
 set sizes {{2.2 1} {2.3 1} {2.4 1.1} {2.5 1.2} {2.6 1.2} {2.7 1.3} {2.8 1.4}}
 foreach k {1 2 3} {
     set x0 [expr {($k - 1) * $slice}]
-    set stubs {}
+    set stubs(0) {}
+    set stubs(1) {}
     foreach i {0 1 2 3 4 5 6} {
         lassign [lindex $sizes $i] c w
-        set ux [expr {$x0 + 3.0 + 6.0 * $i}]
+        set row [expr {$i < 4 ? 0 : 1}]
+        lassign [lindex $rows $row] uy d rail bar
+        set ux [expr {$x0 + 3.0 + 6.0 * ($i - 4 * $row)}]
         set h [expr {$w / 2.0}]
-        set pins [mos nfet_01v8 $w 0.15 $ux $unit_y -1 vss [list s vss d "" g ""] [lindex $rail_n 0]]
+        set pins [mos nfet_01v8 $w 0.15 $ux $uy $d vss [list s vss d "" g ""] $rail]
 
         # gate line to its band track
         lassign [dict get $pins g] gx gy
         set gt [expr {-25.8 - 1.0 * $i}]
-        m2v $gx $gy [expr {$gt - 0.19}]
+        m2v $gx $gy $gt
         via2 $gx $gt
         lappend gates($i) $gx
 
         # plate: drain via2 between the cap and its bottom-plate contact
         lassign [dict get $pins d] dx dy
-        set vy [expr {$unit_y + $h - 0.19}]
-        m2v $dx $dy [expr {$vy + 0.19}]
+        set vy [expr {$uy - $d * ($h - 0.19)}]
+        m2v $dx $dy $vy
         via2 $dx $vy
         set mx [expr {$dx - $c / 2.0 + 0.1}]
-        place [device cap_mim_m3_1 w $c l $c] $mx $unit_y
+        place [device cap_mim_m3_1 w $c l $c] $mx $uy
 
-        # top plate stub up to the bank's metal4 bar
+        # top plate stub to the row's metal4 bar
         set tx [expr {$mx - 0.73}]
-        rect m4 [expr {$tx - 0.4}] $unit_y [expr {$tx + 0.4}] [lindex $bank_m4 1]
-        lappend stubs $tx
+        rect m4 [expr {$tx - 0.4}] $uy [expr {$tx + 0.4}] [lindex $bar 1]
+        lappend stubs($row) $tx
     }
-    rect m4 [expr {[lindex $stubs 0] - 0.4}] [lindex $bank_m4 0] [expr {[lindex $stubs end] + 0.4}] [lindex $bank_m4 1]
-    set riser [lindex $stubs 3]
-    rect m4 [expr {$riser - 0.5}] [lindex $bank_m4 0] [expr {$riser + 0.5}] [expr {$track(ring$k) + 0.3}]
+    foreach row {0 1} {
+        lassign [lindex [lindex $rows $row] 3] lo hi
+        rect m4 [expr {[lindex $stubs($row) 0] - 0.4}] $lo [expr {[lindex $stubs($row) end] + 0.4}] $hi
+    }
+    set riser [expr {$x0 + 3.0 + 6.0 + 0.22 + 1.9}]
+    rect m4 [expr {$riser - 0.3}] [lindex [lindex $rows 1 3] 0] [expr {$riser + 0.3}] [expr {$track(ring$k) + 0.3}]
     via3 $riser $track(ring$k)
     reach ring$k $riser
 }
@@ -205,41 +214,42 @@ foreach i {0 1 2 3 4 5 6} {
     label g$i c metal3
 }
 
-# Null detector and coupling buffer, right of the ring. Inverter pairs share columns, and the input
-# pair sits alone so both inputs see the same wiring.
-set xr 130.0
-pmos pfet_01v8 5 1 [expr {$xr + 2.0}] {s vdd d pbias g pbias}
-set pins [nmos nfet_01v8 2 1 [expr {$xr + 2.0}] {s vss d pbias g ""}]
+# Null detector and coupling buffer, right of the ring. The input pair and the coupling cap come first,
+# next to the ring, so the ring nodes stay short; the inverter pairs share columns.
+set xr 77.0
+set pins [pmos pfet_01v8_lvt 4 0.35 [expr {$xr + 2.0}] {s tail d d1 g ring2}]
+pmos pfet_01v8_lvt 4 0.35 [expr {$xr + 6.0}] {s tail d d2 g ring1}
+
+# Run the ring2 gate line on to the ring1 track, so both input gates carry the same metal.
+lassign [dict get $pins g] x y
+m2v $x $y [expr {$track(ring1) - 0.19}]
+
+pmos pfet_01v8 5 1 [expr {$xr + 10.0}] {s vdd d pbias g pbias}
+set pins [nmos nfet_01v8 2 1 [expr {$xr + 10.0}] {s vss d pbias g ""}]
 lassign [dict get $pins g] x y
 box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
 label vbn c metal2
 
 # tail in eight fingers of w=10
 foreach j {0 1 2 3 4 5 6 7} {
-    pmos pfet_01v8 10 1 [expr {$xr + 6.5 + 4.5 * $j}] {s vdd d tail g pbias}
+    pmos pfet_01v8 10 1 [expr {$xr + 14.5 + 4.5 * $j}] {s vdd d tail g pbias}
 }
 
-set pins [pmos pfet_01v8_lvt 4 0.35 [expr {$xr + 44.0}] {s tail d d1 g ring2}]
-pmos pfet_01v8_lvt 4 0.35 [expr {$xr + 48.0}] {s tail d d2 g ring1}
-
-# Run the ring2 gate line on to the ring1 track, so both input gates carry the same metal.
-lassign [dict get $pins g] x y
-m2v $x $y [expr {$track(ring1) - 0.19}]
-nmos nfet_01v8 1 0.15 [expr {$xr + 8.0}] {s vss d d1 g d1}
-nmos nfet_01v8 1 0.15 [expr {$xr + 12.0}] {s vss d d2 g d2}
-nmos nfet_01v8 0.75 0.15 [expr {$xr + 16.0}] {s vss d d2 g d1}
-nmos nfet_01v8 0.75 0.15 [expr {$xr + 20.0}] {s vss d d1 g d2}
-pmos pfet_01v8 2 0.35 [expr {$xr + 52.0}] {s vdd d comp g d2}
-nmos nfet_01v8_lvt 2 0.15 [expr {$xr + 52.0}] {s vss d comp g d2}
-pmos pfet_01v8 4 0.15 [expr {$xr + 56.0}] {s vdd d null g comp}
-nmos nfet_01v8 2 0.15 [expr {$xr + 56.0}] {s vss d null g comp}
+nmos nfet_01v8 1 0.15 [expr {$xr + 16.0}] {s vss d d1 g d1}
+nmos nfet_01v8 1 0.15 [expr {$xr + 20.0}] {s vss d d2 g d2}
+nmos nfet_01v8 0.75 0.15 [expr {$xr + 24.0}] {s vss d d2 g d1}
+nmos nfet_01v8 0.75 0.15 [expr {$xr + 28.0}] {s vss d d1 g d2}
+pmos pfet_01v8 2 0.35 [expr {$xr + 50.0}] {s vdd d comp g d2}
+nmos nfet_01v8_lvt 2 0.15 [expr {$xr + 50.0}] {s vss d comp g d2}
+pmos pfet_01v8 4 0.15 [expr {$xr + 54.0}] {s vdd d null g comp}
+nmos nfet_01v8 2 0.15 [expr {$xr + 54.0}] {s vss d null g comp}
 
 # coupling buffer
-pmos pfet_01v8 3.5 0.15 [expr {$xr + 60.0}] {s vdd d cko g x}
-nmos nfet_01v8 1 0.15 [expr {$xr + 60.0}] {s vss d cko g x}
+pmos pfet_01v8 3.5 0.15 [expr {$xr + 58.0}] {s vdd d cko g x}
+nmos nfet_01v8 1 0.15 [expr {$xr + 58.0}] {s vss d cko g x}
 
-# coupling cap below the detector: top plate to ring3, bottom plate to x, both on metal4 risers
-set cx [expr {$xr + 30.0}]
+# coupling cap under the input pair: top plate to ring3, bottom plate to x, both on metal4 risers
+set cx [expr {$xr + 3.0}]
 set cy -27.0
 place [device cap_mim_m3_1 w 7 l 7] $cx $cy
 set tx [expr {$cx - 0.73}]
@@ -251,21 +261,29 @@ rect m4 [expr {$bx - 0.24}] $cy [expr {$bx + 0.24}] [expr {$track(x) + 0.3}]
 via3 $bx $track(x)
 reach x $bx
 
-# feedback resistor: four segments in series, cko at the first top end and x at the last
-set rx [expr {$xr + 66.0}]
-set ry -29.55
+# Feedback resistor: four segments laid across under the detector, in series from cko (first row,
+# left end) to x (last row, left end). The x end joins the coupling cap's bottom plate on metal3, and
+# cko rises on metal3 to its track, the lowest in the channel, so it crosses no other.
+set rx [expr {$xr + 37.0}]
 set cell [device res_high_po_0p35 w 0.35 l 50]
-foreach n {0 1 2 3} { place $cell [expr {$rx + 2.0 * $n}] $ry }
-set top [expr {$ry + 26.0}]
-set bottom [expr {$ry - 26.0}]
-foreach {a b y} [list 0 1 $bottom 1 2 $top 2 3 $bottom] {
-    rect m1 [expr {$rx + 2.0 * $a - 0.125}] [expr {$y - 0.13}] [expr {$rx + 2.0 * $b + 0.125}] [expr {$y + 0.13}]
+foreach n {0 1 2 3} {
+    set y [expr {-23.0 - 2.0 * $n}]
+    box values [grid $rx]um [grid $y]um [grid $rx]um [grid $y]um
+    getcell $cell 90 child 0 0
 }
-foreach {n net} {0 cko 3 x} {
-    set x [expr {$rx + 2.0 * $n}]
-    via1 $x [expr {$top + 0.6}]
-    tap $net $x [expr {$top + 0.6}]
+set left [expr {$rx - 26.0}]
+set right [expr {$rx + 26.0}]
+foreach {end a b} [list $right -23.0 -25.0 $left -25.0 -27.0 $right -27.0 -29.0] {
+    rect m1 [expr {$end - 0.125}] $b [expr {$end + 0.125}] $a
 }
+foreach {net y} {cko -23.0 x -29.0} {
+    via1 [expr {$left - 0.7}] $y
+    rect m2 [expr {$left - 0.7}] [expr {$y - 0.13}] [expr {$left + 0.1}] [expr {$y + 0.13}]
+    via2 [expr {$left + 0.1}] $y
+}
+rect m3 [expr {$cx + 4.3}] -29.2 [expr {$left + 0.3}] -28.8
+rect m3 [expr {$left - 0.1}] -23.2 [expr {$left + 0.3}] [expr {$track(cko) + 0.2}]
+reach cko $left
 
 # channel tracks, as far as their taps reach; the three ring nodes run the same length
 set ring_lo [tcl::mathfunc::min {*}[lmap n {ring1 ring2 ring3} {lindex $reach($n) 0}]]
@@ -283,9 +301,11 @@ foreach net {null cko} {
 }
 
 # rails
-rect m2 -2.0 [lindex $rail_p 0] [expr {2 * $slice + 10.0}] [lindex $rail_p 1]
-rect m2 [expr {$xr - 2.0}] [lindex $rail_p 0] [expr {$xr + 62.0}] [lindex $rail_p 1]
-rect m2 -2.0 [lindex $rail_n 0] [expr {$xr + 62.0}] [lindex $rail_n 1]
+rect m2 -2.0 [lindex $rail_p 0] [expr {2 * $slice + 6.0}] [lindex $rail_p 1]
+rect m2 [expr {$xr - 2.0}] [lindex $rail_p 0] [expr {$xr + 60.0}] [lindex $rail_p 1]
+rect m2 -2.0 [lindex $rail_n 0] [expr {$xr + 60.0}] [lindex $rail_n 1]
+rect m2 -2.0 [lindex $rail_b 0] [expr {2 * $slice + 17.0}] [lindex $rail_b 1]
+rect m2 -2.0 [lindex $rail_b 0] -0.5 [lindex $rail_n 1]
 foreach {net x y} [list vring -1.5 [lindex $rail_p 0] vdd [expr {$xr - 1.5}] [lindex $rail_p 0] vss -1.5 [lindex $rail_n 0]] {
     box values [grid $x]um [grid [expr {$y + 0.5}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 1.5}]]um
     label $net c metal2
