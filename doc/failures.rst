@@ -83,6 +83,19 @@ ring_core and band_driver
   in yet. VCTRL_LO must sit at least 0.2 V above the ring PMOS threshold at ss and -40 °C (Design review, R5), for
   example from a tap that follows a replica of the ring's threshold. The specification's corners all hold the row.
 
+ring_core layout
+----------------
+
+- The generators draw a gate contact at both ends of a transistor, and the unused one alone is below the metal1
+  minimum area (met1.6), which Magic's full rules flagged on every device. The layout script widens it to 0.5 µm.
+- The first floorplan had each bank as one row of seven units, 42 µm per slice, and the detector's input pair and
+  the coupling cap at the far end of the detector. The three ring tracks ran 190 µm side by side, and extraction gave
+  55 to 59 fF of wiring a node, 14 to 16 fF of it between ring nodes (signoff extract). The banks now fold into two
+  rows around their band tracks, the input pair and the cap sit next to the ring and the ring tracks are two pitches
+  apart, which gives 42 to 45 fF with at most 7 fF between nodes. Against the schematic's 4 fF estimate this still
+  slows the fastest band by about a quarter (851.2 MHz at ss_hot on the core bench, extracted), which keeps
+  drawn_range_high met.
+
 coupling buffer and ck_driver
 -----------------------------
 
