@@ -230,6 +230,9 @@ model, and `make logic` the logic's testbench and reset test. Each simulation is
 spreads the corners over the machine's cores. Outside CI, `make loop-runs` and `make loop-full` run the
 specification's loop runs and the full transistor run at every corner and both REF ends (`LOOP_JOBS` cores, 2 by
 default), and `make crossings` runs the benches at the crossings beyond the specification's corners.
+`make layout` draws the ring core in Magic (`build/layout/ring_core.gds`, which `make signoff` builds first), and
+`make layout-plot` renders it to `doc/plots/ring_core_layout.png`. The ring core layout document under `doc/` gives its
+floorplan and its DRC and LVS figures.
 
 ## How the ring bench runs
 
@@ -465,5 +468,6 @@ passes, and its stretch row (75 ps) fails.
 | `benches/` | ngspice decks and the Python command benches (`ring`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`) |
 | `model/` | the model's Verilog-A ring and its narrow d_cosim wrapper of the logic |
 | `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
-| `doc/` | design review, design failures, the logic and the datasheet |
+| `layout/` | the ring core's Magic script and the KLayout script that plots its GDS |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |
+| `doc/` | design review, design failures, the logic, the ring core layout and the datasheet |
