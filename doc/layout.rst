@@ -112,3 +112,83 @@ core runs slower than the schematic. On the core bench the extracted core gives 
 
 The planted fault ``tests/faults/bank_plate_shorted.patch`` widens the band 6 top-plate stubs over their bottom-plate
 contacts, and LVS of the ring core catches it (``signoff run signoff/ring_core.toml --only faults``).
+
+Ring bench on the extracted core
+--------------------------------
+
+With ``ring_core`` given its layout in ``signoff/omega.toml``, every bench that holds the ring core simulates its
+extracted netlist, and the other blocks stay schematics. The ring bench at tt (``signoff sim signoff/omega.toml ring
+--corner tt``, 24.4 minutes on one core) gives the bands below, with VCTRL_LO at 0.809 V and VCTRL_HI at 1.351 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - At VCTRL_LO (MHz)
+     - Midway (MHz)
+     - At VCTRL_HI (MHz)
+     - Kvco at VCTRL_LO (MHz/V)
+     - Kvco at VCTRL_HI (MHz/V)
+     - Tuning ratio
+   * - 0
+     - 358.64
+     - 767.34
+     - 1194.28
+     - 1474.5
+     - 1609.0
+     - 3.330
+   * - 1
+     - 338.11
+     - 725.77
+     - 1132.79
+     - 1394.8
+     - 1537.6
+     - 3.350
+   * - 2
+     - 317.70
+     - 684.21
+     - 1071.13
+     - 1314.8
+     - 1465.4
+     - 3.372
+   * - 3
+     - 298.27
+     - 644.33
+     - 1011.33
+     - 1238.3
+     - 1392.9
+     - 3.391
+   * - 4
+     - 280.42
+     - 607.44
+     - 955.52
+     - 1167.8
+     - 1323.3
+     - 3.407
+   * - 5
+     - 262.81
+     - 570.92
+     - 900.03
+     - 1098.2
+     - 1253.2
+     - 3.425
+   * - 6
+     - 246.12
+     - 536.08
+     - 846.71
+     - 1031.8
+     - 1184.3
+     - 3.440
+   * - 7
+     - 230.92
+     - 504.17
+     - 797.60
+     - 971.1
+     - 1120.0
+     - 3.454
+
+Against the schematic at tt (the README's ring rows), the slowest band at VCTRL_LO falls from 285.0 to 230.92 MHz,
+the fastest band at VCTRL_HI from 1582.7 to 1194.28 MHz, and the least overlap of adjacent bands rises from 194.0 to
+215.86%, so range_low, range_high and band_overlap hold at tt. The tuning ratios are 3.330 to 3.454 (3.372 at most on
+the schematic at tt), and band_tuning_ratio_high stays missed. The settle error stays at 2.990 mV, the regulator's
+offset. The ring bench was not run at ss_hot or ff_cold on the extracted core.
