@@ -230,7 +230,7 @@ lassign [dict get $pins g] x y
 box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
 label vbn c metal2
 
-# tail in eight fingers of w=10
+# tail as eight parallel devices of w=10
 foreach j {0 1 2 3 4 5 6 7} {
     pmos pfet_01v8 10 1 [expr {$xr + 14.5 + 4.5 * $j}] {s vdd d tail g pbias}
 }
@@ -313,6 +313,5 @@ foreach {net x y} [list vring -1.5 [lindex $rail_p 0] vdd [expr {$xr - 1.5}] [li
 
 select top cell
 puts "ring_core bbox [box values]"
-
 gds write $out/ring_core.gds
 quit -noprompt
