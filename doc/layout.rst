@@ -15,8 +15,9 @@ Floorplan
 
 The block is two device rows around a routing channel, with the band banks below. Over the left 75 µm are the three
 ring stages, one in each 25 µm slice, with the stage PMOS above the channel and its NMOS below in the same column. The
-null detector and the coupling buffer fill the right part of the same rows. Every transistor faces the channel with its
-gate and its signal terminals, and reaches its supply rail on the far side, where its source and its guard ring join.
+null detector and the coupling buffer fill the right part of the same rows. Every transistor of the two rows faces the
+channel with its gate and its signal terminals, and ties its guard ring, and its source where that is a supply, to the
+rail on the far side.
 
 The channel holds one metal3 track a net, 1.2 µm apart, from top to bottom: ring2, pbias, ring1, tail, ring3, d1, d2,
 comp, null, x and cko. Terminals drop onto their tracks on metal2, so a device's gate and drain never share a strap.
