@@ -192,4 +192,9 @@ Against the schematic at tt (the README's ring rows), the slowest band at VCTRL_
 the fastest band at VCTRL_HI from 1582.7 to 1194.28 MHz, and the least overlap of adjacent bands rises from 194.0 to
 215.86%, so range_low, range_high and band_overlap hold at tt. The tuning ratios are 3.330 to 3.454 (3.372 at most on
 the schematic at tt), and band_tuning_ratio_high stays missed. The settle error stays at 2.990 mV, the regulator's
-offset. The ring bench was not run at ss_hot or ff_cold on the extracted core.
+offset.
+
+The same bench at ss_hot (``--corner ss_hot``, VCTRL_LO 0.771 V and VCTRL_HI 1.283 V) gives the corner that bounds the
+range. The fastest band reaches 853.70 MHz against 1123.1 MHz on the schematic, so range_high still holds with 6.7%
+to spare. The slowest band is 174.18 MHz (210.4 on the schematic), the least overlap 181.91%, the tuning ratios 2.996
+to 3.111 and the settle error 3.879 mV. The ring bench was not run at ff_cold on the extracted core.
