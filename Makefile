@@ -56,7 +56,8 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q
 
-# Magic stays at its prompt after a script error, so its input is closed and the GDS is checked instead.
+# Magic exits 0 after a script error and waits at its prompt unless its input is closed, so the target closes it
+# and checks for the GDS.
 layout:
 	rm -f build/layout/ring_core.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl </dev/null
