@@ -1,6 +1,7 @@
 """Injected-charge bench: pulse width, injection strength, hold range and REF-path offset, with the regulator on vring."""
 
 import os
+import re
 import sys
 import time
 
@@ -22,8 +23,21 @@ DETUNING = 0.04
 CENTRE_DELAY = 290e-12
 REF_HIGH = 2e-9
 REF_EDGE = 100e-12
-INJECTOR = "i(@m.xring.xminj.msky130_fd_pr__nfet_01v8[id])"
-SAVED = "v(ref) v(xring.ring1) v(xring.ring2) v(inj) v(null) v(refd) v(fb) @m.xring.xminj.msky130_fd_pr__nfet_01v8[id]"
+INJECTOR_LINE = re.compile(r"(?im)^\s*(x\S+)\s+ring2\s+inj\s+ring1\s+vss\s+sky130_fd_pr__nfet_01v8\b")
+
+
+def injector(where):
+    """The injector's drain current vector. The extracted ring core numbers its devices, so the injector is found by
+    its terminals in the ring core's own netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+ring_core\b(.*?)^\.ends", where.netlist.read_text())
+    found = INJECTOR_LINE.findall(body[1]) if body else []
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} injectors from ring2 to ring1 gated by inj in the ring core's netlist")
+    return f"@m.xring.{found[0].lower()}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def saved(where):
+    return f"v(ref) v(xring.ring1) v(xring.ring2) v(inj) v(null) v(refd) v(fb) {injector(where)}"
 
 
 def reference_frequency():
@@ -83,7 +97,8 @@ def deck(where, band, vctrl, rises=(), inject=False, regulated=True):
 
 
 def simulate(where, name, band, vctrl, length, rises=(), inject=False, regulated=True):
-    control = f"save {SAVED}\ntran {STEP:.3e} {length:.3e} 0 {STEP:.3e}\nwrite {name}.raw {SAVED}"
+    vectors = saved(where)
+    control = f"save {vectors}\ntran {STEP:.3e} {length:.3e} 0 {STEP:.3e}\nwrite {name}.raw {vectors}"
     spice.run(where, name, deck(where, band, vctrl, rises, inject, regulated), control, minutes=10)
     return raw.read(where.folder / f"{name}.raw")
 
@@ -104,10 +119,10 @@ def free_running(where, band, vctrl, name):
 
 def band_scan(where, vctrl):
     """Free-running frequency of the fastest and slowest band at one vctrl, in one ngspice run."""
-    control = []
+    control, vectors = [], saved(where)
     for band in (0, 7):
         control += spice.band_alters(band, where.vdd)
-        control += [f"save {SAVED}", f"tran {STEP:.3e} {SCAN:.3e} 0 {STEP:.3e}", f"write scan{band}.raw {SAVED}"]
+        control += [f"save {vectors}", f"tran {STEP:.3e} {SCAN:.3e} 0 {STEP:.3e}", f"write scan{band}.raw {vectors}"]
     spice.run(where, "scan", deck(where, 0, vctrl), "\n".join(control), minutes=10)
     found = []
     for band in (0, 7):
@@ -163,10 +178,10 @@ def sweep(where, band, vctrl, period, first, side, name):
     the feedback edge's lead over refd, with the pulse widths."""
     rises = ramp(first, period, side)
     wave = simulate(where, name, band, vctrl, rises[-1] + 8 * period, rises, inject=True)
-    return readings(wave, where.vdd / 2, period, rises.size)
+    return readings(wave, where.vdd / 2, period, rises.size, injector(where))
 
 
-def readings(wave, half, period, count):
+def readings(wave, half, period, count, device):
     axis = wave["time"]
     gate = injection.pulses(edges.crossings(axis, wave["v(inj)"], half, "rise"),
                             edges.crossings(axis, wave["v(inj)"], half, "fall"))
@@ -174,7 +189,7 @@ def readings(wave, half, period, count):
         raise spice.SimulationError(f"{gate.starts.size} injection pulses for {count} REF edges")
     response = injection.phase_response(ring_crossings(wave), gate.centres, period)
     margin = 0.1 * response.period
-    current = injection.channel_current(wave[INJECTOR], wave["v(xring.ring2)"], wave["v(xring.ring1)"])
+    current = injection.channel_current(wave[f"i({device})"], wave["v(xring.ring2)"], wave["v(xring.ring1)"])
     charge = injection.charges(axis, current, gate.starts[1:] - margin, gate.ends[1:] + margin)
 
     # feedback edge of each pulse's crossing, one retime delay after the detector fires

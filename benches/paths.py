@@ -79,7 +79,7 @@ def main():
     first = free[free > START][0] - inject.CENTRE_DELAY
     rises = sweep_edges(first, period)
     wave = inject.simulate(where, "sweep", BAND, VRING, rises[-1] + 8 * period, rises, inject=True, regulated=False)
-    response, charge, lead, widths = inject.readings(wave, where.vdd / 2, period, rises.size)
+    response, charge, lead, widths = inject.readings(wave, where.vdd / 2, period, rises.size, inject.injector(where))
     null = injection.null_phase(response.theta, charge, response.period)
     read = numpy.isfinite(lead)
     theta, lead = response.theta[read], lead[read]
