@@ -108,6 +108,18 @@ ring_core layout
   slows the fastest band by about a quarter (851.2 MHz at ss_hot on the core bench, extracted), which keeps
   drawn_range_high met.
 
+- With the extracted ring core in every bench (main configuration, `signoff sim`, one bench at one corner), the
+  wiring of 42 to 45 fF a node slows the ring by about a quarter: the loop bench's scan at tt gives band 0 at
+  765.4 MHz and band 7 at 502.3 MHz at 1.08 V (1037.3 and 613.4 on the schematic), so 800 MHz needs band 0 at every
+  corner but ff_cold (band 6), and at ss_hot vctrl 1.236 V, 47 mV under VCTRL_HI. The REF path no longer copies the
+  ring. With injection on, the PFD error at the free-running vctrl is +106 ps at tt and +123 ps at ff_cold, and the
+  injected-charge bench puts the REF path 96.4 ps off the null at ss_hot and 70 MHz (22.5 ps on the schematic). At
+  ss_hot the free-running run gave no refd or feedback edge after the switch-on time. match_delay's replica detector
+  shares the detector's schematic, so it lost its wire loads with the drawn core, and its edge shaper's RC copy of
+  ring2 still assumes the schematic's 4 fF. The REF path's replica loads must copy the drawn null node's extracted
+  capacitance, and the bank and pump be resized from the extracted ring's bands and Kvco, before the main
+  configuration takes the layout.
+
 coupling buffer and ck_driver
 -----------------------------
 
@@ -399,7 +411,13 @@ Benches and measurements
   measured here (the inject bench took 7.2 of its 10 minutes at ff_cold and 70 MHz, the glide bench 10.5 of 15), and
   a bench that times out fails rows that the design meets. The time-outs are now about three times the run time here,
   and the benches take less time: KLU for every transistor deck without .noise, a loop preset that reuses the band
-  scan and stops once the injected error is within 2 ps, and ring bench slots of 200 ns at 50 steps a cycle.
+  scan and searches the injected zero from a 0.2 mV probe, and ring bench rows at 50 steps a cycle.
+- Ring bench slots of 200 ns in place of 240 ns raised the frequency drift at ss_hot from 0.0125% to 0.0961% (band 1
+  at VCTRL_LO, read 113 ns earlier while vring was still moving), too close to the 0.1% row, so the slots stay 240 ns.
+- The first injected search of the loop preset stopped within 2 ps of zero PFD error. At tt it stopped at +0.88 ps
+  and the main run then carried 18.71 aC per REF cycle, against 6.75 aC from the earlier secant's -0.59 ps, so the
+  pump charge at tt moves about 8 aC per ps of preset error. The search now stops within 0.3 ps, which gave 4.91 aC
+  at tt (-0.03 ps) and 4.97 aC at ss_hot (-0.13 ps).
 - The reference spur was first read from a 64-point resampling of each carrier period, which folds harmonics 63 and
   65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
   0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners

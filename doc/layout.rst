@@ -85,9 +85,11 @@ Every port is labelled on metal in the top cell with the schematic's name.
 Verification
 ------------
 
-The figures below come from ``signoff run signoff/ring_core.toml --only drc,lvs,pex,lock,lef`` and
-``signoff extract signoff/ring_core.toml ring_core`` on the layout of commit af50345, so they are of the extracted
-layout.
+The drawn block's schematic must lose its estimated wire loads before LVS can match it, because LVS refuses ideal
+capacitors. This tree keeps them, since the main configuration still simulates the ring core's schematic (see below),
+so ``signoff run signoff/ring_core.toml`` fails LVS on them and the item is on the pending list. The LVS figure below
+comes from a working copy whose ring core files had the ``Cw`` lines taken out, on the layout of commit af50345. The
+other figures come from this tree (``signoff run signoff/ring_core.toml``), so they are of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +98,10 @@ layout.
      - Result
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation (antennas and density not run)
-   * - LVS
+   * - LVS, wire estimates taken out of the schematic
      - 69 devices and 14 ports match
+   * - LVS, this tree
+     - fails on the schematic's 32 estimated wire loads (pending)
    * - Area
      - 10,401 µm² (143.9 µm by 72.3 µm)
    * - Wiring capacitance, whole block
@@ -108,17 +112,20 @@ layout.
 Of each ring node's wiring, 16 to 20 fF is to vss and 2.2 to 7.0 fF to each other ring node (ring1 to ring2 is the
 largest, because ring1's track lies between the other two). The schematic's estimate was 4 fF a node, so the drawn
 core runs slower than the schematic. On the core bench the extracted core gives a fastest band of 1191.3 MHz at tt,
-851.2 MHz at ss_hot and 1670.2 MHz at ff_cold (``signoff sim signoff/ring_core.toml core``), against 1577.1, 1118.3 and
+851.2 MHz at ss_hot and 1670.2 MHz at ff_cold (``signoff run signoff/ring_core.toml``), against 1577.1, 1118.3 and
 2216.6 MHz for the schematic.
 
-The planted fault ``tests/faults/bank_plate_shorted.patch`` widens the band 6 top-plate stubs over their bottom-plate
-contacts, and LVS of the ring core catches it (``signoff run signoff/ring_core.toml --only faults``).
+A planted layout fault (a patch that widens the band 6 top-plate stubs over their bottom-plate contacts) was caught
+by LVS in the working copy without the wire estimates. It is not a fault entry of this tree, because LVS here already
+fails on the estimates and could not show the catch.
 
 Ring bench on the extracted core
 --------------------------------
 
-With ``ring_core`` given its layout in ``signoff/omega.toml``, every bench that holds the ring core simulates its
-extracted netlist, and the other blocks stay schematics. The ring bench at tt (``signoff sim signoff/omega.toml ring
+The runs in this section gave ``ring_core`` its layout in a working copy of ``signoff/omega.toml`` (with the wire
+estimates out of its schematic), so that every bench that holds the ring core simulated its extracted netlist and the
+other blocks stayed schematics. This tree's main configuration does not take the layout yet, because on the extracted
+core the REF path no longer copies the ring (design failures, ring_core layout). The ring bench at tt (``signoff sim signoff/omega.toml ring
 --corner tt``, 24.4 minutes on one core) gives the bands below, with VCTRL_LO at 0.809 V and VCTRL_HI at 1.351 V.
 
 .. list-table::
