@@ -37,8 +37,9 @@ regulator
   tt, 0.75 mV at ss_hot and 1.13 mV at ff_cold. The points now pass the 2 mV test sooner and are read earlier, so the
   largest change between two windows rose to 0.074 to 0.084%, still below 0.1%. Widening XMA4 by 5% gave the same
   shift, but it raised the loop gain by 2.5% and took up to 1 degree of phase margin at 2 mA. The loop bench still
-  locks on the ratioed pair, with 0.17 ps and -48.3 dBc at tt and 2.11 ps and -41.2 dBc at ss_hot, and the pushing
-  bench gives 0.082%/% at ss_hot (`signoff sim` at each corner).
+  locks on the ratioed pair, with 0.17 ps and -48.3 dBc at tt and 2.11 ps and -41.2 dBc at ss_hot. ff_cold is still
+  unlocked, with 39.5 aC per REF cycle, 10.1 ps and -45.7 dBc. The pushing bench gives 0.082%/% at ss_hot
+  (`signoff sim` at each corner).
 - Behind the package, the rejection at 1 MHz is 38.0 dB at VCTRL_LO at ss_hot and 39.9 dB at the hold level, short of
   the 40 dB from DC to 1 MHz that Design review, R4 asks for (tt gives 40.5 dB and ff_cold 42.8 dB). From 100 kHz to
   1 MHz it falls about 21 dB a decade at every corner, as the loop gain rolls off, and at ss_hot it starts 2.5 dB

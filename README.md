@@ -57,10 +57,10 @@ ratio and the ring's settling) come from the design review. The ring figures com
 | Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
 | Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
 | Closed loop locked (1 = yes) | 1 | 1 | 0 (pending) | 1 | loop |
-| Static phase error at the PFD (ps) | 0.09 | 2.07 | 10.5 | at most 100 | loop |
-| Reference spur on CK (dBc) | -48.8 | -41.2 | -46.7 | at most -35 | loop |
-| Power of the whole IP at 800 MHz (mW) | 3.38 | 3.04 | 3.81 | at most 12 at tt | loop |
-| Mean pump charge per REF cycle, last 1 µs (aC) | 0.53 | 3.25 | 44.5 | below 20 | loop |
+| Static phase error at the PFD (ps) | 0.17 | 2.11 | 10.1 | at most 100 | loop |
+| Reference spur on CK (dBc) | -48.3 | -41.2 | -45.7 | at most -35 | loop |
+| Power of the whole IP at 800 MHz (mW) | 3.43 | 3.09 | 3.87 | at most 12 at tt | loop |
+| Mean pump charge per REF cycle, last 1 µs (aC) | 4.54 | 1.92 | 39.5 | below 20 | loop |
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
