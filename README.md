@@ -309,7 +309,7 @@ band). A search over short runs with injection on and the pump off then finds th
 shows no mean PFD error, within 0.3 ps, because at tt the pump's charge in the main run moves about 8 aC per ps of
 preset error. It starts from the free-running vctrl and a point 0.2 mV above it and goes on by secant. A point that
 has jumped to the other crossing of stage 1 (over 300 ps of error) is never kept, and the search then halves its way
-back towards the last point that did not, for at most six runs. The ring
+back towards the last point that did not, for at most five runs. The ring
 sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
 the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
 first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
