@@ -289,16 +289,22 @@ window earlier. vring is not held to the threshold, because the ring's current d
 bench prints `f_high_mhz` with the threshold (`vctrl_hi_v`), both window frequencies, the drift and the vring error,
 and fails on a simulation error, missing edges or a reading that has not settled.
 
-Until the layout is drawn, `ring_core` has `layout = ""` and signoff simulates its schematic. The schematic gives the
-figures below (`signoff sim signoff/ring_core.toml core --corner tt`, then ss_hot and ff_cold, one corner at a time),
-in under 1.5 minutes a corner.
+The configuration gives `ring_core` its drawn layout, so the bench runs on the extracted core, and the first
+figures below come from it (`signoff run signoff/ring_core.toml`, 1.3 to 1.5 minutes a corner). The schematic
+figures beside them come from the same bench before the core was drawn (`signoff sim signoff/ring_core.toml core`).
+The extracted core is about a quarter slower, from 42 to 45 fF of wiring on each ring node against the schematic's
+4 fF estimate.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
+| Fastest band at VCTRL_HI, extracted ring core alone (MHz) | 1191.33 | 851.18 | 1670.18 | at least 800 |
+| Fastest band at VCTRL_HI, ring core schematic alone (MHz) | 1577.05 | 1118.31 | 2216.62 | |
 | VCTRL_HI (V) | 1.351 | 1.283 | 1.421 | |
-| Fastest band at VCTRL_HI, ring core alone (MHz) | 1577.05 | 1118.31 | 2216.62 | at least 800 |
-| Change between the two windows (%) | 0.0069 | -0.0074 | 0.0078 | |
-| vring less the threshold (mV) | -1.645 | -1.155 | -2.379 | |
+
+The same configuration runs DRC (the kit's KLayout deck and Magic's full rules, no violation), extraction and LVS. LVS
+fails on this tree's schematic, because the ring core keeps its estimated wire loads for the main configuration, which
+still simulates the schematic, and LVS refuses ideal capacitors. Without them LVS matched in a working copy (ring
+core layout document). The item is on the pending list until every bench takes the extracted core.
 
 ## How the loop bench runs
 
