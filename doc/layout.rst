@@ -197,4 +197,7 @@ offset.
 The same bench at ss_hot (``--corner ss_hot``, VCTRL_LO 0.771 V and VCTRL_HI 1.283 V) gives the corner that bounds the
 range. The fastest band reaches 853.70 MHz against 1123.1 MHz on the schematic, so range_high still holds with 6.7%
 to spare. The slowest band is 174.18 MHz (210.4 on the schematic), the least overlap 181.91%, the tuning ratios 2.996
-to 3.111 and the settle error 3.879 mV. The ring bench was not run at ff_cold on the extracted core.
+to 3.111 and the settle error 3.879 mV. At ff_cold (VCTRL_LO 0.851 V and VCTRL_HI 1.421 V) the slowest band is
+343.85 MHz against 432.5 MHz on the schematic, the fastest 1674.28 MHz (2223.7), the least overlap 217.91%, the tuning
+ratios 3.324 to 3.437 and the settle error 2.562 mV. At every corner the bands keep their order and overlap, and each
+one runs about a quarter slower than on the schematic.
