@@ -34,22 +34,22 @@ bias ─► every block               window_comp ◄─ vctrl ─► VCTRL_HI, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45 by the bench that the last
-column names, through `signoff sim` at the corner given. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
+Every figure below comes from the schematic (the main configuration simulates every block's schematic, the drawn
+ring core included), simulated in ngspice 45 by the bench that the last column names. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
 high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
 specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage, the band tuning
-ratio and the ring's settling) come from the design review. The ring figures come from the settled ring bench
-(`signoff sim signoff/omega.toml ring --corner tt`, one run for each corner).
+ratio and the ring's settling) come from the design review. The ring, pushing and loop figures come from the run of
+`.ci/run` on a clean clone of 2026-12-23 (commit 2b90f34), the others from the runs named below the table.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Slowest band at VCTRL_LO (MHz) | 282.3 | 208.0 | 429.0 | at most 560 | ring |
+| Slowest band at VCTRL_LO (MHz) | 282.2 | 208.0 | 429.0 | at most 560 | ring |
 | Fastest band at VCTRL_HI (MHz) | 1578.9 | 1119.8 | 2218.5 | at least 800 | ring |
 | Least overlap of adjacent bands (%) | 196.6 | 167.9 | 197.4 | at least 5 | ring |
 | Largest ring gain d ln f / d ln vring in the window | 2.67 | 2.44 | 2.68 | below 3 (plan) | ring |
 | Band tuning ratio between the thresholds | 3.18 to 3.39 | 2.90 to 3.08 | 3.15 to 3.35 | 1.2 to 1.5 (pending) | ring |
 | Largest \|vring - vctrl\| where each frequency is read (mV) | 0.94 | 0.75 | 1.13 | below 2 | ring |
-| Largest frequency change between two windows (%) | 0.084 | 0.074 | 0.080 | below 0.1 | ring |
+| Largest frequency change between two windows (%) | 0.084 | 0.076 | 0.080 | below 0.1 | ring |
 | CK and CK_B duty at 800 MHz (%) | 49.8 to 50.1 | 50.2 to 51.3 | 48.9 to 49.6 | 46 to 54 | buffer |
 | CK and CK_B duty at 560 MHz (%) | 49.9 to 50.0 | 50.0 to 51.0 | 49.1 to 49.9 | 46 to 54 | buffer |
 | Duty over 20 fixed-seed mismatch samples (%) | 49.0 to 50.8 | | | 46 to 54 | buffer |
@@ -57,12 +57,12 @@ ratio and the ring's settling) come from the design review. The ring figures com
 | Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
 | Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
 | Closed loop locked (1 = yes) | 1 | 1 | 0 (pending) | 1 | loop |
-| Static phase error at the PFD (ps) | 0.17 | 2.11 | 10.1 | at most 100 | loop |
-| Reference spur on CK (dBc) | -48.3 | -41.2 | -45.7 | at most -35 | loop |
+| Static phase error at the PFD (ps) | 0.21 | 0.61 | 6.62 | at most 100 | loop |
+| Reference spur on CK (dBc) | -48.1 | -44.0 | -37.2 | at most -35 | loop |
 | Power of the whole IP at 800 MHz (mW) | 3.43 | 3.09 | 3.87 | at most 12 at tt | loop |
-| Mean pump charge per REF cycle, last 1 µs (aC) | 4.54 | 1.92 | 39.5 | below 20 | loop |
+| Mean pump charge per REF cycle, last 1 µs (aC) | 4.88 | 6.30 | 30.6 | below 20 | loop |
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
-| Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.5 | 37.9 (pending) | 42.8 | at least 40 | pushing |
+| Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
 The injection figures below come from the schematic, simulated by the `inject` bench through `signoff sim` at each
 corner and REF end (runs of 2026-12-22). The limits are the design review's own rows. The offsets are read from the
@@ -101,11 +101,10 @@ and the PFD and pump balanced with FB from -51.1 to +52.0 ps after refd. Togethe
 beyond the range over which the ring was walked (about 76 ps), so that sample gave no value. The pump offset is the
 larger term, and the row is pending.
 
-The loop figures are read over 1 to 2 µs. All three loop columns come from the loop bench in the run of `.ci/run` on
-a clean clone of 2026-12-22 (commit a3098b1), which also reproduced every ring, pushing, inject, paths and model figure
-given here. Its injected preset secant reached 0.35 ps at tt, 1.7 ps at ss_hot and 12.0 ps at
+The loop figures are read over 1 to 2 µs, from the loop bench in the run of `.ci/run` on a clean clone of
+2026-12-23 (commit 2b90f34). Its injected preset search reached 0.01 ps at tt, 0.12 ps at ss_hot and 7.91 ps at
 ff_cold. At ff_cold the injected ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the
-loop starts 12 ps off and is still settling at 44.5 aC per cycle. It counts 8 CK cycles in every REF cycle but is not
+loop starts 7.9 ps off and is still settling at 30.6 aC per cycle. It counts 8 CK cycles in every REF cycle but is not
 counted as locked, and the row is pending.
 
 The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`signoff sim`, 2026-12-22). Its 43
@@ -163,6 +162,14 @@ passed, every failure on the pending list, and the three faults caught. The loop
 tt, ss_hot and ff_cold, the ring bench 25, 23 and 27, the model bench 12, 10 and 12, and the glide bench 8, 8 and 10.
 The loop bench gave tt and ss_hot locked (0.49 and 2.10 ps, -47.05 and -41.16 dBc) and ff_cold unlocked (77.4 aC per
 REF cycle, 7.08 ps, -37.76 dBc).
+
+The clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34 (the ratioed error amplifier, KLU, the new loop preset
+search, the drawn ring core's configuration) exited 0 in 2624 s, 43.7 minutes on 8 cores. Both configurations ended
+`SIGNOFF OPEN`: the main one with 29 of 50 spec items passed and the three faults caught, the ring core's with DRC,
+extraction and its row passed and LVS on the pending list. The loop bench took 26.8, 21.8 and 35.0 minutes at tt,
+ss_hot and ff_cold (its preset 16.7, 10.2 and 22.4 of them), over the 25 minutes a corner that the specification's
+loop runs are to take, the ring bench 20.6, 17.5 and 26.2, and the model bench 13.2, 12.1 and 13.6. The benches took
+306 core-minutes in all, against about 330 in the run before.
 
 ## Band glide
 
