@@ -64,23 +64,23 @@ ratio and the ring's settling) come from the design review. The ring, pushing an
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
-The injection figures below come from the schematic, simulated by the `inject` bench through `signoff sim` at each
-corner and REF end (runs of 2026-12-22). The limits are the design review's own rows. The offsets are read from the
-injection null, which lies 22 to 47 ps after the pulse centre.
+The injection figures below come from the schematic, simulated by the `inject` bench at each corner and REF end in
+the clean-clone `.ci/run` of 2026-12-23 (commit 2b90f34). The limits are the design review's own rows. The offsets
+are read from the injection null, which lies 22 to 48 ps after the pulse centre.
 
 | Figure | REF | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Pulse width (ps) | 100 MHz | 141.2 | 193.2 | 107.4 | |
+| Pulse width (ps) | 100 MHz | 141.1 | 193.2 | 107.4 | |
 | Pulse width as a share of the ring period (%) | 100 MHz | 11.22 | 15.26 | 8.57 | 7.2 to 9 |
-| | 70 MHz | 7.84 | 10.65 | 5.99 | 7.2 to 9 |
-| Injection strength β | 100 MHz | 1.073 | 1.077 | 1.103 | |
-| | 70 MHz | 1.029 | 1.016 | 1.082 | |
-| δ held on the early side (ps) | 100 MHz | 282.7 | 268.7 | 301.4 | at least 200 |
-| | 70 MHz | 380.7 | 373.4 | 510.7 | at least 200 |
-| δ held on the late side (ps) | 100 MHz | 213.3 | 226.6 | 199.7 | at least 200 |
-| | 70 MHz | 290.7 | 313.2 | 276.5 | at least 200 |
-| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | -10.6 | +8.8 | within ±12 |
-| | 70 MHz | -9.4 | -22.5 | -6.4 | within ±12 |
+| | 70 MHz | 7.85 | 10.65 | 5.99 | 7.2 to 9 |
+| Injection strength β | 100 MHz | 1.070 | 1.075 | 1.101 | |
+| | 70 MHz | 1.016 | 1.027 | 1.082 | |
+| δ held on the early side (ps) | 100 MHz | 284.4 | 264.8 | 299.8 | at least 200 |
+| | 70 MHz | 377.9 | 365.3 | 499.2 | at least 200 |
+| δ held on the late side (ps) | 100 MHz | 211.6 | 225.4 | 199.5 | at least 200 |
+| | 70 MHz | 286.9 | 311.8 | 275.5 | at least 200 |
+| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | -10.7 | +8.8 | within ±12 |
+| | 70 MHz | -9.2 | -23.1 | -6.3 | within ±12 |
 
 The pulse generator's delay line is still res_high_po and MIM, so the pulse is 107 to 193 ps whatever the band and
 vring, and its share of the ring period misses the row at four of the six points. The REF path's edge shaper is timed
@@ -88,11 +88,7 @@ the same way and misses the offset row at ss_hot and 70 MHz. Both wait for the r
 (Design review, L1, L2 and P1). The injection is much stronger than the plan's β of 0.4, because one 140 ps pulse at
 full gate drive pulls stage 1's crossing most of the way onto itself. It removes all of a small phase error in one
 pulse and holds about 2% of detuning at 100 MHz. Note that the top of the phase response is broad, so the held δ is
-read to about 10 ps (the 100 MHz ff_cold run printed 320.5 ps on the early side, where two pulses landed 0.06 ps
-apart; the 301.4 ps above is that run's waveforms read by the bench's present code). At ff_cold and 70 MHz the first
-run stopped at a pulse whose crossing the detector missed after the slip, and its figures are that run's waveforms
-read by the present code, which drops such a pulse. On the early side there the ring held until the ramp's last
-pulse, so the figure is read between that pulse and the other crossing's branch.
+read to about 10 ps.
 
 The matched paths were run in the `paths` bench at tt over the 20 fixed-seed mismatch samples (seeds 1 to 20,
 schematic, `signoff sim`, 2026-12-22). The REF path's offset from the injection null spread from -15.9 to +25.5 ps,
