@@ -38,8 +38,8 @@ Every figure below comes from the schematic (the main configuration simulates ev
 ring core included), simulated in ngspice 45 by the bench that the last column names. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
 high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
 specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage, the band tuning
-ratio and the ring's settling) come from the design review. The ring, pushing and loop figures come from the run of
-`.ci/run` on a clean clone of 2026-12-23 (commit 2b90f34), the others from the runs named below the table.
+ratio and the ring's settling) come from the design review. Every figure in the table comes from the run of `.ci/run`
+on a clean clone of 2026-12-23 (commit 2b90f34), whose values the table rounds.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
