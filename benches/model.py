@@ -75,6 +75,25 @@ LOGIC_INPUTS = (["pclk", "presetn", "psel", "penable", "pwrite"] + [f"pwdata{bit
 LOGIC_OUTPUTS = ["bias_en", "reg_en", "hold", "track_en", "inj_en", "band_fast"] + [f"band{line}" for line in range(6, -1, -1)]
 BUS_WIDTH = 12
 
+# bring-up driver through DPI
+DRIVER_WRAPPER = spice.ROOT / "model" / "omega_driver_model.sv"
+DRIVER_SOURCES = [spice.ROOT / "driver" / name for name in ("omega_driver.c", "omega_dpi.c")]
+DRIVER_INPUTS = ["pclk", "presetn", "ref", "fb", "hi", "lo"]
+DRIVER_RESULT = [f"result{bit}" for bit in range(3, -1, -1)]
+DRIVER_BAND = [f"found{bit}" for bit in range(2, -1, -1)]
+DRIVER_OUTPUTS = LOGIC_OUTPUTS + ["done"] + DRIVER_RESULT + DRIVER_BAND
+DRIVER_OK, DRIVER_CALIBRATION_FAILED = 0, 1
+UNREACHABLE_BELOW = 0.05
+
+# sequencer lengths in REF cycles at the CONFIG reset values
+WINDOW_CYCLES = 64
+START_CYCLES = 256 + 256
+SEARCH_CYCLES = 5 * (2 * WINDOW_CYCLES + 4)
+TRACK_TIMEOUT_CYCLES = 16 * WINDOW_CYCLES
+SETTLE_CYCLES = 128
+INJECT_CYCLES = 4 * WINDOW_CYCLES
+SEARCH_TRIES = 3
+
 
 @dataclasses.dataclass(frozen=True)
 class RingFit:
@@ -434,24 +453,52 @@ def compile_ring(where):
     return target
 
 
-def build_logic(where):
+def build_logic(where, wrapper=LOGIC_WRAPPER, sources=()):
     """The logic as a d_cosim library, built by ngspice's vlnggen with Verilator in the run folder. vlnggen names
-    the library after the first .v file, so the model's wrapper goes in as a .v copy read as SystemVerilog."""
+    the library after the first .v file, so the model's wrapper goes in as a .v copy read as SystemVerilog. C
+    sources are compiled by Verilator along with the logic."""
     for tool in ("verilator", "g++"):
         if not shutil.which(tool):
             raise spice.SimulationError(f"{tool} is not on PATH")
-    folder = where.folder / "logic"
+    top = wrapper.stem
+    folder = where.folder / top
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir()
-    shutil.copy(LOGIC_WRAPPER, folder / "omega_logic_model.v")
-    command = ["ngspice", "vlnggen", "--", "-sv", "--top-module", "omega_logic_model",
-               *(str(RTL / name) for name in LOGIC_SOURCES), "omega_logic_model.v"]
+    shutil.copy(wrapper, folder / f"{top}.v")
+    flags = [part for parent in sorted({source.parent for source in sources}) for part in ("-CFLAGS", f"-I{parent}")]
+    command = ["ngspice", "vlnggen", "--", "-sv", "--top-module", top,
+               *(str(RTL / name) for name in LOGIC_SOURCES),
+               f"{top}.v", *(str(source) for source in sources), *flags]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    library = folder / "omega_logic_model.so"
+    library = folder / f"{top}.so"
     if done.returncode != 0 or not library.exists():
-        raise spice.SimulationError(f"vlnggen did not build the logic; see {folder / 'vlnggen.log'}")
+        raise spice.SimulationError(f"vlnggen did not build {top}; see {folder / 'vlnggen.log'}")
+    if sources:
+        relink(folder, library, sources)
     return library
+
+
+def relink(folder, library, sources):
+    """vlnggen links the library from its shim and Verilator's own objects only, and leaves out every C source it
+    was given, so the library is linked again with them and with Verilator's DPI support."""
+    objects = folder / f"{library.stem}_obj_dir"
+    parts = ["verilator_shim.o", *(f"{source.stem}.o" for source in sources), "verilated.o", "verilated_threads.o",
+             "verilated_dpi.o", "Vlng__ALL.a"]
+    missing = [part for part in parts if not (objects / part).exists()]
+    if missing:
+        raise spice.SimulationError(f"vlnggen left no {', '.join(missing)} in {objects}")
+    command = ["g++", "--shared", *(str(objects / part) for part in parts), "-pthread", "-lpthread", "-o",
+               str(library)]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"linking {library.name} failed: {done.stdout}{done.stderr}")
+    undefined = subprocess.run(["nm", "-D", "--undefined-only", str(library)], capture_output=True, text=True)
+    if undefined.returncode != 0:
+        raise spice.SimulationError(f"cannot read the symbols of {library.name}: {undefined.stderr}")
+    unresolved = [line.split()[-1] for line in undefined.stdout.splitlines() if line.split()[-1].startswith("omega_")]
+    if unresolved:
+        raise spice.SimulationError(f"{library.name} leaves {', '.join(unresolved)} undefined")
 
 
 def ring_line(fit, temperature, injection, ratio, name="ring_fit"):
@@ -613,6 +660,16 @@ def write_bus(path, ctrl):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_bus_clock(path, stop):
+    """PCLK and PRESETn alone, with PCLK running to stop, for the driver's own APB master."""
+    lines = []
+    for cycle in range(int(stop / BUS_PERIOD) + 1):
+        reset = int(cycle * BUS_PERIOD >= RESET_LENGTH)
+        lines.append(f"{cycle * BUS_PERIOD:.9e} 0s {reset}s")
+        lines.append(f"{(cycle + 0.5) * BUS_PERIOD:.9e} 1s {reset}s")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def reference_delay(injection):
     """REF to the PFD's REF input. FB reaches the PFD through the adc_bridge's delay, so REF waits for it as well
     as for the pulse centre."""
@@ -620,7 +677,7 @@ def reference_delay(injection):
 
 
 def logic_body(fit, temperature, injection, window, pumps, values, regulator, fref, library, temperatures, shift,
-               preset=None, ring_options=None):
+               preset=None, ring_options=None, driver=False):
     """The loop at fref with the logic in d_cosim: REF, FB and the comparator flags in, enables and band out. The
     ring state turns once a divided cycle (ratio 8), so the time step follows FB rather than the ring. REF is high
     for one pulse width, so that REF itself is the injection pulse and adds no events of its own; the logic and the
@@ -628,7 +685,9 @@ def logic_body(fit, temperature, injection, window, pumps, values, regulator, fr
 
     A preset (band, vctrl) starts the filter and vring at that vctrl, makes it the level that HOLD pulls to, and
     keeps the ring on that band with the pump currents read there, so that a run with the band override on starts
-    tracking from the preset itself. ring_options are further parameters of the ring model."""
+    tracking from the preset itself. ring_options are further parameters of the ring model. With driver set, the
+    library is the logic with the bring-up driver's APB master, which takes PCLK and PRESETn alone from the bus
+    source."""
     glide = GLIDE_RATE / fit.band_step
     fast = 1 / FAST_TIME
     vmid = window.at("vmid", temperatures[0])
@@ -649,8 +708,9 @@ def logic_body(fit, temperature, injection, window, pumps, values, regulator, fr
         pump = f"{up:.6e}*v(up_level)-{down:.6e}*v(down_level)"
         band_lines = [f"vband band 0 {band}"]
     delay = reference_delay(injection)
-    inputs = " ".join(LOGIC_INPUTS)
-    outputs = " ".join(LOGIC_OUTPUTS)
+    inputs = " ".join(DRIVER_INPUTS if driver else LOGIC_INPUTS)
+    outputs = " ".join(DRIVER_OUTPUTS if driver else LOGIC_OUTPUTS)
+    bus = DRIVER_INPUTS[:2] if driver else LOGIC_INPUTS[:BUS_WIDTH]
     dtemp = f"(v(temperature)-{temperature.reference:.2f})"
     return "\n".join([
         "* ring behind the regulator",
@@ -664,7 +724,7 @@ def logic_body(fit, temperature, injection, window, pumps, values, regulator, fr
         '.model reference d_source(input_file="reference.txt")',
         "aref [ref] reference",
         '.model bus d_source(input_file="bus.txt")',
-        "abus [" + " ".join(LOGIC_INPUTS[:BUS_WIDTH]) + "] bus",
+        "abus [" + " ".join(bus) + "] bus",
         f'.model logic d_cosim(simulation="{library}" delay={LOGIC_DELAY:.3e})',
         f"alogic [{inputs}] [{outputs}] logic",
         "afb [fb_out] [fb] to_logic",
@@ -694,17 +754,23 @@ def logic_body(fit, temperature, injection, window, pumps, values, regulator, fr
 
 
 def logic_run(where, osdi, library, name, fref, stop, ctrl, body_arguments, temperatures, shift=0.0, preset=None,
-              delay=0.0, vectors="v(vctrl)", steps=20, ring_options=None):
+              delay=0.0, vectors="v(vctrl)", steps=20, ring_options=None, driver=False):
     """One run of the loop with the logic, returning its event record. REF's edges fall on whole periods plus
-    delay, the time step is at most a REF period over steps, and vectors are written to NAME.raw."""
+    delay, the time step is at most a REF period over steps, and vectors are written to NAME.raw. With driver
+    set, ctrl is unused and the bring-up driver writes the registers."""
     folder = where.folder
     period = 1 / fref
     rising = period * numpy.arange(1, int(stop / period) + 1) + delay
     write_clock(folder / "reference.txt", rising[rising <= stop], body_arguments[2].width)
-    write_bus(folder / "bus.txt", ctrl)
-    body = logic_body(*body_arguments, fref, library, temperatures, shift, preset, ring_options)
+    if driver:
+        write_bus_clock(folder / "bus.txt", stop)
+    else:
+        write_bus(folder / "bus.txt", ctrl)
+    body = logic_body(*body_arguments, fref, library, temperatures, shift, preset, ring_options, driver)
     step = period / steps
-    watched = "fb refd ref inj_en track_en hold band_fast hi lo " + " ".join(f"band{line}" for line in range(7))
+    watched = "fb refd ref inj_en track_en hold band_fast bias_en hi lo " + " ".join(f"band{line}" for line in range(7))
+    if driver:
+        watched += " " + " ".join(DRIVER_OUTPUTS[len(LOGIC_OUTPUTS):])
     control = "\n".join([
         f"pre_osdi {osdi}",
         f"save {vectors}",
@@ -775,6 +841,67 @@ def other_crossing_run(where, osdi, library, fref, band, body_arguments):
         "false_lock": false_lock,
         "injection_on_us": float(start * 1e6),
     }
+
+
+def lock_cycles():
+    """REF cycles for the driver to reach lock, with one whole tracking timeout for vctrl to settle and half as
+    much again for margin, then eight windows in which the lock is checked."""
+    path = START_CYCLES + SEARCH_CYCLES + TRACK_TIMEOUT_CYCLES + SETTLE_CYCLES + INJECT_CYCLES
+    return int(1.5 * path) + 8 * WINDOW_CYCLES
+
+
+def failure_cycles():
+    """REF cycles for the slowest way into FAIL, three band searches that each time out, with a quarter margin."""
+    return int(1.25 * (START_CYCLES + SEARCH_TRIES * (SEARCH_CYCLES + TRACK_TIMEOUT_CYCLES)))
+
+
+def unreachable_reference(fits, low):
+    """A reference below every band: the slowest band at VCTRL_LO over the ratio, less UNREACHABLE_BELOW."""
+    return float(fits[BANDS - 1].frequency(low)) / RATIO * (1 - UNREACHABLE_BELOW)
+
+
+def driver_run(where, osdi, library, name, fref, cycles, body_arguments):
+    """The bring-up driver through DPI from reset, at the corner's temperature, for a fixed count of REF cycles."""
+    stop = cycles / fref
+    temperature = body_arguments[1].reference
+    profile = f"0 {temperature:.2f} {stop:.6e} {temperature:.2f}"
+    record = logic_run(where, osdi, library, name, fref, stop, 0, body_arguments, (temperature, profile),
+                       driver=True)
+    return read_driver(record, fref, stop)
+
+
+def bits(record, names, moment):
+    """The word on wires named MSB first, as it stands at moment."""
+    word = 0
+    for name in names:
+        if name not in record:
+            raise MeasureError(f"the record has no wire {name}")
+        times, values = record[name]
+        word = 2 * word + int(values[numpy.searchsorted(times, moment, side="right") - 1])
+    return word
+
+
+def read_driver(record, fref, stop):
+    """The driver's result and band where it finished, its time from the sequencer's start, and whether the model
+    then stayed locked (injection on and no slipped cycle) to the end of the run."""
+    finished = ramp.rises(record, "done")
+    started = ramp.rises(record, "bias_en")
+    if finished.size == 0:
+        return {"finished": 0, "result": -1, "band": -1, "time_us": -1.0, "locked": 0}
+    if started.size == 0 or started[0] > finished[0]:
+        raise MeasureError("the driver finished before the sequencer left IDLE")
+    moment = finished[0]
+    result = bits(record, DRIVER_RESULT, moment + 1e-9)
+    found = {"finished": 1, "result": result, "band": bits(record, DRIVER_BAND, moment + 1e-9),
+             "time_us": float((moment - started[0]) * 1e6), "locked": 0}
+    inj_times, inj_values = record["inj_en"]
+    held = inj_values[numpy.searchsorted(inj_times, moment, side="right") - 1] == 1 and not numpy.any(
+        (inj_times > moment) & (inj_values == 0))
+    # the lock is judged over at least two windows after the driver returned
+    if result == DRIVER_OK and held and stop - moment >= 2 * WINDOW_CYCLES / fref:
+        reference, feedback = ramp.rises(record, "refd"), ramp.rises(record, "fb")
+        found["locked"] = int(ramp.slipped_cycles(reference, feedback, RATIO, moment, stop) == 0)
+    return found
 
 
 def injection_point(cases, fits):
@@ -891,6 +1018,26 @@ def main():
     print(f"bandwidth_mhz = {overall / 1e6:.3f}")
     bandwidth_minutes = (time.monotonic() - began) / 60
 
+    # bring-up driver through DPI
+    began = time.monotonic()
+    driver_library = build_logic(where, DRIVER_WRAPPER, DRIVER_SOURCES)
+    arguments = fitted.arguments()
+    lock_runs = {fref: driver_run(where, osdi, driver_library, f"driver_{fref / 1e6:.0f}", fref, lock_cycles(),
+                                  arguments) for fref in FREFS}
+    unreachable = unreachable_reference(fits, low)
+    failure = driver_run(where, osdi, driver_library, "driver_unreachable", unreachable, failure_cycles(), arguments)
+    for fref, outcome in lock_runs.items():
+        for key, value in outcome.items():
+            print(f"driver_{fref / 1e6:.0f}_{key} = {value:.2f}" if key == "time_us" else
+                  f"driver_{fref / 1e6:.0f}_{key} = {value}")
+    for key, value in failure.items():
+        print(f"driver_unreachable_{key} = {value:.2f}" if key == "time_us" else f"driver_unreachable_{key} = {value}")
+    print(f"driver_unreachable_fref_mhz = {unreachable / 1e6:.3f}")
+    print(f"driver_lock_time_us = {max(outcome['time_us'] for outcome in lock_runs.values()):.2f}")
+    print(f"driver_locked = {int(all(outcome['locked'] for outcome in lock_runs.values()))}")
+    print(f"driver_unreachable_reported = {int(failure['result'] == DRIVER_CALIBRATION_FAILED)}")
+    driver_minutes = (time.monotonic() - began) / 60
+
     # temperature ramp and the other crossing, logic in the loop
     began = time.monotonic()
     library = build_logic(where)
@@ -903,6 +1050,7 @@ def main():
     print(f"ramp_band_steps = {min(result['band_steps'] for result in ramps.values())}")
     print(f"ramp_excursion_ps = {max(result['excursion_ps'] for result in ramps.values()):.1f}")
     ramp_minutes = (time.monotonic() - began) / 60
+
 
     fref = max(FREFS)
     band = nearest_band(fits[7], window.at("vmid", where.temp), RATIO * fref)
@@ -947,6 +1095,7 @@ def main():
     print(f"measure_minutes = {measure_minutes:.2f}")
     print(f"bandwidth_minutes = {bandwidth_minutes:.2f}")
     print(f"ramp_minutes = {ramp_minutes:.2f}")
+    print(f"driver_minutes = {driver_minutes:.2f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 

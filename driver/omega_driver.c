@@ -69,6 +69,8 @@ enum omega_result omega_bring_up(const struct omega_bus *bus, const struct omega
     enum omega_result result;
     uint32_t poll;
     int locked = 0;
+    int lost_before = 0;
+    int lost;
 
     report->status = 0;
     report->count = 0;
@@ -94,6 +96,15 @@ enum omega_result omega_bring_up(const struct omega_bus *bus, const struct omega
            earlier run. Only a garbled word counts then. */
         if (status_state(report->status) == OMEGA_IDLE && result != OMEGA_BAD_STATUS)
             continue;
+
+        /* ref_lost also rises for a few REF cycles when tracking starts with the ring at twice REF or more, and
+           the sequencer then searches again by itself. Only a flag seen on two polls in a row is reported. */
+        lost = result == OMEGA_REFERENCE_LOST;
+        if (lost && !lost_before) {
+            lost_before = 1;
+            continue;
+        }
+        lost_before = lost;
         if (result != OMEGA_OK)
             return result;
         locked = (report->status & OMEGA_STATUS_LOCKED) != 0;

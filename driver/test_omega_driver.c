@@ -195,12 +195,27 @@ static void reference_lost(const char *name)
 
     load(&mock, words, 2);
     expect_result(run(&mock, &report), OMEGA_REFERENCE_LOST, name);
+    expect(report.polls == 3, name, "ref_lost on two polls in a row expected");
     expect(only_start_written(&mock), name, "drift_en written without lock");
+}
+
+static void brief_reference_loss(const char *name)
+{
+    const uint32_t words[] = {word(OMEGA_TRACK, OMEGA_STATUS_REF_LOST, 7), word(OMEGA_SEARCH, 0, 4),
+                              word(OMEGA_TRACK, OMEGA_STATUS_REF_LOST, 6), word(OMEGA_TRACK, 0, 6),
+                              word(OMEGA_LOCKED, OMEGA_STATUS_LOCKED, 6)};
+    struct mock mock;
+    struct omega_report report;
+
+    load(&mock, words, 5);
+    expect_result(run(&mock, &report), OMEGA_OK, name);
+    expect(report.band == 6 && report.polls == 5, name, "band 6 after five polls expected");
 }
 
 static void loss_of_lock(const char *name)
 {
-    const uint32_t words[] = {word(OMEGA_TRACK, 0, 3), word(OMEGA_INJECT, 0, 3), word(OMEGA_TRACK, OMEGA_STATUS_LOL, 3)};
+    const uint32_t words[] = {word(OMEGA_TRACK, 0, 3), word(OMEGA_INJECT, 0, 3),
+                              word(OMEGA_TRACK, OMEGA_STATUS_LOL, 3)};
     struct mock mock;
     struct omega_report report;
 
@@ -246,6 +261,7 @@ static const struct {
     {"bad_state", bad_state},
     {"reserved_bits", reserved_bits},
     {"reference_lost", reference_lost},
+    {"brief_reference_loss", brief_reference_loss},
     {"loss_of_lock", loss_of_lock},
     {"loss_after_drift", loss_after_drift},
     {"restart", restart},
