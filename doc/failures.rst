@@ -461,3 +461,15 @@ model
 - The 1 ms ramp from -40 to 125 °C made no band step at 70 or 100 MHz. The ring drifts by about 9% over the ramp,
   but each band tunes about 3.5 times between the thresholds, so vctrl never reaches VCTRL_HI or VCTRL_LO. The bands
   must tune about 1.3 times each (design review L3) for drift tracking to act.
+
+driver
+------
+
+- With a reference below every band (32.1 MHz at tt, from the model bench's driver run), band search ends on band 7
+  with vctrl held at vmid, where the ring runs at about 2.3 times 8 × REF. Once TRACK starts, the FB domain uses its
+  tracking limit of two unchanged samples, and with FB that far above REF some REF cycles hold three FB samples, two of them without a change,
+  and sets ``lost`` for about 80 ns. The sequencer takes that as a lost reference before any lock and starts a new
+  band search, so FAIL comes one search later, about 12 µs late (51.4 µs after the start). The driver now
+  reports ref_lost only when two polls in a row see it, so the short flag does not end the bring-up. The fix in the
+  logic is to keep the sixteen-sample limit until the count of the current window agrees with REF (or until the
+  first lock). The RTL is unchanged here.

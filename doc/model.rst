@@ -114,6 +114,11 @@ Other crossing
   the watched crossing, or the logic must flag loss of lock. ``other_crossing_false_lock`` is 1 only if injection is
   still on, no loss of lock was flagged and the PFD error over the last 2 µs is above a fifth of a ring period.
 
+Bring-up driver
+  The C bring-up driver starts the logic from reset through DPI at 70 and 100 MHz and at a reference below every
+  band, and must return OK with the model locked, or calibration failure. The runs and their figures are in Bring-up
+  driver, DPI run in the model.
+
 Random jitter
   At tt only, the bench calls the jitter estimate of ``benches/jitter.py`` and prints ``rj_ps``. It is an estimate
   from the ring's impulse sensitivity function and the .noise of ring, regulator and pump, described in the jitter

@@ -199,7 +199,7 @@ static void reference_lost(const char *name)
     expect(only_start_written(&mock), name, "drift_en written without lock");
 }
 
-static void brief_reference_loss(const char *name)
+static void short_reference_loss(const char *name)
 {
     const uint32_t words[] = {word(OMEGA_TRACK, OMEGA_STATUS_REF_LOST, 7), word(OMEGA_SEARCH, 0, 4),
                               word(OMEGA_TRACK, OMEGA_STATUS_REF_LOST, 6), word(OMEGA_TRACK, 0, 6),
@@ -261,7 +261,7 @@ static const struct {
     {"bad_state", bad_state},
     {"reserved_bits", reserved_bits},
     {"reference_lost", reference_lost},
-    {"brief_reference_loss", brief_reference_loss},
+    {"short_reference_loss", short_reference_loss},
     {"loss_of_lock", loss_of_lock},
     {"loss_after_drift", loss_after_drift},
     {"restart", restart},

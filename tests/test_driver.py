@@ -9,7 +9,7 @@ import pytest
 DRIVER = Path(__file__).resolve().parent.parent / "driver"
 FLAGS = ["-std=c99", "-O2", "-Wall", "-Wextra", "-Werror"]
 CASES = ["start_to_lock", "calibration_failure", "timeout", "bad_state", "reserved_bits", "reference_lost",
-         "brief_reference_loss", "loss_of_lock", "loss_after_drift", "restart"]
+         "short_reference_loss", "loss_of_lock", "loss_after_drift", "restart"]
 GLUE_CASES = ["lock_through_glue", "failure_through_glue"]
 
 

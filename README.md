@@ -107,6 +107,12 @@ The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`
 cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
 logic document under `doc/`, with every case of its bench.
 
+The C bring-up driver (`driver/`, described in the bring-up driver document under `doc/`) starts the sequencer, waits
+for lock with a bounded count of polls and then turns drift tracking on. Its register-mock tests run under `make unit`.
+The model bench also runs it through DPI against the fitted model at every corner (`signoff sim`, 2026-12-23): it
+returned OK with the model locked at 70 and 100 MHz, and calibration failure at a reference 5% below the slowest band,
+at tt, ss_hot and ff_cold (driver_locked = 1 and driver_unreachable_reported = 1 at each).
+
 The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
 1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
 function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
@@ -229,7 +235,8 @@ make test     # installs the Python package, runs the unit tests, signoff run on
 ```
 
 `make ring` runs the ring bench at the typical corner, `make core` the ring core's own bench, `make glide` the glide
-bench, `make model` the behavioural model, and `make logic` the logic's testbench and reset test. Each simulation is
+bench, `make model` the behavioural model, `make logic` the logic's testbench and reset test, and `make driver` the
+driver's C tests. Each simulation is
 single-threaded, and `signoff run` spreads the corners over the machine's cores. Outside CI, `make loop-runs` and
 `make loop-full` run the specification's loop runs and the full transistor run at every corner and both REF ends
 (`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the crossings beyond the specification's
