@@ -236,11 +236,10 @@ make test     # installs the Python package, runs the unit tests, signoff run on
 
 `make ring` runs the ring bench at the typical corner, `make core` the ring core's own bench, `make glide` the glide
 bench, `make model` the behavioural model, `make logic` the logic's testbench and reset test, and `make driver` the
-driver's C tests. Each simulation is
-single-threaded, and `signoff run` spreads the corners over the machine's cores. Outside CI, `make loop-runs` and
-`make loop-full` run the specification's loop runs and the full transistor run at every corner and both REF ends
-(`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the crossings beyond the specification's
-corners.
+driver's C tests. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's
+cores. Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor
+run at every corner and both REF ends (`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the
+crossings beyond the specification's corners.
 `make layout` draws the ring core in Magic (`build/layout/ring_core.gds`, which `make signoff` builds first), and
 `make layout-plot` renders it to `doc/plots/ring_core_layout.png`. The ring core layout document under `doc/` gives its
 floorplan and its DRC and LVS figures.
