@@ -4,7 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic test unit signoff pending lock clean model glide \
+.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic flow test unit signoff pending lock clean model glide \
 	layout layout-plot
 
 setup:
@@ -53,6 +53,9 @@ crossings: setup
 
 logic: setup
 	$(SIGNOFF) sim signoff/omega.toml logic --corner tt
+
+flow:
+	flow/run.sh build/flow
 
 test: setup unit signoff pending
 
