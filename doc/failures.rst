@@ -461,3 +461,14 @@ model
 - The 1 ms ramp from -40 to 125 °C made no band step at 70 or 100 MHz. The ring drifts by about 9% over the ramp,
   but each band tunes about 3.5 times between the thresholds, so vctrl never reaches VCTRL_HI or VCTRL_LO. The bands
   must tune about 1.3 times each (design review L3) for drift tracking to act.
+
+logic flow
+----------
+
+- With the kit's full-adder cells, which the stock flow maps adders to, the FB counter's increment and the window
+  count's subtraction rippled and missed by 1.9 ns (FB) and 1.3 ns (REF) at the slow corner. The flow now leaves
+  adders to ABC, and both meet (0.14 ns and 0.41 ns of slack after routing).
+- The missing-reference detector misses FB's 277 MHz at the slow corner by 1.105 ns. It samples the REF activity on
+  the falling FB edge and counts unchanged samples on the rising edge, so the compare and the count get half a cycle.
+  This is not fixed yet. Running the count and the flag on the falling edge too would give them a whole cycle, but
+  it moves the flag by half an FB cycle, so the logic bench's cases on the time to gate the pump must pass again.

@@ -338,3 +338,75 @@ The bench was run on 2026-12-22 through ``signoff sim signoff/omega.toml logic``
 The planted fault ``ref_lost_cleared_by_fb`` makes the REF domain's clear act on the next FB edge instead of at
 once. After a long loss FB has stopped, the flag is never cleared, and both long_reference_loss cases fail (run
 through ``signoff sim`` on a patched copy on 2026-12-22: failures = 2).
+
+Layout flow
+-----------
+
+The logic goes through the stock OpenROAD flow (ORFS) for sky130hd with ``flow/run.sh``, which ``make flow`` and the
+``flow`` bench call. The flow's files are ``flow/config.mk``, the constraints ``flow/omega_logic.sdc`` and two hooks,
+one that repairs timing after the clock tree with the constraints sourced again, and one that writes the worst slack
+at each corner into ``6_corner_slack.rpt``. Everything is built under ``build/flow``, and each run starts again from
+synthesis. Synthesis reads the RTL with slang, because Yosys's own reader stops at the ``return`` in
+``gray_to_binary``. Adders are mapped by ABC rather than to the kit's full-adder cells, which ripple through the FB
+counter.
+
+The flow times two Liberty corners in one session, with a 5% derate early and late and a hold margin of 50 ps. No
+view at 125 °C exists, and at 1.60 V the cells are slower at -40 °C than at 100 °C, so the slow corner is ss at
+-40 °C and 1.60 V. The fast corner is ff at -40 °C and 1.95 V. Both lie beyond the supply range of 1.71 to 1.89 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Clock
+     - Period
+     - Why
+   * - PCLK
+     - 10 ns
+     - The highest REF, so a controller that clocks APB from the reference it sends the PHY is covered.
+   * - REF
+     - 10 ns
+     - 100 MHz, the top of the reference range.
+   * - FB
+     - 3.6 ns
+     - In band search the ring may run on its fastest band, 2218.5 MHz at ff_cold (ring bench), divided by 8.
+
+APB inputs arrive 3 ns after PCLK and outputs are due 3 ns before the next edge. PSEL, PWRITE, PADDR and PWDATA
+reach PRDATA and PSLVERR in two cycles, because APB holds them from the setup phase to the end of the access phase.
+The comparator flags are false paths into their synchronisers, and the analog enables have no output delay. Every
+path between two clocks belongs to a crossing of the table above. Those paths keep no hold check and are held to
+one period of the capturing clock.
+
+The bench was run through ``signoff sim signoff/omega.toml flow`` on 2026-12-23 with OpenROAD 26Q2 and Yosys 0.69.
+Its slacks come from the routed layout, extracted by OpenRCX within the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Result
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - -1.105 ns
+     - 0.649 ns
+   * - Worst hold slack
+     - 0.030 ns
+     - 0.063 ns
+   * - Cells (680 tap cells among them)
+     - 2,885
+     -
+   * - Cell area
+     - 24,971 µm²
+     -
+   * - Detailed-route violations
+     - 0
+     -
+   * - Run time
+     - 4.2 minutes on 3 cores
+     -
+
+Only six endpoints miss, all at the slow corner and in the FB domain (``lost`` and its five-bit count of unchanged
+samples). The missing-reference detector samples the REF activity on the falling FB edge and compares it on the
+rising edge, which leaves 1.8 ns at 277 MHz for the compare and the count. Every other path meets at both corners,
+with 0.41 ns of setup slack left on REF and 0.14 ns on the FB counter at the slow corner.

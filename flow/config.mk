@@ -14,14 +14,14 @@ export SDC_FILE = $(PROJECT)/flow/omega_logic.sdc
 # Yosys's own SystemVerilog reader stops at the return inside gray_to_binary, so the flow reads the RTL with slang.
 export SYNTH_HDL_FRONTEND = slang
 
-# The kit's full-adder cells ripple through the FB counter and the window count's subtraction, which cost 1.9 ns
-# of FB's 3.6 ns at the slow corner, so adders are left to ABC like the rest of the logic. ABC stays on, because
-# -noabc helps only adder-heavy logic on sky130hd.
+# Mapped to the kit's full-adder cells, the FB counter and the window count's subtraction ripple, and missed by
+# 1.9 ns at the slow corner in a first run, so adders are left to ABC like the rest of the logic. ABC stays on,
+# because -noabc helps only adder-heavy logic on sky130hd.
 export ADDER_MAP_FILE :=
 
 # Corners
 # The IP runs at 1.71 to 1.89 V from -40 to 125 C. The kit has no 125 C view, and at 1.60 V its cells are slower
-# cold than at 100 C (a 1.60 V inverter is 22% slower at -40 C), so the slow corner is ss at -40 C and 1.60 V,
+# cold than at 100 C (inv_2 is 22% slower at -40 C in its tables), so the slow corner is ss at -40 C and 1.60 V,
 # below the lowest supply. The fast corner is ff at -40 C and 1.95 V, above the highest supply, where the
 # registers' clock-to-output is shortest.
 export CORNERS = slow fast

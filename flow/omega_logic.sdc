@@ -3,13 +3,13 @@
 current_design omega_logic
 
 # Clocks
-# APB is timed at 100 MHz, the top of REF's range, so a DRAM controller that runs its register bus from the same
-# reference as the PHY is covered without a slower, separate bus clock.
+# PCLK is timed at 100 MHz, the highest REF, so a DRAM controller that clocks its register bus from the reference
+# it sends the PHY is covered.
 create_clock -name PCLK -period 10.0 [get_ports PCLK]
 create_clock -name REF -period 10.0 [get_ports REF]
 
 # FB is the ring divided by 8. In band search the ring may run on its fastest band before the loop has pulled it
-# in, which is about 2218 MHz at ff_cold, so FB is timed at 277 MHz rather than at 8 x REF.
+# in, which is 2218.5 MHz at ff_cold (ring bench), so FB is timed at 277 MHz rather than at 8 x REF.
 create_clock -name FB -period 3.6 [get_ports FB]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

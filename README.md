@@ -107,6 +107,11 @@ The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`
 cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
 logic document under `doc/`, with every case of its bench.
 
+The flow bench takes the logic through the stock OpenROAD flow for sky130hd (`signoff sim`, 2026-12-23, 4.2
+minutes). The routed block has 2,885 cells and no route violations, and meets setup and hold at the fast Liberty
+corner. At the slow corner it meets hold but misses setup by 1.105 ns in the FB domain's missing-reference detector,
+and that row is pending.
+
 The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
 1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
 function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
@@ -229,7 +234,7 @@ make test     # installs the Python package, runs the unit tests, signoff run on
 ```
 
 `make ring` runs the ring bench at the typical corner, `make core` the ring core's own bench, `make glide` the glide
-bench, `make model` the behavioural model, and `make logic` the logic's testbench and reset test. Each simulation is
+bench, `make model` the behavioural model, and `make logic` the logic's testbench and reset test, and `make flow` the logic's OpenROAD flow. Each simulation is
 single-threaded, and `signoff run` spreads the corners over the machine's cores. Outside CI, `make loop-runs` and
 `make loop-full` run the specification's loop runs and the full transistor run at every corner and both REF ends
 (`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the crossings beyond the specification's
@@ -506,9 +511,10 @@ passes, and its stretch row (75 ps) fails.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `core`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`) |
+| `benches/` | ngspice decks and the Python command benches (`ring`, `core`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`, `flow`) |
 | `model/` | the model's Verilog-A ring and its narrow d_cosim wrapper of the logic |
-| `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
+| `omega_measure/` | waveform measurements and report parsers used by the benches, with tests in `tests/` |
+| `flow/` | the logic's ORFS configuration, constraints, hooks and run script |
 | `layout/` | the ring core's Magic script and the KLayout script that plots its GDS |
 | `signoff/` | the sign-off configurations, the locked rows and the pending list |
 | `doc/` | design review, design failures, the logic, the ring core layout and the datasheet |
