@@ -377,7 +377,8 @@ The comparator flags are false paths into their synchronisers, and the analog en
 path between two clocks belongs to a crossing of the table above. Those paths keep no hold check and are held to
 one period of the capturing clock.
 
-The bench was run through ``signoff sim signoff/omega.toml flow`` on 2026-12-23 with OpenROAD 26Q2 and Yosys 0.69.
+The bench was run through ``signoff sim signoff/omega.toml flow`` on 2026-12-23 at commit 3e444da, with OpenROAD
+26Q2 and Yosys 0.69.
 Its slacks come from the routed layout, extracted by OpenRCX within the flow.
 
 .. list-table::
