@@ -107,10 +107,10 @@ The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`
 cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
 logic document under `doc/`, with every case of its bench.
 
-The flow bench takes the logic through the stock OpenROAD flow for sky130hd (`signoff sim`, 2026-12-23, commit 3e444da, 4.2
-minutes). The routed block has 2,885 cells and no route violations, and meets setup and hold at the fast Liberty
-corner. At the slow corner it meets hold but misses setup by 1.105 ns in the FB domain's missing-reference detector,
-and that row is pending.
+The flow bench takes the logic through the stock OpenROAD flow for sky130hd (`signoff sim`, 2026-12-23, commit
+3e444da, 4.2 minutes). The routed block has 2,885 cells and no route violations, and meets setup and hold at the
+fast Liberty corner. At the slow corner it meets hold but misses setup by 1.105 ns in the FB domain's
+missing-reference detector, and that row is pending.
 
 The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
 1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
