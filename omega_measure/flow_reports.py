@@ -12,6 +12,7 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 SLACK_HEADER = "corner check worst_slack_ns"
 SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+UNTIMED_NS = 1e6
 DERATE_LINE = re.compile(r"^set_timing_derate\s+(.*?)\s+(-?\d+(?:\.\d+)?)\s*$")
 
 ROUTE_VIOLATIONS = "detailedroute__route__drc_errors"
@@ -41,7 +42,11 @@ def read_corner_slack(text):
         key = (found.group(1), found.group(2))
         if key in slack:
             raise MeasureError(f"corner slack report gives {key[0]} {key[1]} twice")
-        slack[key] = float(found.group(3))
+        value = float(found.group(3))
+        # OpenSTA reports a corner with no timed path as a slack of about 1e30 s.
+        if abs(value) > UNTIMED_NS:
+            raise MeasureError(f"{key[0]} {key[1]} has no timed path (slack {value:g} ns)")
+        slack[key] = value
     missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slack]
     if missing:
         raise MeasureError(f"corner slack report lacks {', '.join(missing)}")

@@ -40,6 +40,12 @@ def test_corner_slack_damaged_fails(text):
         read_corner_slack(text)
 
 
+def test_corner_slack_untimed_fails():
+    text = case("corner_slack.rpt").replace("fast hold 0.0620", "fast hold 1000000000000000019884624838656.0000")
+    with pytest.raises(MeasureError, match="no timed path"):
+        read_corner_slack(text)
+
+
 def test_corner_slack_repeated_fails():
     with pytest.raises(MeasureError, match="twice"):
         read_corner_slack(case("corner_slack.rpt") + "slow setup 2.0\n")
