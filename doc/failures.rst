@@ -468,7 +468,10 @@ logic flow
 - With the kit's full-adder cells, which the stock flow maps adders to, the FB counter's increment and the window
   count's subtraction rippled and missed by 1.9 ns (FB) and 1.3 ns (REF) at the slow corner. The flow now leaves
   adders to ABC, and both meet (0.14 ns and 0.41 ns of slack after routing).
-- The missing-reference detector misses FB's 277 MHz at the slow corner by 1.105 ns. It samples the REF activity on
-  the falling FB edge and counts unchanged samples on the rising edge, so the compare and the count get half a cycle.
-  This is not fixed yet. Running the count and the flag on the falling edge too would give them a whole cycle, but
-  it moves the flag by half an FB cycle, so the logic bench's cases on the time to gate the pump must pass again.
+- The missing-reference detector missed FB's 277 MHz at the slow corner by 1.105 ns. It sampled the REF activity
+  twice on the falling FB edge and counted unchanged samples on the rising edge, so the compare and the count got half
+  a cycle. Moving the count and the flag to the falling edge as well met timing but delayed the flag by half an FB
+  cycle, and six reference-loss cases of the logic bench then gated the pump after 3.55 FB cycles against 3. The
+  second synchroniser stage now runs on the rising edge instead, so only a plain flop-to-flop stage has half a cycle,
+  the compare and count get a whole one and the flag keeps its timing. Slow-corner setup slack is 0.052 ns and the
+  logic bench passes.

@@ -98,8 +98,8 @@ Loss of lock (a window off by more than one) sets lol, turns injection off and r
 Missing reference
 -----------------
 
-The REF domain runs a 3-bit Gray count of its cycles. The FB domain synchronises it on the falling FB edge, because
-in lock the rising FB edge coincides with REF's, and sets ``lost`` after two FB samples without a change while the
+The REF domain runs a 3-bit Gray count of its cycles. The FB domain samples it first on the falling FB edge, because
+in lock the rising FB edge coincides with REF's, then again on the rising edge, and sets ``lost`` after two FB samples without a change while the
 loop tracks, or sixteen otherwise, because band search may run the ring several times faster than 8 × REF. ``lost``
 gates TRACK_EN and INJ_EN directly, so the pump and injection stop without waiting for REF, and vctrl holds. The flag
 is set 3 FB cycles after the first missing REF edge in lock, and 2.5 to 3.5 cycles at other phases before lock.
@@ -377,9 +377,9 @@ The comparator flags are false paths into their synchronisers, and the analog en
 path between two clocks belongs to a crossing of the table above. Those paths keep no hold check and are held to
 one period of the capturing clock.
 
-The bench was run through ``signoff sim signoff/omega.toml flow`` on 2026-12-23 at commit 3e444da, with OpenROAD
-26Q2 and Yosys 0.69.
-Its slacks come from the routed layout, extracted by OpenRCX within the flow.
+The figures below come from ``signoff sim signoff/omega.toml flow`` on 2026-12-23, on the tree that first samples the
+REF activity on the falling FB edge and then on the rising edge, with OpenROAD 26Q2 and Yosys 0.69. Its slacks come
+from the routed layout, extracted by OpenRCX within the flow.
 
 .. list-table::
    :header-rows: 1
@@ -389,25 +389,23 @@ Its slacks come from the routed layout, extracted by OpenRCX within the flow.
      - Slow
      - Fast
    * - Worst setup slack
-     - -1.105 ns
-     - 0.649 ns
+     - 0.052 ns
+     - 0.644 ns
    * - Worst hold slack
-     - 0.030 ns
-     - 0.063 ns
-   * - Cells (680 tap cells among them)
-     - 2,885
+     - 0.163 ns
+     - 0.134 ns
+   * - Cells (tap cells among them)
+     - 2,947
      -
    * - Cell area
-     - 24,971 µm²
+     - 25,421 µm²
      -
    * - Detailed-route violations
      - 0
      -
    * - Run time
-     - 4.2 minutes on 3 cores
+     - 5.4 minutes on 3 cores
      -
 
-Only six endpoints miss, all at the slow corner and in the FB domain (``lost`` and its five-bit count of unchanged
-samples). The missing-reference detector samples the REF activity on the falling FB edge and compares it on the
-rising edge, which leaves 1.8 ns at 277 MHz for the compare and the count. Every other path meets at both corners,
-with 0.41 ns of setup slack left on REF and 0.14 ns on the FB counter at the slow corner.
+Every row of the flow is met. The setup margin at the slow corner is small, because FB is timed at the fastest band
+at ff_cold against cells at ss and -40 °C, which no single die sees together.

@@ -50,7 +50,7 @@ set_false_path -from [get_ports {VCTRL_HI VCTRL_LO}]
 #   PCLK to REF: CTRL and CONFIG through the toggle handshake, PRESETn into the REF reset synchroniser
 #   REF to PCLK: STATUS and COUNT through the same handshake
 #   FB to REF: the Gray-coded FB count and the lost flag, two-flop synchronisers
-#   REF to FB: the Gray-coded REF activity (sampled on the falling FB edge), track_en through a two-flop
+#   REF to FB: the Gray-coded REF activity (first sampled on the falling FB edge), track_en through a two-flop
 #     synchroniser, and lost_clear, the flop-driven asynchronous clear of the lost flag
 #   FB to PCLK: the lost flag, two-flop synchroniser
 #   PCLK to FB: PRESETn into the FB reset synchroniser

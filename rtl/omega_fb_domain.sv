@@ -42,15 +42,17 @@ module omega_fb_domain (
     end
   end
 
-  // REF activity, synchronised on the falling edge because in lock the rising FB edge coincides with REF's
+  // REF activity, first sampled on the falling edge because in lock the rising FB edge coincides with REF's. The
+  // second stage runs on the rising edge, so the compare and count below get a whole FB period at the fastest band
+  // and only the plain flop-to-flop stage gets half of it.
   always_ff @(negedge fb or negedge rst_n) begin
-    if (!rst_n) begin
-      ref_meta <= '0;
-      ref_seen <= '0;
-    end else begin
-      ref_meta <= ref_gray;
-      ref_seen <= ref_meta;
-    end
+    if (!rst_n) ref_meta <= '0;
+    else ref_meta <= ref_gray;
+  end
+
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) ref_seen <= '0;
+    else ref_seen <= ref_meta;
   end
 
   omega_sync tracking_sync (.clk(fb), .rst_n(rst_n), .d(tracking), .q(tracking_seen));
