@@ -4,7 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver test unit signoff pending lock clean model glide \
+.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model glide \
 	layout layout-plot
 
 setup:
@@ -56,6 +56,9 @@ logic: setup
 
 driver:
 	$(MAKE) -C driver test
+
+flow:
+	flow/run.sh build/flow
 
 test: setup unit signoff pending
 

@@ -98,8 +98,8 @@ Loss of lock (a window off by more than one) sets lol, turns injection off and r
 Missing reference
 -----------------
 
-The REF domain runs a 3-bit Gray count of its cycles. The FB domain synchronises it on the falling FB edge, because
-in lock the rising FB edge coincides with REF's, and sets ``lost`` after two FB samples without a change while the
+The REF domain runs a 3-bit Gray count of its cycles. The FB domain samples it first on the falling FB edge, because
+in lock the rising FB edge coincides with REF's, then again on the rising edge, and sets ``lost`` after two FB samples without a change while the
 loop tracks, or sixteen otherwise, because band search may run the ring several times faster than 8 × REF. ``lost``
 gates TRACK_EN and INJ_EN directly, so the pump and injection stop without waiting for REF, and vctrl holds. The flag
 is set 3 FB cycles after the first missing REF edge in lock, and 2.5 to 3.5 cycles at other phases before lock.
@@ -338,3 +338,74 @@ The bench was run on 2026-12-22 through ``signoff sim signoff/omega.toml logic``
 The planted fault ``ref_lost_cleared_by_fb`` makes the REF domain's clear act on the next FB edge instead of at
 once. After a long loss FB has stopped, the flag is never cleared, and both long_reference_loss cases fail (run
 through ``signoff sim`` on a patched copy on 2026-12-22: failures = 2).
+
+Layout flow
+-----------
+
+The logic goes through the stock OpenROAD flow (ORFS) for sky130hd with ``flow/run.sh``, which ``make flow`` and the
+``flow`` bench call. The flow's files are ``flow/config.mk``, the constraints ``flow/omega_logic.sdc`` and two hooks,
+one that repairs timing after the clock tree with the constraints sourced again, and one that writes the worst slack
+at each corner into ``6_corner_slack.rpt``. Everything is built under ``build/flow``, and each run starts again from
+synthesis. Synthesis reads the RTL with slang, because Yosys's own reader stops at the ``return`` in
+``gray_to_binary``. Adders are mapped by ABC rather than to the kit's full-adder cells, which ripple through the FB
+counter.
+
+The flow times two Liberty corners in one session, with a 5% derate early and late and a hold margin of 50 ps. No
+view at 125 °C exists, and at 1.60 V the cells are slower at -40 °C than at 100 °C, so the slow corner is ss at
+-40 °C and 1.60 V. The fast corner is ff at -40 °C and 1.95 V. Both lie beyond the supply range of 1.71 to 1.89 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Clock
+     - Period
+     - Why
+   * - PCLK
+     - 10 ns
+     - The highest REF, so a controller that clocks APB from the reference it sends the PHY is covered.
+   * - REF
+     - 10 ns
+     - 100 MHz, the top of the reference range.
+   * - FB
+     - 3.6 ns
+     - In band search the ring may run on its fastest band, 2218.5 MHz at ff_cold (ring bench), divided by 8.
+
+APB inputs arrive 3 ns after PCLK and outputs are due 3 ns before the next edge. PSEL, PWRITE, PADDR and PWDATA
+reach PRDATA and PSLVERR in two cycles, because APB holds them from the setup phase to the end of the access phase.
+The comparator flags are false paths into their synchronisers, and the analog enables have no output delay. Every
+path between two clocks belongs to a crossing of the table above. Those paths keep no hold check and are held to
+one period of the capturing clock.
+
+The figures below come from ``signoff sim signoff/omega.toml flow`` on 2026-12-23, on the tree that first samples the
+REF activity on the falling FB edge and then on the rising edge, with OpenROAD 26Q2 and Yosys 0.69. Its slacks come
+from the routed layout, extracted by OpenRCX within the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Result
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 0.052 ns
+     - 0.644 ns
+   * - Worst hold slack
+     - 0.163 ns
+     - 0.134 ns
+   * - Cells (tap cells among them)
+     - 2,947
+     -
+   * - Cell area
+     - 25,421 µm²
+     -
+   * - Detailed-route violations
+     - 0
+     -
+   * - Run time
+     - 5.4 minutes on 3 cores
+     -
+
+Every row of the flow is met. The setup margin at the slow corner is small, because FB is timed at the fastest band
+at ff_cold against cells at ss and -40 °C, which no single die sees together.

@@ -1,0 +1,310 @@
+# Benches
+
+Each command bench reads its figures as told below. The band glide's design and the planted faults are kept here too. The figures quoted here name their runs. The recorded runs note under `doc/` keeps the older results.
+
+## Band glide
+
+In glide mode a band step moves one bank unit's gate in two parts. A fast preset takes the gate to just below where
+the switch starts to conduct (an NMOS follower from a replica of the bank switch, when the unit switches in) or to just
+above the conduction window (a diode to a replica, when it switches out). A gated current then carries the gate
+through conduction at a rate set by time. Every gate driver has its own source and sink, each a long device mirrored
+from a 1 µA diode, and its gate is switched onto the diode only while a shared pulse is high. The pulse is the low half
+of one REF cycle in 16, from a TSPC divide-by-16 on REF, so the mean current is a 32nd of the on current whatever the
+reference frequency. Against the 2.5 pF ramp MIM the gate moves at about 1.25 mV/µs at tt, and no subthreshold current
+sets the rate.
+
+We switch the mirror device's gate rather than its drain or source. The charge that its channel takes when it turns on
+goes back to the same terminals when it turns off, so only the conducted current reaches the ramp. A drain switch would
+instead dump its node's charge, about 1 fC against a 0.6 fC pulse. Each driver has its own bias diode and decoupling
+MIM, so the pulses on the other units' gates do not kick it.
+
+| Figure (schematic, glide bench) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Peak frequency rate, step from band 3 to 4 (%/µs) | 0.090 | 0.094 | 0.129 (pending) | at most 0.1 |
+| Peak frequency rate, step from band 4 to 3 (%/µs) | 0.068 | 0.040 | 0.132 (pending) | at most 0.1 |
+| Step duration, band 3 to 4 (µs) | 245 | 389 | 150 | at most 400 |
+| Step duration, band 4 to 3 (µs) | 319 | 800 (pending) | 177 | at most 400 |
+| Size of the step (%) | 8.2 and 7.2 | 8.9 and 8.0 | 7.1 and 6.2 | |
+| Fast mode, gate within 0.1 V of its rail (µs) | 0.079 | 0.101 | 0.062 | at most 0.5 |
+
+The tt column comes from `signoff sim signoff/omega.toml glide --corner tt` on 2026-12-22, and the other two from the
+same command at ss_hot and ff_cold. At ss_hot the sink moves the gate at about 0.65 mV/µs, half its tt rate, and the down preset stops near
+1.2 V, 0.1 V above the conduction window, so the step back to band 3 takes 800 µs and the duration row is pending. At ff_cold the same currents are about 1.7
+times the tt values, so the peak rate reaches 0.13%/µs and the rate row is pending. The gated current spreads about 2.1 times over the
+corners because it follows the bias reference, and with the conduction window's shape and the presets' tails that is
+more than the two rows leave room for.
+
+The glide bench cannot simulate a 400 µs glide on the ring, so it composes f(t) from two quasi-static parts. Short ring
+runs read the ring frequency at a grid of voltages on the moving unit's gate (25 mV steps through the conduction window),
+with the other units at their rails and vctrl held at the window flag that calls the step (VCTRL_LO for a step to the
+slower band, VCTRL_HI for a step back). Short transients of the band driver alone, with the three bank switches of
+every line and their wire as load and REF at 100 MHz, read the gate's mean rate over one whole count period from each of
+a grid of start voltages. Integrating dV over the rate gives the gate's V(t) and so f(t). The peak rate is the largest
+change of ln f between adjacent grid points over the time the gate took between them, and a step is done when ln f
+stays within 1% of the step from its final value. A run takes about 9 minutes a corner.
+
+The gate rate does not depend on the unit. The frequency rate is that gate rate times d ln f/dVg, which grows with the
+unit's share of the ring's load. At tt the steepest point is 0.69 per volt for the 8.2% step from band 3 to 4. If the
+bank is resized to steps of about 19%, d ln f/dVg roughly doubles, so the gate rate must halve (the XM12 and XM22
+diodes in the gate driver) and the step then needs about 500 µs. That bank therefore needs its units split into
+sub-units with staggered thresholds, and the glide bench must be rerun at every corner. The preset replicas (vthlow and
+vthhigh) must be rechecked if the switch widths change.
+
+## How the ring bench runs
+
+The `ring` bench holds the bias, regulator, window comparator, band driver, ring core and CK driver as transistors,
+with vctrl driven through 1 kΩ. It first finds the window comparator's thresholds (VCTRL_LO and VCTRL_HI) from a DC
+sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. Each of these three runs steps
+through every band: band 0 runs from the start for 320 ns, and one more band line rises every 240 ns after that. The
+ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets stage 1 lift
+vring until the pass device shuts off.
+
+A band is read from the moment its gate line reaches 90% of VDD, on 40 ns windows. Its frequency comes from the first
+pair of successive windows in which vring stays within 2 mV of vctrl and the frequency moves less than 0.1% from one
+window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
+point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
+point with its vring error, drift and read time, and the figures follow it. The VCTRL_HI run uses a 10 ps step, and
+its fastest band sets a longer step for the other two that still keeps 50 steps a cycle.
+
+| Figure | Meaning |
+|---|---|
+| `bandN_lo_mhz`, `bandN_mid_mhz`, `bandN_hi_mhz` | settled frequency of band N at VCTRL_LO, midway and VCTRL_HI |
+| `bandN_kvco_lo_mhz_per_v`, `bandN_kvco_hi_mhz_per_v` | slope of band N at each threshold, from the parabola through its three points |
+| `bandN_tuning_ratio`, `tuning_ratio_min`, `tuning_ratio_max` | frequency at VCTRL_HI over that at VCTRL_LO, per band and over the bands |
+| `settle_error_mv` | largest \|vring - vctrl\| over the points, averaged over each point's reading window |
+| `window_drift_pct` | largest change of frequency between the two windows of a reading |
+| `unsettled_points` | points that missed either limit |
+
+The bench takes one core for each corner. On a machine that was running other simulations on most of its cores, it
+took the times below.
+
+| Corner | Minutes |
+|---|---|
+| tt | 19.7 |
+| ss_hot | 18.8 |
+| ff_cold | 21.3 |
+| ss_cold_low (crossing) | 14.6 |
+| ff_hot_low (crossing) | 20.0 |
+| tt_rc_high (crossing) | 18.4 |
+| tt_rc_low (crossing) | 15.9 |
+
+## How the core bench runs
+
+The `core` bench of `signoff/ring_core.toml` judges the ring core alone, so that its row can be held on the extracted
+layout once the core is drawn. It finds VCTRL_HI from the window comparator's own DC sweep, as the ring bench does,
+and then runs the core in band 0 with vring fed from a source at that threshold through 2 Ω and 290 pF, which is the
+regulator's output resistance at low frequency and its decoupling. The band lines and inj are held low through
+resistors, vbn comes from the bias block, and the core drives the CK driver with 100 fF on CK and CK_B, and the
+divider and retime flop on null, with the top-level wire estimates. Because the netlist of that configuration holds
+the ring core alone, the bench takes the other blocks from their schematics in `circuits/`.
+
+The ring is kicked as in the ring bench and run for 240 ns at a 5 ps step. The frequency is read on CK from the first
+pair of 40 ns windows in which it moves less than 0.1% and the mean vring moves less than 0.1 mV from the pair one
+window earlier. vring is not held to the threshold, because the ring's current drops 1 to 2.5 mV across the 2 Ω. The
+bench prints `f_high_mhz` with the threshold (`vctrl_hi_v`), both window frequencies, the drift and the vring error,
+and fails on a simulation error, missing edges or a reading that has not settled.
+
+The configuration gives `ring_core` its drawn layout, so the bench runs on the extracted core, and the first
+figures below come from it (`signoff run signoff/ring_core.toml`, 1.3 to 1.5 minutes a corner). The schematic
+figures beside them come from the same bench before the core was drawn (`signoff sim signoff/ring_core.toml core`).
+The extracted core is about a quarter slower, from 42 to 45 fF of wiring on each ring node against the schematic's
+4 fF estimate.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Fastest band at VCTRL_HI, extracted ring core alone (MHz) | 1191.33 | 851.18 | 1670.18 | at least 800 |
+| Fastest band at VCTRL_HI, ring core schematic alone (MHz) | 1577.05 | 1118.31 | 2216.62 | |
+| VCTRL_HI (V) | 1.351 | 1.283 | 1.421 | |
+
+The same configuration runs DRC (the kit's KLayout deck and Magic's full rules, no violation), extraction and LVS. LVS
+fails on this tree's schematic, because the ring core keeps its estimated wire loads for the main configuration, which
+still simulates the schematic, and LVS refuses ideal capacitors. Without them LVS matched in a working copy (ring
+core layout document). The item is on the pending list until every bench takes the extracted core.
+
+## How the loop bench runs
+
+The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
+finds its own starting point. Two free-running runs of the whole deck pick the band, and a secant on vctrl brings the
+free-running ring to 8 × REF within 0.05% (the scan's run stands for the secant's first point when it is the chosen
+band). A search over short runs with injection on and the pump off then finds the vctrl at which the injected ring
+shows no mean PFD error, within 0.3 ps, because at tt the pump's charge in the main run moves about 8 aC per ps of
+preset error. It starts from the free-running vctrl and a point 0.2 mV above it and goes on by secant. A point that
+has jumped to the other crossing of stage 1 (over 300 ps of error) is never kept, and the search then halves its way
+back towards the last point that did not, for at most five runs. The ring
+sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
+the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
+first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
+edge and runs to 2 µs at a step of at most 25 ps.
+
+The last 1 µs is read. `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is
+below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift over the window and its own run times.
+The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
+piecewise-linear CK waveform over whole REF periods.
+
+## The specification's loop runs
+
+`make loop-runs` runs `benches/loop_runs.py` at every corner and both REF ends (REF from `SIGNOFF_FREF`), outside CI.
+It holds the specification's two runs, a bracketed zero and ten REF cycles on transistors at it and 0.5 mV either
+side, and at 100 MHz the settling run on the fitted model and the phase-step comparison with the model (model
+document). They are not yet CI's loop bench, because at tt the pump pushes vctrl away from the zero, and the lock row
+that the preset and 2 µs run meets there would then fail (design failures, closed loop).
+
+The free-running part of the preset runs on the ring and regulator alone (bias, regulator, window comparator, band
+driver, ring core and CK driver with their loads, as in the ring bench). Bands 0 and 7 at one vctrl pick the band, and
+a secant on vctrl brings the ring to 8 × REF within 0.05%, read 250 ns after the start. One free-running run of the
+whole deck at that vctrl then gives the edges from which every later run is scheduled. The ring sits still at the
+operating point and the regulator takes some 200 ns to settle once it oscillates, so every run of the whole deck lets
+the ring run free for 200 ns and switches injection on (and tracking, where it is used) half a REF period before a
+reference edge that is placed against a feedback edge. The feedback edges of that free-running run are moved by the
+ring's gain for a run at another vctrl, because the ring drifts by some 300 ps a mV before the switch-on.
+
+The loop runs then bracket the zero on the whole deck, with injection on and the pump off so that vctrl stays put. They
+step vctrl by at most 0.2 mV until two neighbouring points change the sign of the mean PFD error with a restoring
+slope (the error falls as vctrl rises), both on the watched crossing of stage 1, which is taken as an error below a
+quarter of a ring period. They try at most five points, to stay within 25 minutes a corner. The zero is the line
+through those two points. Every run reads the same ten REF cycles,
+five REF cycles after the switch-on, because the regulator takes some 50 ns to follow the injector's current and the
+PFD error drifts by a few ps meanwhile.
+
+Three runs of the whole deck with pump and injection on follow, from the zero and from 0.5 mV either side. A short
+operating point of the pump alone, with UP or DN held and vctrl held at the zero, gives the pump current. The current
+times the bracket's slope times the offset is the mean charge per REF cycle that each offset run should add to the run
+at the zero. `locked` is 1 only when all three runs count 8 CK cycles in every one of their ten REF cycles, the mean
+pump charge at the zero is below 20 aC per REF cycle, and each offset run moves vctrl back toward the zero with a
+change of charge within 2 times of the expected one. Static phase error, spur, power and pump charge are read in the
+run at the zero. The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral
+of the piecewise-linear CK waveform over the ten REF cycles. Where no bracket is found, the run at the zero starts
+from the watched point of least error, the offset runs are left out and `locked` is 0.
+
+| Figure | Meaning |
+|---|---|
+| `bracket_low_vctrl_v`, `bracket_high_vctrl_v` and their `_error_ps` | the two points of the bracket |
+| `bracket_slope_ps_per_mv`, `bracket_slope_ac_per_mv` | the slope between them, as PFD error and as pump charge per REF cycle |
+| `zero_vctrl_v` | the zero, from which the three runs start |
+| `plus_charge_ac`, `minus_charge_ac` | mean pump charge per REF cycle of the runs 0.5 mV above and below the zero |
+| `plus_expected_ac`, `minus_expected_ac` | the charge expected from the bracket's slope |
+| `locked`, `static_phase_ps`, `ref_spur_dbc`, `power_mw`, `pump_charge_ac` | the loop figures, named as the loop rows name them |
+| `ring_preset_minutes`, `bracket_minutes`, `zero_run_minutes`, `plus_run_minutes`, `minus_run_minutes` | run times |
+
+`make loop-full` runs the longer check at every corner and both REF ends. It sets `OMEGA_LOOP=full`,
+finds the same preset and then runs 2 µs of the whole deck from 90 ps of phase error with injection and tracking on
+from the switch-on, and reads the last 1 µs. A start error of 300 ps captured the other crossing of stage 1 in 4 of 10
+runs of the path bench, so the full run starts well inside a quarter of a ring period.
+
+The figures below come from the ten-cycle runs on the schematic, one `signoff sim ... --corner C --at fref=F -j 1`
+for each corner and REF end on 2026-12-22, made with the same code before it moved from the `loop` bench name to
+`loop_runs`, on a machine that was busy on most of its cores. Static phase error, spur, power and pump charge are read over the ten REF
+cycles of the run at the bracketed zero. The expected charge of an offset run is the charge at the zero plus the pump
+current times the bracket's slope times the offset, and the run restores when its charge pulls vctrl back and its
+change from the zero is within 2 times of the expected change.
+
+| Figure | REF | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band | 100 MHz | 3 | 0 | 7 |
+| | 70 MHz | 7 | 4 | 7 |
+| Bracket, V at ps | 100 MHz | 1.06134 at +1.08, 1.06152 at -0.48 | 1.05704 at +0.40, 1.05724 at -1.45 | none in six points, +12.56 ps at 1.06293 V falling to +4.29 ps at 1.06393 V |
+| | 70 MHz | 1.03765 at +0.87, 1.03785 at -2.43 | 1.04353 at +0.64, 1.04368 at -1.29 | 0.92685 at +0.29, 0.92705 at -3.83 |
+| Bracket slope (ps/mV) | 100 MHz | -8.64 | -9.27 | about -8 |
+| | 70 MHz | -16.52 | -13.34 | -20.61 |
+| Pump current (µA) | 100 MHz | 7.23 | 4.41 | |
+| | 70 MHz | 10.93 | 7.87 | 11.62 |
+| Charge at the zero (aC per REF cycle) | 100 MHz | +18.52 | -6.02 | -74.97 at +4.75 ps |
+| | 70 MHz | +7.81 | -13.66 | +34.99 |
+| Charge at +0.5 mV, found and expected (aC) | 100 MHz | +24.20, -12.71 | -28.09, -26.45 | |
+| | 70 MHz | -39.32, -82.51 | -68.65, -66.17 | +20.55, -84.71 |
+| Charge at -0.5 mV, found and expected (aC) | 100 MHz | -23.48, +49.75 | +15.79, +14.40 | |
+| | 70 MHz | +4.38, +98.12 | +29.52, +38.85 | +235.14, +154.68 |
+| Locked (1 = yes) | 100 MHz | 0 | 1 | 0 |
+| | 70 MHz | 0 | 1 | 0 |
+| Static phase error (ps) | 70 MHz | 0.17 | 1.04 | 1.32 |
+| Reference spur (dBc) | 70 MHz | -42.88 | -33.63 | -51.10 |
+| Power (mW) | 70 MHz | 2.92 | 2.65 | 2.94 |
+| Bench minutes | 100 MHz | 21.3 | 17.2 | 28.8 |
+| | 70 MHz | 22.2 | 24.5 | 23.2 |
+
+At tt the pump's net charge runs against the PFD error near the zero. At 100 MHz both offset runs push vctrl further
+away, and at 70 MHz the run below the zero changes the charge by -3.4 aC where +90 aC is expected, so tt misses lock
+at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run at the zero carries 35 aC per REF cycle
+and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
+-33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
+
+`make loop-runs` at tt and 100 MHz (`signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-23)
+gave the same transistor figures and took 20.0 minutes for them, 4.8 minutes for the model fit, 0.3 minutes for the
+settling run and 8.3 minutes for the step comparison. The settling run on the model locked 17.97 µs after tracking
+started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
+injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
+
+### Full transistor runs
+
+`make loop-full LOOP_JOBS=6` ran once at every corner and both REF ends on 2026-12-23 (schematic, `signoff sim`
+through `signoff/loopruns/loopruns.toml`). Each run takes the loop runs' bracketed preset, then 2 µs of the whole
+deck from 90 ps of phase error with injection and tracking on, and reads the last 1 µs. Locked means 8 counts in every
+REF cycle and less than 20 aC per REF cycle.
+
+| Corner | REF | Locked | Static error (ps) | Spur (dBc) | Power (mW) | Charge (aC per REF cycle) | vctrl drift (mV) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 MHz | 1 | 0.03 | -48.99 | 3.43 | 6.13 | 0.024 | 26.3 |
+| tt | 70 MHz | 1 | 0.61 | -42.48 | 2.92 | 13.27 | 0.014 | 23.6 |
+| ss_hot | 100 MHz | 1 | 3.02 | -39.84 | 3.09 | 7.66 | 0.006 | 21.5 |
+| ss_hot | 70 MHz | 1 | 3.38 | -32.66 (misses) | 2.66 | 5.86 | 0.004 | 26.2 |
+| ff_cold | 100 MHz | 1 | 6.42 | -37.03 | 3.87 | 9.87 | 0.063 | 36.8 |
+| ff_cold | 70 MHz | 0 | 3.34 | -59.73 | 2.95 | 22.19 (misses) | 0.014 | 27.5 |
+
+At ff_cold and 100 MHz the bracket found no sign change in five points, so the run started from the best point
+(+6.57 ps), and it still locked over the last 1 µs. This is the first full run that locks at ff_cold, where the CI loop
+bench's secant preset stops 12 ps short. ff_cold at 70 MHz carries 22.2 aC per REF cycle, just over the limit, and
+ss_hot at 70 MHz has a spur of -32.7 dBc. The runs read one window of 1 µs, not the two windows of design review L9,
+so they do not show whether the PFD error still shrinks. The minutes are the ring preset, bracket and full run
+together, with six runs sharing the machine.
+
+## How the injection benches run
+
+The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
+and the retime flop, with the regulator feeding vring and the PFD as the load on refd and FB. Each run takes one REF
+end (100 MHz, or 70 MHz for the rows ending in `_70`). Two short free-running runs of bands 0 and 7 pick the band,
+and a secant on vctrl brings the free-running ring within 1% of 8 × REF.
+
+Two more runs then fire a REF edge about every 8 ring periods, the first one centred on the ring's watched crossing
+(ring1 falling through ring2, the crossing that the null detector fires on). From there the REF period moves 0.2% a
+pulse away from 8 ring periods, longer in one run and shorter in the other. The locked ring walks away from the
+injection null until the injection can no longer hold it, then slips and passes through every other phase. Every
+pulse gives one point, read as follows.
+
+| Quantity | Read from |
+|---|---|
+| θ, the offset of the free-running edge from the pulse centre | the line through the ring's crossings before the pulse |
+| phase shift of the pulse | the line through the crossings from 1.5 ring periods after the pulse, against θ's line |
+| net injector charge | the injector's channel current over the pulse |
+| PFD error | the detector edge of the pulse's crossing plus the retime delay, against refd |
+| pulse width | the injector gate at VDD/2 |
+
+The injection null is the θ at which the net injector charge falls through zero, which is where the tracking loop
+must put the ring's own edge. β is the share of a small phase error that one pulse removes, the slope of the shift at
+the null. The δ held on each side is the offset from the null at which the shift peaks. A ring detuned by more than
+that peak shift per REF cycle cannot be held, so that peak is the largest static offset that injection holds. The
+bench also prints that peak as a share of the REF period (hold_early_pct and hold_late_pct). The REF-path offset is
+the PFD error with the ring at the null, positive when FB comes after refd.
+
+The `paths` bench runs the same blocks with the PFD and the charge pump at tt, in the 20 mismatch samples that signoff
+draws with the fixed seeds 1 to 20 for a row with `samples = 20`. The ring runs on a bench supply behind 10 Ω and
+290 pF, the regulator's decoupling, because the regulator plays no part in the path match and leaving it out starts
+the ring at once. Each sample walks the locked ring through the null with a REF period running from 1.5% long to
+1.5% short, which gives the null and the PFD error against θ as above. A separate run of the PFD and pump, two REF
+cycles at each of -30, -10, 10 and 30 ps between refd and FB, gives the PFD error at which the pump's net charge is
+zero, which is where the tracking loop settles. δ is the distance from the null to the phase at which the PFD error
+equals that pump offset, so it holds the path mismatch, the pulse centre and the pump offset together.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its row must
+fail under the patch and pass without it.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `ck_driver_swapped_output` | NMOS and PMOS widths swapped in the CK_B output inverter | buffer bench, duty_cycle |
+| `pump_sink_reference_halved` | the pump's main I0 sink at half width, its replica at full width | pump bench, pump_mismatch (72.7 to 74.7% at the three corners) |
+| `ref_lost_cleared_by_fb` | the REF domain's clear of ref_lost taken from the FB edge | logic bench, logic_bench |
+
+The pump fault also moves the model. The model bench measures UP and DN from the same netlist, so the fitted pump
+sinks 2.04 µA against 4.43 µA of UP in band 0. At tt the ramp's largest excursion at the PFD grows from 5.9 to
+107.2 ps and the bandwidth falls from 6.03 to 5.14 MHz (`signoff sim signoff/omega.toml model --corner tt` on the

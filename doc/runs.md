@@ -1,0 +1,109 @@
+# Recorded runs
+
+These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
+unless it says model. The README's results table gives the figures of the latest recorded run.
+
+## Runs of 2026-12-22 and 2026-12-23
+
+The injection figures below come from the schematic, simulated by the `inject` bench at each corner and REF end in
+the clean-clone `.ci/run` of 2026-12-23 (commit 2b90f34). The limits are the design review's own rows. The offsets
+are read from the injection null, which lies 22 to 48 ps after the pulse centre.
+
+| Figure | REF | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Pulse width (ps) | 100 MHz | 141.1 | 193.2 | 107.4 | |
+| Pulse width as a share of the ring period (%) | 100 MHz | 11.22 | 15.26 | 8.57 | 7.2 to 9 |
+| | 70 MHz | 7.85 | 10.65 | 5.99 | 7.2 to 9 |
+| Injection strength β | 100 MHz | 1.070 | 1.075 | 1.101 | |
+| | 70 MHz | 1.016 | 1.027 | 1.082 | |
+| δ held on the early side (ps) | 100 MHz | 284.4 | 264.8 | 299.8 | at least 200 |
+| | 70 MHz | 377.9 | 365.3 | 499.2 | at least 200 |
+| δ held on the late side (ps) | 100 MHz | 211.6 | 225.4 | 199.5 | at least 200 |
+| | 70 MHz | 286.9 | 311.8 | 275.5 | at least 200 |
+| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | -10.7 | +8.8 | within ±12 |
+| | 70 MHz | -9.2 | -23.1 | -6.3 | within ±12 |
+
+The pulse generator's delay line is still res_high_po and MIM, so the pulse is 107 to 193 ps whatever the band and
+vring, and its share of the ring period misses the row at four of the six points. The REF path's edge shaper is timed
+the same way and misses the offset row at ss_hot and 70 MHz. Both wait for the replicas of ring stages and bank units
+(Design review, L1, L2 and P1). The injection is much stronger than the plan's β of 0.4, because one 140 ps pulse at
+full gate drive pulls stage 1's crossing most of the way onto itself. It removes all of a small phase error in one
+pulse and holds about 2% of detuning at 100 MHz. Note that the top of the phase response is broad, so the held δ is
+read to about 10 ps.
+
+The matched paths were run in the `paths` bench at tt over the 20 fixed-seed mismatch samples (seeds 1 to 20,
+schematic, `signoff sim`, 2026-12-22). The REF path's offset from the injection null spread from -15.9 to +25.5 ps,
+and the PFD and pump balanced with FB from -51.1 to +52.0 ps after refd. Together they put the ring's edge 0.9 to
+131.8 ps from the null in 19 samples, 11 of them beyond the 56 ps row (seed 8 worst). In seed 3 the pump balanced
+beyond the range over which the ring was walked (about 76 ps), so that sample gave no value. The pump offset is the
+larger term, and the row is pending.
+
+The loop figures are read over 1 to 2 µs, from the loop bench in the run of `.ci/run` on a clean clone of
+2026-12-23 (commit 2b90f34). Its injected preset search reached 0.01 ps at tt, 0.12 ps at ss_hot and 7.91 ps at
+ff_cold. At ff_cold the injected ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the
+loop starts 7.9 ps off and is still settling at 30.6 aC per cycle. It counts 8 CK cycles in every REF cycle but is not
+counted as locked, and the row is pending.
+
+The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`signoff sim`, 2026-12-22). Its 43
+cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
+logic document under `doc/`, with every case of its bench.
+
+The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
+1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
+function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
+`signoff sim`), and never from a noiseless transient. The jitter note under `doc/` gives the method and the plot of
+phase noise by source. The model bench calls it at tt and prints it as model.rj_ps.
+
+The behavioural model (`benches/model.py`, described in the model document under `doc/`) is fitted from the blocks
+on the schematic at the corner and run in ngspice with an OpenVAF ring, XSPICE PFD, pump and divider, and the logic
+in d_cosim through Verilator. At tt (`signoff sim`, 2026-12-22, 13.0 minutes on one core) it gave:
+
+| Figure | tt | Limit |
+|---|---|---|
+| Tracking bandwidth with injection off, worst of 70 and 100 MHz near either threshold (MHz) | 6.03 | 1 to 2 (pending) |
+| Ring cycles slipped over the -40 to 125 °C ramp in 1 ms | 0 | 0 |
+| Largest PFD error over the ramp (ps) | 6.1 | at most 150 |
+| Band steps during the ramp | 0 | at least 1 (pending) |
+| Start on the other crossing of stage 1 ends there unflagged (1 = yes) | 0 | 0 |
+
+A single run at ss_hot and ff_cold gave a bandwidth of 4.60 and 7.69 MHz, no slipped cycle, no band step, a largest
+PFD error of 7.8 and 7.0 ps and no false lock on the other crossing. The bandwidth misses its row because of the per-band pump units and the regulator's peaking, and the ramp makes no
+band step because each band still tunes about 3.5 times between the thresholds. Both are in `doc/failures.rst`.
+
+The pushing bench runs the ring with its regulator, bias, window comparator, band driver and CK driver on a VDD that
+comes through the package (0.1 Ω and 1.5 nH, with 1 nF of on-die decoupling behind 1 Ω). It works at three control
+voltages, found from the comparator's schematic at the corner: both thresholds and the hold level vmid, each in the
+band nearest 670 MHz. There it steps VDD by ±1% and vctrl by 10 mV in separate runs and compares the frequencies 150 to
+175 ns after the start. The ripple at 100 kHz and 1 MHz is the .ac ratio vring / vdd times the ring's gain, plus the
+part of the DC steps that does not pass through vring, added in magnitude. The pushing and rejection figures come from
+the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22,
+which took 4.3, 3.3 and 6.3 minutes.
+
+The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board supply,
+run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase, 2.8 minutes more),
+gave 0.058%/% where the .ac gives 0.067%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB at 1 MHz
+at VCTRL_LO and 39.9 dB at the hold level, below the 40 dB asked for in Design review, R4, so that row is pending. The
+bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt, ss_hot and ff_cold. At the ss_cold_low
+crossing it is 6.0 and the pushing reaches 0.177%/% by the .ac and 0.137%/% by the ripple transient (crossings document
+under `doc/`).
+
+In that run the loop bench took one core for 30.2 minutes at tt (19.1 minutes to find the preset, 11.2 minutes for
+the 2 µs run), 23.5 minutes at ss_hot (13.7 and 9.7) and 37.0 minutes at ff_cold (25.0 and 12.0). That is over the
+25 minutes a corner that the specification's two loop runs are to take, and those runs are not built yet. The ring
+bench took 19.5, 18.1 and 21.3 minutes and the model bench 12.9, 10.7 and 12.2 minutes. The whole `.ci/run` took
+41 minutes on 8 cores and ended `SIGNOFF OPEN`, with every failure on the pending list.
+
+The next clean-clone `.ci/run` (2026-12-23, commit 2c8f8c7, with the glide bench and the third planted fault) exited 0
+in 2876 s, 47.9 minutes on 8 cores, over the 45 minutes aimed at. It ended `SIGNOFF OPEN` with 28 of 50 spec items
+passed, every failure on the pending list, and the three faults caught. The loop bench took 31, 24 and 41 minutes at
+tt, ss_hot and ff_cold, the ring bench 25, 23 and 27, the model bench 12, 10 and 12, and the glide bench 8, 8 and 10.
+The loop bench gave tt and ss_hot locked (0.49 and 2.10 ps, -47.05 and -41.16 dBc) and ff_cold unlocked (77.4 aC per
+REF cycle, 7.08 ps, -37.76 dBc).
+
+The clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34 (the ratioed error amplifier, KLU, the new loop preset
+search, the drawn ring core's configuration) exited 0 in 2624 s, 43.7 minutes on 8 cores. Both configurations ended
+`SIGNOFF OPEN`: the main one with 29 of 50 spec items passed and the three faults caught, the ring core's with DRC,
+extraction and its row passed and LVS on the pending list. The loop bench took 26.8, 21.8 and 35.0 minutes at tt,
+ss_hot and ff_cold (its preset 16.7, 10.2 and 22.4 of them), over the 25 minutes a corner that the specification's
+loop runs are to take, the ring bench 20.6, 17.5 and 26.2, and the model bench 13.2, 12.1 and 13.6. The benches took
+306 core-minutes in all, against about 330 in the run before.
