@@ -62,7 +62,7 @@ flow:
 
 test: setup unit signoff pending
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q
 
 # Magic stays at its prompt after a script error, so its input is closed and the GDS is checked instead.

@@ -138,7 +138,7 @@ Ring bench
 The ring figures come from the schematic, from the settled ring bench run once at each crossing on 2026-12-22 in three
 invocations of ``signoff sim signoff/crossings/crossings.toml ring`` (ss_cold_low alone, ff_hot_low with tt_rc_high,
 and tt_rc_low alone), with tt from ``signoff sim signoff/omega.toml ring --corner tt`` for comparison. Every frequency
-is read once vring has settled, as described in the README.
+is read once vring has settled, as described in the benches note.
 
 .. list-table::
    :header-rows: 1

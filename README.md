@@ -34,12 +34,12 @@ bias ─► every block               window_comp ◄─ vctrl ─► VCTRL_HI, 
 
 ## Results
 
-Every figure below comes from the schematic (the main configuration simulates every block's schematic, the drawn
-ring core included), simulated in ngspice 45 by the bench that the last column names. The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V,
-high resistors and capacitors) and ff_cold (-40 °C, 1.89 V, low resistors and capacitors). The limits are the
-specification's. The project's own rows (duty at 560 MHz, PFD overlap, pump mismatch and leakage, the band tuning
-ratio and the ring's settling) come from the design review. Every figure in the table comes from the run of `.ci/run`
-on a clean clone of 2026-12-23 (commit 2b90f34), whose values the table rounds.
+The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, high resistors and capacitors) and ff_cold (-40 °C, 1.89 V,
+low resistors and capacitors). The limits are the specification's, or the design review's own rows where the limit
+says so. Each figure names its run and its source: the schematic (every block's transistor schematic with its wire
+estimates, which the main configuration still simulates), the extracted layout of the ring core, or the model. The run
+CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figure marked pending is on
+`signoff/pending` with its reason.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
@@ -64,446 +64,65 @@ on a clean clone of 2026-12-23 (commit 2b90f34), whose values the table rounds.
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
-The injection figures below come from the schematic, simulated by the `inject` bench at each corner and REF end in
-the clean-clone `.ci/run` of 2026-12-23 (commit 2b90f34). The limits are the design review's own rows. The offsets
-are read from the injection null, which lies 22 to 48 ps after the pulse centre.
+Every figure in the table above comes from the schematic in run CI-2b90f34. The figures below come from other benches
+and runs, as each row says. The logic's rows have no corner and stand in the tt column.
 
-| Figure | REF | tt | ss_hot | ff_cold | Limit |
+| Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Pulse width (ps) | 100 MHz | 141.1 | 193.2 | 107.4 | |
-| Pulse width as a share of the ring period (%) | 100 MHz | 11.22 | 15.26 | 8.57 | 7.2 to 9 |
-| | 70 MHz | 7.85 | 10.65 | 5.99 | 7.2 to 9 |
-| Injection strength β | 100 MHz | 1.070 | 1.075 | 1.101 | |
-| | 70 MHz | 1.016 | 1.027 | 1.082 | |
-| δ held on the early side (ps) | 100 MHz | 284.4 | 264.8 | 299.8 | at least 200 |
-| | 70 MHz | 377.9 | 365.3 | 499.2 | at least 200 |
-| δ held on the late side (ps) | 100 MHz | 211.6 | 225.4 | 199.5 | at least 200 |
-| | 70 MHz | 286.9 | 311.8 | 275.5 | at least 200 |
-| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | -10.7 | +8.8 | within ±12 |
-| | 70 MHz | -9.2 | -23.1 | -6.3 | within ±12 |
+| Fastest band at VCTRL_HI, ring core alone (MHz) | 1191.3 | 851.2 | 1670.2 | at least 800 | extracted layout, core bench, CI-2b90f34 |
+| Pulse width as a share of the ring period, 100 MHz (%) | 11.22 | 15.26 | 8.57 | 7.2 to 9 (pending) | schematic, inject bench, CI-2b90f34 |
+| δ held on the late side, 100 MHz (ps) | 211.6 | 225.4 | 199.5 | at least 200 (pending) | schematic, inject bench, CI-2b90f34 |
+| REF-path offset, 70 MHz (ps) | -9.2 | -23.1 | -6.3 | within ±12 (pending) | schematic, inject bench, CI-2b90f34 |
+| Tracking bandwidth, injection off (MHz) | 6.03 | 4.60 | 7.69 | 1 to 2 (pending) | model, model bench, `signoff sim` of 2026-12-22 |
+| Largest PFD error over the 1 ms ramp (ps) | 6.1 | 7.8 | 7.0 | at most 150 | model, model bench, `signoff sim` of 2026-12-22 |
+| Band steps during the ramp | 0 | 0 | 0 | at least 1 (pending) | model, model bench, `signoff sim` of 2026-12-22 |
+| Random jitter, 10 kHz to 50 MHz at 800 MHz (ps rms) | 2.22 | | | at most 8 | estimate from the schematic's ISF and .noise, model bench at tt, 2026-12-22 |
+| Logic bench failures | 0 | | | 0 | logic bench (Verilator, Icarus), `signoff sim` of 2026-12-23 |
+| Driver brings the model to lock, 70 and 100 MHz (1 = yes) | 1 | 1 | 1 | 1 | model with the logic and the C driver through DPI, model bench, `signoff sim` of 2026-12-23 |
+| Driver reports failure below every band (1 = yes) | 1 | 1 | 1 | 1 | same runs, reference 5% below the slowest band |
+| Logic flow, setup slack at the slow and fast Liberty (ns) | 0.052 and 0.644 | | | at least 0 | routed logic, flow bench, `signoff sim` of 2026-12-23 |
+| Logic flow, hold slack at the slow and fast Liberty (ns) | 0.163 and 0.134 | | | at least 0 | same run |
+| Logic flow, detailed-route violations | 0 | | | 0 | same run, 2,947 cells, 5% derate |
 
-The pulse generator's delay line is still res_high_po and MIM, so the pulse is 107 to 193 ps whatever the band and
-vring, and its share of the ring period misses the row at four of the six points. The REF path's edge shaper is timed
-the same way and misses the offset row at ss_hot and 70 MHz. Both wait for the replicas of ring stages and bank units
-(Design review, L1, L2 and P1). The injection is much stronger than the plan's β of 0.4, because one 140 ps pulse at
-full gate drive pulls stage 1's crossing most of the way onto itself. It removes all of a small phase error in one
-pulse and holds about 2% of detuning at 100 MHz. Note that the top of the phase response is broad, so the held δ is
-read to about 10 ps.
-
-The matched paths were run in the `paths` bench at tt over the 20 fixed-seed mismatch samples (seeds 1 to 20,
-schematic, `signoff sim`, 2026-12-22). The REF path's offset from the injection null spread from -15.9 to +25.5 ps,
-and the PFD and pump balanced with FB from -51.1 to +52.0 ps after refd. Together they put the ring's edge 0.9 to
-131.8 ps from the null in 19 samples, 11 of them beyond the 56 ps row (seed 8 worst). In seed 3 the pump balanced
-beyond the range over which the ring was walked (about 76 ps), so that sample gave no value. The pump offset is the
-larger term, and the row is pending.
-
-The loop figures are read over 1 to 2 µs, from the loop bench in the run of `.ci/run` on a clean clone of
-2026-12-23 (commit 2b90f34). Its injected preset search reached 0.01 ps at tt, 0.12 ps at ss_hot and 7.91 ps at
-ff_cold. At ff_cold the injected ring jumps to the other crossing of stage 1 before its PFD error reaches zero, so the
-loop starts 7.9 ps off and is still settling at 30.6 aC per cycle. It counts 8 CK cycles in every REF cycle but is not
-counted as locked, and the row is pending.
-
-The logic bench runs once, with no corner, in Verilator 5.046 and Icarus 13.0 (`signoff sim`, 2026-12-22). Its 43
-cases gave failures = 0, calibration_failure_flagged = 1 and unknown_after_reset = 0. The logic is described in the
-logic document under `doc/`, with every case of its bench.
-
-The C bring-up driver (`driver/`, described in the bring-up driver document under `doc/`) starts the sequencer, waits
-for lock with a bounded count of polls and then turns drift tracking on. Its register-mock tests run under `make unit`.
-The model bench also runs it through DPI against the fitted model at every corner (`signoff sim`, 2026-12-23): it
-returned OK with the model locked at 70 and 100 MHz, and calibration failure at a reference 5% below the slowest band,
-at tt, ss_hot and ff_cold (driver_locked = 1 and driver_unreachable_reported = 1 at each).
-
-The random jitter at tt and 800 MHz is estimated at 2.22 ps rms from 10 kHz to 50 MHz (ring 0.59 ps, regulator
-1.91 ps, pump and filter 0.97 ps). It is an estimate from the schematic, made from the ring's impulse sensitivity
-function and the .noise of ring, pump and regulator at the cycle's bias points (`benches/jitter.py`, run at tt through
-`signoff sim`), and never from a noiseless transient. The jitter note under `doc/` gives the method and the plot of
-phase noise by source. The model bench calls it at tt and prints it as model.rj_ps.
-
-The behavioural model (`benches/model.py`, described in the model document under `doc/`) is fitted from the blocks
-on the schematic at the corner and run in ngspice with an OpenVAF ring, XSPICE PFD, pump and divider, and the logic
-in d_cosim through Verilator. At tt (`signoff sim`, 2026-12-22, 13.0 minutes on one core) it gave:
-
-| Figure | tt | Limit |
-|---|---|---|
-| Tracking bandwidth with injection off, worst of 70 and 100 MHz near either threshold (MHz) | 6.03 | 1 to 2 (pending) |
-| Ring cycles slipped over the -40 to 125 °C ramp in 1 ms | 0 | 0 |
-| Largest PFD error over the ramp (ps) | 6.1 | at most 150 |
-| Band steps during the ramp | 0 | at least 1 (pending) |
-| Start on the other crossing of stage 1 ends there unflagged (1 = yes) | 0 | 0 |
-
-A single run at ss_hot and ff_cold gave a bandwidth of 4.60 and 7.69 MHz, no slipped cycle, no band step, a largest
-PFD error of 7.8 and 7.0 ps and no false lock on the other crossing. The bandwidth misses its row because of the per-band pump units and the regulator's peaking, and the ramp makes no
-band step because each band still tunes about 3.5 times between the thresholds. Both are in `doc/failures.rst`.
-
-The pushing bench runs the ring with its regulator, bias, window comparator, band driver and CK driver on a VDD that
-comes through the package (0.1 Ω and 1.5 nH, with 1 nF of on-die decoupling behind 1 Ω). It works at three control
-voltages, found from the comparator's schematic at the corner: both thresholds and the hold level vmid, each in the
-band nearest 670 MHz. There it steps VDD by ±1% and vctrl by 10 mV in separate runs and compares the frequencies 150 to
-175 ns after the start. The ripple at 100 kHz and 1 MHz is the .ac ratio vring / vdd times the ring's gain, plus the
-part of the DC steps that does not pass through vring, added in magnitude. The pushing and rejection figures come from
-the schematic, in one run of `signoff sim signoff/omega.toml pushing --corner tt,ss_hot,ff_cold -j 3` on 2026-12-22,
-which took 4.3, 3.3 and 6.3 minutes.
-
-The worst part is the 1 MHz ripple at VCTRL_LO at every corner. A transient with 1% of 1 MHz ripple on the board supply,
-run at tt and VCTRL_LO with `--at ripple_transient=1` (two runs with the ripple in opposite phase, 2.8 minutes more),
-gave 0.058%/% where the .ac gives 0.067%/%, so the .ac errs high. At ss_hot the regulator rejects only 38.0 dB at 1 MHz
-at VCTRL_LO and 39.9 dB at the hold level, below the 40 dB asked for in Design review, R4, so that row is pending. The
-bench's own gain at VCTRL_LO, from its 10 mV step, is 3.00, 2.62 and 3.07 at tt, ss_hot and ff_cold. At the ss_cold_low
-crossing it is 6.0 and the pushing reaches 0.177%/% by the .ac and 0.137%/% by the ripple transient (crossings document
-under `doc/`).
-
-In that run the loop bench took one core for 30.2 minutes at tt (19.1 minutes to find the preset, 11.2 minutes for
-the 2 µs run), 23.5 minutes at ss_hot (13.7 and 9.7) and 37.0 minutes at ff_cold (25.0 and 12.0). That is over the
-25 minutes a corner that the specification's two loop runs are to take, and those runs are not built yet. The ring
-bench took 19.5, 18.1 and 21.3 minutes and the model bench 12.9, 10.7 and 12.2 minutes. The whole `.ci/run` took
-41 minutes on 8 cores and ended `SIGNOFF OPEN`, with every failure on the pending list.
-
-The next clean-clone `.ci/run` (2026-12-23, commit 2c8f8c7, with the glide bench and the third planted fault) exited 0
-in 2876 s, 47.9 minutes on 8 cores, over the 45 minutes aimed at. It ended `SIGNOFF OPEN` with 28 of 50 spec items
-passed, every failure on the pending list, and the three faults caught. The loop bench took 31, 24 and 41 minutes at
-tt, ss_hot and ff_cold, the ring bench 25, 23 and 27, the model bench 12, 10 and 12, and the glide bench 8, 8 and 10.
-The loop bench gave tt and ss_hot locked (0.49 and 2.10 ps, -47.05 and -41.16 dBc) and ff_cold unlocked (77.4 aC per
-REF cycle, 7.08 ps, -37.76 dBc).
-
-The clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34 (the ratioed error amplifier, KLU, the new loop preset
-search, the drawn ring core's configuration) exited 0 in 2624 s, 43.7 minutes on 8 cores. Both configurations ended
-`SIGNOFF OPEN`: the main one with 29 of 50 spec items passed and the three faults caught, the ring core's with DRC,
-extraction and its row passed and LVS on the pending list. The loop bench took 26.8, 21.8 and 35.0 minutes at tt,
-ss_hot and ff_cold (its preset 16.7, 10.2 and 22.4 of them), over the 25 minutes a corner that the specification's
-loop runs are to take, the ring bench 20.6, 17.5 and 26.2, and the model bench 13.2, 12.1 and 13.6. The benches took
-306 core-minutes in all, against about 330 in the run before.
-
-## Band glide
-
-In glide mode a band step moves one bank unit's gate in two parts. A fast preset takes the gate to just below where
-the switch starts to conduct (an NMOS follower from a replica of the bank switch, when the unit switches in) or to just
-above the conduction window (a diode to a replica, when it switches out). A gated current then carries the gate
-through conduction at a rate set by time. Every gate driver has its own source and sink, each a long device mirrored
-from a 1 µA diode, and its gate is switched onto the diode only while a shared pulse is high. The pulse is the low half
-of one REF cycle in 16, from a TSPC divide-by-16 on REF, so the mean current is a 32nd of the on current whatever the
-reference frequency. Against the 2.5 pF ramp MIM the gate moves at about 1.25 mV/µs at tt, and no subthreshold current
-sets the rate.
-
-We switch the mirror device's gate rather than its drain or source. The charge that its channel takes when it turns on
-goes back to the same terminals when it turns off, so only the conducted current reaches the ramp. A drain switch would
-instead dump its node's charge, about 1 fC against a 0.6 fC pulse. Each driver has its own bias diode and decoupling
-MIM, so the pulses on the other units' gates do not kick it.
-
-| Figure (schematic, glide bench) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Peak frequency rate, step from band 3 to 4 (%/µs) | 0.090 | 0.094 | 0.129 (pending) | at most 0.1 |
-| Peak frequency rate, step from band 4 to 3 (%/µs) | 0.068 | 0.040 | 0.132 (pending) | at most 0.1 |
-| Step duration, band 3 to 4 (µs) | 245 | 389 | 150 | at most 400 |
-| Step duration, band 4 to 3 (µs) | 319 | 800 (pending) | 177 | at most 400 |
-| Size of the step (%) | 8.2 and 7.2 | 8.9 and 8.0 | 7.1 and 6.2 | |
-| Fast mode, gate within 0.1 V of its rail (µs) | 0.079 | 0.101 | 0.062 | at most 0.5 |
-
-The tt column comes from `signoff sim signoff/omega.toml glide --corner tt` on 2026-12-22, and the other two from the
-same command at ss_hot and ff_cold. At ss_hot the sink moves the gate at about 0.65 mV/µs, half its tt rate, and the down preset stops near
-1.2 V, 0.1 V above the conduction window, so the step back to band 3 takes 800 µs and the duration row is pending. At ff_cold the same currents are about 1.7
-times the tt values, so the peak rate reaches 0.13%/µs and the rate row is pending. The gated current spreads about 2.1 times over the
-corners because it follows the bias reference, and with the conduction window's shape and the presets' tails that is
-more than the two rows leave room for.
-
-The glide bench cannot simulate a 400 µs glide on the ring, so it composes f(t) from two quasi-static parts. Short ring
-runs read the ring frequency at a grid of voltages on the moving unit's gate (25 mV steps through the conduction window),
-with the other units at their rails and vctrl held at the window flag that calls the step (VCTRL_LO for a step to the
-slower band, VCTRL_HI for a step back). Short transients of the band driver alone, with the three bank switches of
-every line and their wire as load and REF at 100 MHz, read the gate's mean rate over one whole count period from each of
-a grid of start voltages. Integrating dV over the rate gives the gate's V(t) and so f(t). The peak rate is the largest
-change of ln f between adjacent grid points over the time the gate took between them, and a step is done when ln f
-stays within 1% of the step from its final value. A run takes about 9 minutes a corner.
-
-The gate rate does not depend on the unit. The frequency rate is that gate rate times d ln f/dVg, which grows with the
-unit's share of the ring's load. At tt the steepest point is 0.69 per volt for the 8.2% step from band 3 to 4. If the
-bank is resized to steps of about 19%, d ln f/dVg roughly doubles, so the gate rate must halve (the XM12 and XM22
-diodes in the gate driver) and the step then needs about 500 µs. That bank therefore needs its units split into
-sub-units with staggered thresholds, and the glide bench must be rerun at every corner. The preset replicas (vthlow and
-vthhigh) must be rechecked if the switch widths change.
+The datasheet under `doc/` lists every row of the latest recorded run with its minimum, typical and maximum over the
+corners. Older runs, the loop runs outside CI and the full transistor runs are kept in the recorded runs note, and the
+benches note tells how each bench reads its figures.
 
 ## Getting started
 
-The project needs ngspice 45, Python 3.11 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, Verilator 5 and
-Icarus Verilog 12 or later for the logic, OpenVAF and g++ for the model, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list in `signoff/pending`.
+The project needs GNU make, Python 3.11 with pip, ngspice 45, the SKY130 kit under `$PDK_ROOT`, Verilator 5 and
+Icarus Verilog 12 or later for the logic, OpenVAF, gcc and g++ for the model and the driver, Magic, Netgen and KLayout
+(its Python module under `$PYTHON_EXE`) for the layout, the OpenROAD flow scripts under `$FLOW_HOME` for the logic's
+flow, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make loop     # installs the Python package, then runs the closed transistor loop at the typical corner
-make test     # installs the Python package, runs the unit tests, signoff run on every configuration, prints signoff/pending
+make unit     # installs the Python package and runs the unit tests, the driver's tests included (about a minute)
+make test     # the main job: the unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make ring` runs the ring bench at the typical corner, `make core` the ring core's own bench, `make glide` the glide
-bench, `make model` the behavioural model, `make logic` the logic's testbench and reset test, and `make driver` the
-driver's C tests. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's
-cores. Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor
-run at every corner and both REF ends (`LOOP_JOBS` cores, 2 by default), and `make crossings` runs the benches at the
-crossings beyond the specification's corners.
-`make layout` draws the ring core in Magic (`build/layout/ring_core.gds`, which `make signoff` builds first), and
-`make layout-plot` renders it to `doc/plots/ring_core_layout.png`. The ring core layout document under `doc/` gives its
-floorplan and its DRC and LVS figures.
+`make test` is what CI runs. It takes about 45 minutes on 8 cores, most of it the loop, ring and model benches at
+three corners. While designing, run one bench at one corner:
 
-## How the ring bench runs
-
-The `ring` bench holds the bias, regulator, window comparator, band driver, ring core and CK driver as transistors,
-with vctrl driven through 1 kΩ. It first finds the window comparator's thresholds (VCTRL_LO and VCTRL_HI) from a DC
-sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. Each of these three runs steps
-through every band: band 0 runs from the start for 320 ns, and one more band line rises every 240 ns after that. The
-ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets stage 1 lift
-vring until the pass device shuts off.
-
-A band is read from the moment its gate line reaches 90% of VDD, on 40 ns windows. Its frequency comes from the first
-pair of successive windows in which vring stays within 2 mV of vctrl and the frequency moves less than 0.1% from one
-window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
-point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
-point with its vring error, drift and read time, and the figures follow it. The VCTRL_HI run uses a 10 ps step, and
-its fastest band sets a longer step for the other two that still keeps 50 steps a cycle.
-
-| Figure | Meaning |
-|---|---|
-| `bandN_lo_mhz`, `bandN_mid_mhz`, `bandN_hi_mhz` | settled frequency of band N at VCTRL_LO, midway and VCTRL_HI |
-| `bandN_kvco_lo_mhz_per_v`, `bandN_kvco_hi_mhz_per_v` | slope of band N at each threshold, from the parabola through its three points |
-| `bandN_tuning_ratio`, `tuning_ratio_min`, `tuning_ratio_max` | frequency at VCTRL_HI over that at VCTRL_LO, per band and over the bands |
-| `settle_error_mv` | largest \|vring - vctrl\| over the points, averaged over each point's reading window |
-| `window_drift_pct` | largest change of frequency between the two windows of a reading |
-| `unsettled_points` | points that missed either limit |
-
-The bench takes one core for each corner. On a machine that was running other simulations on most of its cores, it
-took the times below.
-
-| Corner | Minutes |
-|---|---|
-| tt | 19.7 |
-| ss_hot | 18.8 |
-| ff_cold | 21.3 |
-| ss_cold_low (crossing) | 14.6 |
-| ff_hot_low (crossing) | 20.0 |
-| tt_rc_high (crossing) | 18.4 |
-| tt_rc_low (crossing) | 15.9 |
-
-## How the core bench runs
-
-The `core` bench of `signoff/ring_core.toml` judges the ring core alone, so that its row can be held on the extracted
-layout once the core is drawn. It finds VCTRL_HI from the window comparator's own DC sweep, as the ring bench does,
-and then runs the core in band 0 with vring fed from a source at that threshold through 2 Ω and 290 pF, which is the
-regulator's output resistance at low frequency and its decoupling. The band lines and inj are held low through
-resistors, vbn comes from the bias block, and the core drives the CK driver with 100 fF on CK and CK_B, and the
-divider and retime flop on null, with the top-level wire estimates. Because the netlist of that configuration holds
-the ring core alone, the bench takes the other blocks from their schematics in `circuits/`.
-
-The ring is kicked as in the ring bench and run for 240 ns at a 5 ps step. The frequency is read on CK from the first
-pair of 40 ns windows in which it moves less than 0.1% and the mean vring moves less than 0.1 mV from the pair one
-window earlier. vring is not held to the threshold, because the ring's current drops 1 to 2.5 mV across the 2 Ω. The
-bench prints `f_high_mhz` with the threshold (`vctrl_hi_v`), both window frequencies, the drift and the vring error,
-and fails on a simulation error, missing edges or a reading that has not settled.
-
-The configuration gives `ring_core` its drawn layout, so the bench runs on the extracted core, and the first
-figures below come from it (`signoff run signoff/ring_core.toml`, 1.3 to 1.5 minutes a corner). The schematic
-figures beside them come from the same bench before the core was drawn (`signoff sim signoff/ring_core.toml core`).
-The extracted core is about a quarter slower, from 42 to 45 fF of wiring on each ring node against the schematic's
-4 fF estimate.
-
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Fastest band at VCTRL_HI, extracted ring core alone (MHz) | 1191.33 | 851.18 | 1670.18 | at least 800 |
-| Fastest band at VCTRL_HI, ring core schematic alone (MHz) | 1577.05 | 1118.31 | 2216.62 | |
-| VCTRL_HI (V) | 1.351 | 1.283 | 1.421 | |
-
-The same configuration runs DRC (the kit's KLayout deck and Magic's full rules, no violation), extraction and LVS. LVS
-fails on this tree's schematic, because the ring core keeps its estimated wire loads for the main configuration, which
-still simulates the schematic, and LVS refuses ideal capacitors. Without them LVS matched in a working copy (ring
-core layout document). The item is on the pending list until every bench takes the extracted core.
-
-## How the loop bench runs
-
-The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
-finds its own starting point. Two free-running runs of the whole deck pick the band, and a secant on vctrl brings the
-free-running ring to 8 × REF within 0.05% (the scan's run stands for the secant's first point when it is the chosen
-band). A search over short runs with injection on and the pump off then finds the vctrl at which the injected ring
-shows no mean PFD error, within 0.3 ps, because at tt the pump's charge in the main run moves about 8 aC per ps of
-preset error. It starts from the free-running vctrl and a point 0.2 mV above it and goes on by secant. A point that
-has jumped to the other crossing of stage 1 (over 300 ps of error) is never kept, and the search then halves its way
-back towards the last point that did not, for at most five runs. The ring
-sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
-the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
-first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
-edge and runs to 2 µs at a step of at most 25 ps.
-
-The last 1 µs is read. `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is
-below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift over the window and its own run times.
-The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
-piecewise-linear CK waveform over whole REF periods.
-
-## The specification's loop runs
-
-`make loop-runs` runs `benches/loop_runs.py` at every corner and both REF ends (REF from `SIGNOFF_FREF`), outside CI.
-It holds the specification's two runs, a bracketed zero and ten REF cycles on transistors at it and 0.5 mV either
-side, and at 100 MHz the settling run on the fitted model and the phase-step comparison with the model (model
-document). They are not yet CI's loop bench, because at tt the pump pushes vctrl away from the zero, and the lock row
-that the preset and 2 µs run meets there would then fail (design failures, closed loop).
-
-The free-running part of the preset runs on the ring and regulator alone (bias, regulator, window comparator, band
-driver, ring core and CK driver with their loads, as in the ring bench). Bands 0 and 7 at one vctrl pick the band, and
-a secant on vctrl brings the ring to 8 × REF within 0.05%, read 250 ns after the start. One free-running run of the
-whole deck at that vctrl then gives the edges from which every later run is scheduled. The ring sits still at the
-operating point and the regulator takes some 200 ns to settle once it oscillates, so every run of the whole deck lets
-the ring run free for 200 ns and switches injection on (and tracking, where it is used) half a REF period before a
-reference edge that is placed against a feedback edge. The feedback edges of that free-running run are moved by the
-ring's gain for a run at another vctrl, because the ring drifts by some 300 ps a mV before the switch-on.
-
-The loop runs then bracket the zero on the whole deck, with injection on and the pump off so that vctrl stays put. They
-step vctrl by at most 0.2 mV until two neighbouring points change the sign of the mean PFD error with a restoring
-slope (the error falls as vctrl rises), both on the watched crossing of stage 1, which is taken as an error below a
-quarter of a ring period. They try at most five points, to stay within 25 minutes a corner. The zero is the line
-through those two points. Every run reads the same ten REF cycles,
-five REF cycles after the switch-on, because the regulator takes some 50 ns to follow the injector's current and the
-PFD error drifts by a few ps meanwhile.
-
-Three runs of the whole deck with pump and injection on follow, from the zero and from 0.5 mV either side. A short
-operating point of the pump alone, with UP or DN held and vctrl held at the zero, gives the pump current. The current
-times the bracket's slope times the offset is the mean charge per REF cycle that each offset run should add to the run
-at the zero. `locked` is 1 only when all three runs count 8 CK cycles in every one of their ten REF cycles, the mean
-pump charge at the zero is below 20 aC per REF cycle, and each offset run moves vctrl back toward the zero with a
-change of charge within 2 times of the expected one. Static phase error, spur, power and pump charge are read in the
-run at the zero. The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral
-of the piecewise-linear CK waveform over the ten REF cycles. Where no bracket is found, the run at the zero starts
-from the watched point of least error, the offset runs are left out and `locked` is 0.
-
-| Figure | Meaning |
-|---|---|
-| `bracket_low_vctrl_v`, `bracket_high_vctrl_v` and their `_error_ps` | the two points of the bracket |
-| `bracket_slope_ps_per_mv`, `bracket_slope_ac_per_mv` | the slope between them, as PFD error and as pump charge per REF cycle |
-| `zero_vctrl_v` | the zero, from which the three runs start |
-| `plus_charge_ac`, `minus_charge_ac` | mean pump charge per REF cycle of the runs 0.5 mV above and below the zero |
-| `plus_expected_ac`, `minus_expected_ac` | the charge expected from the bracket's slope |
-| `locked`, `static_phase_ps`, `ref_spur_dbc`, `power_mw`, `pump_charge_ac` | the loop figures, named as the loop rows name them |
-| `ring_preset_minutes`, `bracket_minutes`, `zero_run_minutes`, `plus_run_minutes`, `minus_run_minutes` | run times |
-
-`make loop-full` runs the longer check at every corner and both REF ends. It sets `OMEGA_LOOP=full`,
-finds the same preset and then runs 2 µs of the whole deck from 90 ps of phase error with injection and tracking on
-from the switch-on, and reads the last 1 µs. A start error of 300 ps captured the other crossing of stage 1 in 4 of 10
-runs of the path bench, so the full run starts well inside a quarter of a ring period.
-
-The figures below come from the ten-cycle runs on the schematic, one `signoff sim ... --corner C --at fref=F -j 1`
-for each corner and REF end on 2026-12-22, made with the same code before it moved from the `loop` bench name to
-`loop_runs`, on a machine that was busy on most of its cores. Static phase error, spur, power and pump charge are read over the ten REF
-cycles of the run at the bracketed zero. The expected charge of an offset run is the charge at the zero plus the pump
-current times the bracket's slope times the offset, and the run restores when its charge pulls vctrl back and its
-change from the zero is within 2 times of the expected change.
-
-| Figure | REF | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Band | 100 MHz | 3 | 0 | 7 |
-| | 70 MHz | 7 | 4 | 7 |
-| Bracket, V at ps | 100 MHz | 1.06134 at +1.08, 1.06152 at -0.48 | 1.05704 at +0.40, 1.05724 at -1.45 | none in six points, +12.56 ps at 1.06293 V falling to +4.29 ps at 1.06393 V |
-| | 70 MHz | 1.03765 at +0.87, 1.03785 at -2.43 | 1.04353 at +0.64, 1.04368 at -1.29 | 0.92685 at +0.29, 0.92705 at -3.83 |
-| Bracket slope (ps/mV) | 100 MHz | -8.64 | -9.27 | about -8 |
-| | 70 MHz | -16.52 | -13.34 | -20.61 |
-| Pump current (µA) | 100 MHz | 7.23 | 4.41 | |
-| | 70 MHz | 10.93 | 7.87 | 11.62 |
-| Charge at the zero (aC per REF cycle) | 100 MHz | +18.52 | -6.02 | -74.97 at +4.75 ps |
-| | 70 MHz | +7.81 | -13.66 | +34.99 |
-| Charge at +0.5 mV, found and expected (aC) | 100 MHz | +24.20, -12.71 | -28.09, -26.45 | |
-| | 70 MHz | -39.32, -82.51 | -68.65, -66.17 | +20.55, -84.71 |
-| Charge at -0.5 mV, found and expected (aC) | 100 MHz | -23.48, +49.75 | +15.79, +14.40 | |
-| | 70 MHz | +4.38, +98.12 | +29.52, +38.85 | +235.14, +154.68 |
-| Locked (1 = yes) | 100 MHz | 0 | 1 | 0 |
-| | 70 MHz | 0 | 1 | 0 |
-| Static phase error (ps) | 70 MHz | 0.17 | 1.04 | 1.32 |
-| Reference spur (dBc) | 70 MHz | -42.88 | -33.63 | -51.10 |
-| Power (mW) | 70 MHz | 2.92 | 2.65 | 2.94 |
-| Bench minutes | 100 MHz | 21.3 | 17.2 | 28.8 |
-| | 70 MHz | 22.2 | 24.5 | 23.2 |
-
-At tt the pump's net charge runs against the PFD error near the zero. At 100 MHz both offset runs push vctrl further
-away, and at 70 MHz the run below the zero changes the charge by -3.4 aC where +90 aC is expected, so tt misses lock
-at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run at the zero carries 35 aC per REF cycle
-and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
--33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
-
-`make loop-runs` at tt and 100 MHz (`signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-23)
-gave the same transistor figures and took 20.0 minutes for them, 4.8 minutes for the model fit, 0.3 minutes for the
-settling run and 8.3 minutes for the step comparison. The settling run on the model locked 17.97 µs after tracking
-started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
-injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
-
-### Full transistor runs
-
-`make loop-full LOOP_JOBS=6` ran once at every corner and both REF ends on 2026-12-23 (schematic, `signoff sim`
-through `signoff/loopruns/loopruns.toml`). Each run takes the loop runs' bracketed preset, then 2 µs of the whole
-deck from 90 ps of phase error with injection and tracking on, and reads the last 1 µs. Locked means 8 counts in every
-REF cycle and less than 20 aC per REF cycle.
-
-| Corner | REF | Locked | Static error (ps) | Spur (dBc) | Power (mW) | Charge (aC per REF cycle) | vctrl drift (mV) | Minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 100 MHz | 1 | 0.03 | -48.99 | 3.43 | 6.13 | 0.024 | 26.3 |
-| tt | 70 MHz | 1 | 0.61 | -42.48 | 2.92 | 13.27 | 0.014 | 23.6 |
-| ss_hot | 100 MHz | 1 | 3.02 | -39.84 | 3.09 | 7.66 | 0.006 | 21.5 |
-| ss_hot | 70 MHz | 1 | 3.38 | -32.66 (misses) | 2.66 | 5.86 | 0.004 | 26.2 |
-| ff_cold | 100 MHz | 1 | 6.42 | -37.03 | 3.87 | 9.87 | 0.063 | 36.8 |
-| ff_cold | 70 MHz | 0 | 3.34 | -59.73 | 2.95 | 22.19 (misses) | 0.014 | 27.5 |
-
-At ff_cold and 100 MHz the bracket found no sign change in five points, so the run started from the best point
-(+6.57 ps), and it still locked over the last 1 µs. This is the first full run that locks at ff_cold, where the CI loop
-bench's secant preset stops 12 ps short. ff_cold at 70 MHz carries 22.2 aC per REF cycle, just over the limit, and
-ss_hot at 70 MHz has a spur of -32.7 dBc. The runs read one window of 1 µs, not the two windows of design review L9,
-so they do not show whether the PFD error still shrinks. The minutes are the ring preset, bracket and full run
-together, with six runs sharing the machine.
-
-## How the injection benches run
-
-The `inject` bench simulates ring_core with its band driver and the CK driver, pulse_gen, match_delay, the divider
-and the retime flop, with the regulator feeding vring and the PFD as the load on refd and FB. Each run takes one REF
-end (100 MHz, or 70 MHz for the rows ending in `_70`). Two short free-running runs of bands 0 and 7 pick the band,
-and a secant on vctrl brings the free-running ring within 1% of 8 × REF.
-
-Two more runs then fire a REF edge about every 8 ring periods, the first one centred on the ring's watched crossing
-(ring1 falling through ring2, the crossing that the null detector fires on). From there the REF period moves 0.2% a
-pulse away from 8 ring periods, longer in one run and shorter in the other. The locked ring walks away from the
-injection null until the injection can no longer hold it, then slips and passes through every other phase. Every
-pulse gives one point, read as follows.
-
-| Quantity | Read from |
-|---|---|
-| θ, the offset of the free-running edge from the pulse centre | the line through the ring's crossings before the pulse |
-| phase shift of the pulse | the line through the crossings from 1.5 ring periods after the pulse, against θ's line |
-| net injector charge | the injector's channel current over the pulse |
-| PFD error | the detector edge of the pulse's crossing plus the retime delay, against refd |
-| pulse width | the injector gate at VDD/2 |
-
-The injection null is the θ at which the net injector charge falls through zero, which is where the tracking loop
-must put the ring's own edge. β is the share of a small phase error that one pulse removes, the slope of the shift at
-the null. The δ held on each side is the offset from the null at which the shift peaks. A ring detuned by more than
-that peak shift per REF cycle cannot be held, so that peak is the largest static offset that injection holds. The
-bench also prints that peak as a share of the REF period (hold_early_pct and hold_late_pct). The REF-path offset is
-the PFD error with the ring at the null, positive when FB comes after refd.
-
-The `paths` bench runs the same blocks with the PFD and the charge pump at tt, in the 20 mismatch samples that signoff
-draws with the fixed seeds 1 to 20 for a row with `samples = 20`. The ring runs on a bench supply behind 10 Ω and
-290 pF, the regulator's decoupling, because the regulator plays no part in the path match and leaving it out starts
-the ring at once. Each sample walks the locked ring through the null with a REF period running from 1.5% long to
-1.5% short, which gives the null and the PFD error against θ as above. A separate run of the PFD and pump, two REF
-cycles at each of -30, -10, 10 and 30 ps between refd and FB, gives the PFD error at which the pump's net charge is
-zero, which is where the tracking loop settles. δ is the distance from the null to the phase at which the PFD error
-equals that pump offset, so it holds the path mismatch, the pulse centre and the pump offset together.
-
-## Planted faults
-
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its row must
-fail under the patch and pass without it.
-
-| Fault | Patch | Caught by |
+| Target | Runs | Minutes on one core |
 |---|---|---|
-| `ck_driver_swapped_output` | NMOS and PMOS widths swapped in the CK_B output inverter | buffer bench, duty_cycle |
-| `pump_sink_reference_halved` | the pump's main I0 sink at half width, its replica at full width | pump bench, pump_mismatch (72.7 to 74.7% at the three corners) |
-| `ref_lost_cleared_by_fb` | the REF domain's clear of ref_lost taken from the FB edge | logic bench, logic_bench |
+| `make ring` | the ring bench at tt | 20 |
+| `make pushing` | the pushing bench at tt | 4 |
+| `make glide` | the glide bench at tt | 9 |
+| `make model` | the model bench at tt, driver runs included | 13 |
+| `make loop` | the CI loop bench at tt | 27 |
+| `make logic` | the logic's testbench and reset test | 1 |
+| `make driver` | the C driver's register-mock tests | under 1 |
+| `make flow` | the logic through the OpenROAD flow | 6 (3 cores) |
+| `make layout` | the ring core in Magic, `build/layout/ring_core.gds` | 1 |
+| `make core` | the ring core's own bench on the extracted layout | 2 |
 
-The pump fault also moves the model. The model bench measures UP and DN from the same netlist, so the fitted pump
-sinks 2.04 µA against 4.43 µA of UP in band 0. At tt the ramp's largest excursion at the PFD grows from 5.9 to
-107.2 ps and the bandwidth falls from 6.03 to 5.14 MHz (`signoff sim signoff/omega.toml model --corner tt` on the
-project and on a patched copy, 2026-12-22, model fitted to the schematic). The row ramp_excursion (150 ps) still
-passes, and its stretch row (75 ps) fails.
+Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor run at
+every corner and both REF ends (20 to 37 minutes each, `LOOP_JOBS` at a time), `make crossings` runs the benches at
+the crossings beyond the specification's corners, and `make datasheet RUN=NAME` writes the datasheet from a recorded
+run. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's cores.
 
 ## Layout of the repository
 
@@ -512,9 +131,11 @@ passes, and its stretch row (75 ps) fails.
 | `circuits/` | one SPICE subcircuit per leaf block, and `omega_clock.spice`, which only wires them |
 | `rtl/` | the logic in SystemVerilog, with `omega_logic` as its top |
 | `tb/` | the logic's Verilator testbench around the ring model, and its Icarus reset test |
-| `benches/` | ngspice decks and the Python command benches (`ring`, `core`, `glide`, `pushing`, `inject`, `paths`, `model`, `loop`, `logic`) |
-| `model/` | the model's Verilog-A ring and its narrow d_cosim wrapper of the logic |
-| `omega_measure/` | waveform measurements used by the benches, with tests in `tests/` |
+| `driver/` | the C bring-up driver and its register-mock tests |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for the logic |
+| `benches/` | ngspice decks and the Python command benches |
+| `model/` | the model's Verilog-A ring and its d_cosim wrappers of the logic |
+| `omega_measure/` | waveform and report measurements used by the benches, with tests in `tests/` |
 | `layout/` | the ring core's Magic script and the KLayout script that plots its GDS |
 | `signoff/` | the sign-off configurations, the locked rows and the pending list |
-| `doc/` | design review, design failures, the logic, the ring core layout and the datasheet |
+| `doc/` | design review, design failures, benches, recorded runs, the logic, the model, the layout and the datasheet |
