@@ -276,3 +276,114 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Two more ten-cycle runs 0.5 mV above and below the zero, each with a restoring pump charge within 2 times of
        the bracket's slope.
      - The loop runs. At tt both offset runs push vctrl away from the zero (design failures, closed loop).
+
+Review of the injected loop
+---------------------------
+
+The landed tree was read again as a PLL designer, a verification engineer and a layout designer would read it, with
+short runs on scratch copies where a cause was open. A last reading of the revised plan added Q1 to Q4. Most fixes
+change the loop path and are not built yet, and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - FB comes from the null detector on stage 1, the crossing that the pulse moves. With injection on and the pump
+       off the PFD sees 0.40 of the ring's detuning at tt and 100 MHz, and above β = 1 the sign of what it sees
+       depends on β and the pulse width.
+     - high
+     - The detector moves to stage 3 (ring3 against ring1), whose crossing comes before the pulse, and the pulse trails
+       the REF path by one more ring-stage copy on vring so it still lands on stage 1's crossing.
+     - The inject bench's slope of the PFD error against 8·dT/dvctrl (at least 0.8) and the pulse start after the
+       detected crossing (at least 30 ps), and the restoring charge of the ten-cycle loop runs. Not built yet.
+   * - N2
+     - The pump's sink steering is break-before-make. A 70 ps gap lets the sink node dip about 60 mV and the switch
+       recharges it, adding about +130 aC per mV near zero skew against the pump's own -79 aC per mV.
+     - high
+     - Make-before-break steering on both branches with matched gate drives, and the steered-off drains held at vctrl.
+     - A pfd bench driven by the real REF path and retime flop that steps the skew in 1 ps over ±20 ps around the
+       zero-charge skew (slope 0.7 to 1.3 of Icp, within 10 aC of a line). Not built yet.
+   * - N3
+     - With β of 1.02 to 1.10 the sawtooth is about the whole offset, so 40 ps of offset gives -29.9 dBc.
+     - high
+     - The offset is budgeted to about 20 ps, and the spur over the mismatch samples is printed beside
+       matched_paths_mismatch.
+     - The loop rows at every corner and the paths bench. The spur over the samples is not printed yet.
+   * - N4
+     - The model's FB is the oscillator's phase 0 inside the pulse, and refd sits at the pulse centre, so the model
+       and the deck balance the PFD at different points (26.13% apart at tt with injection on).
+     - high
+     - FB is the detected crossing plus the measured detector, divider and retime delays, refd carries the measured
+       REF-path offset, and the phase response is measured in the deck's own REF and pulse path.
+     - The step comparison with injection on and off at every corner (model_agreement, pending). Not built yet.
+   * - N5
+     - Half the model's fit is typed in, its f(vctrl) is flat beyond the window, every band takes band 7's shape and
+       the ramp never meets a band edge.
+     - high
+     - Each band's own points from 0.7 V to VDD less the dropout at three temperatures, and the glide, overlap and
+       delays from their benches.
+     - The model bench at every corner (model_fit_span, pending). Not built yet.
+   * - N6
+     - STATUS reads locked through a reference outage, the loss does not set lol, and ref_lost clears three REF cycles
+       after REF returns.
+     - high
+     - locked clears in the PCLK domain when ref_lost arrives, a loss after lock sets lol, and lol and a ref_lost event
+       stay set until written one to clear.
+     - Logic bench cases reading STATUS during and after outages. Not built yet. The C driver reports a lost
+       reference only when two polls in a row see ref_lost, and its register-mock tests cover a short loss.
+   * - N7
+     - The logic bench's plant types in the plan's figures and cannot show the other crossing, so a widened lock
+       tolerance or a missing window restart still passes every case.
+     - high
+     - The plant takes the model's corner fits, and cases pin the ±1 count tolerance and the voided window.
+     - The logic bench and a logic fault on one of those cases. Not built yet.
+   * - N8
+     - The largest glide wait is 653 µs at 100 MHz against 800 µs of measured glide at ss_hot.
+     - medium
+     - The glide wait covers at least 2 ms at 70 MHz.
+     - A logic bench case with the slowest measured glide. Not built yet.
+   * - N9
+     - The drawn ring core carries 42 to 45 fF of wiring a node against 4 fF in the schematic and runs a quarter slower.
+     - high
+     - A compact floorplan within 20 fF a node, with 20 fF a node in the schematic and in the REF path's copies until
+       the extraction replaces it.
+     - The core bench on the extracted core, LVS, and the main configuration taking the layout. Not built yet.
+   * - N10
+     - Three planted faults where four are asked, no fault that moves a model row, and a README that starts with
+       a 45-minute run.
+     - medium
+     - A layout fault once LVS matches, a circuit fault that declares a model row, and a README that opens with the IP
+       and its results and names the quick tests first.
+     - The README now opens with the IP, its results and the quick tests (``make unit``). The faults are not built
+       yet.
+   * - Q1
+     - The PFD sees r = 1/β - 1/48 of each cycle's drift, so the sawtooth is the offset over r. With every block at its
+       own row the offset is 32.9 ps and the spur -30.6 dBc.
+     - high
+     - The offset is held to 17.6 ps: pump 4 ps (mismatch within 1% of 0.4 ns), leakage 1.5 ps (1 nA) and the REF
+       path with the lag copy 12 ps.
+     - The pump bench's pump_mismatch (1%) and pump_leakage (1 nA), and the inject bench's REF-path offset rows.
+   * - Q2
+     - The lag copy outside the drawn core keeps a 20 fF estimate while the core is extracted at 12 fF, which makes it
+       9 to 12 ps long against 4 ps.
+     - high
+     - The copies' wire estimates follow the extracted node capacitance within 3 fF, and ref_path_offset is read on the
+       extracted core.
+     - The inject bench on the extracted core. Not built yet.
+   * - Q3
+     - At the bandwidth row's gain the injected loop's time constant is 6.6 to 12 µs, and the glide sawtooth with the
+       ramp reaches 152 to 169 ps.
+     - high
+     - The pump current steps up four times while INJ_EN is set.
+     - The model's ramp excursion. Not built yet.
+   * - Q4
+     - The pump's skew sweep of ±10 ps stops short of the 17 to 33 ps where the loop balances.
+     - medium
+     - The sweep is centred on each corner's zero-charge skew and spans ±20 ps.
+     - The pfd bench with real edges (N2). Not built yet.

@@ -54,8 +54,8 @@ CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figur
 | CK and CK_B duty at 560 MHz (%) | 49.9 to 50.0 | 50.0 to 51.0 | 49.1 to 49.9 | 46 to 54 | buffer |
 | Duty over 20 fixed-seed mismatch samples (%) | 49.0 to 50.8 | | | 46 to 54 | buffer |
 | PFD UP and DN overlap (ps) | 244.7 | 326.9 | 191.8 | 150 to 400 | pfd |
-| Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 3 | pump |
-| Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 3.5 | pump |
+| Pump UP against DN over vctrl 0.8 to 1.35 V (%) | 0.017 | 0.060 | 0.010 | at most 1 | pump |
+| Pump leakage, disabled (nA) | 0.0007 | 0.013 | 0.0005 | at most 1 | pump |
 | Closed loop locked (1 = yes) | 1 | 1 | 0 (pending) | 1 | loop |
 | Static phase error at the PFD (ps) | 0.21 | 0.61 | 6.62 | at most 100 | loop |
 | Reference spur on CK (dBc) | -48.1 | -44.0 | -37.2 | at most -35 | loop |
