@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic test unit signoff pending lock clean model glide \
-	layout layout-plot
+	layout layout-plot datasheet plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -70,6 +70,20 @@ layout-plot: layout
 
 signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# The datasheet comes from a run recorded under doc/runs/ by doc/datasheet.py record. The plots read the simulation
+# folder of that run, which stays under build/ and is never committed.
+RUN ?=
+PLOT_RUN ?= build/signoff/omega.sim.datasheet
+
+datasheet:
+	@test -n "$(RUN)" || { echo "name a recorded run: make datasheet RUN=NAME (see doc/runs/)"; exit 1; }
+	$(PYTHON) doc/datasheet.py write doc/runs/$(RUN)
+
+plots:
+	@test -n "$(RUN)" || { echo "name the run on the plots: make plots RUN=NAME [PLOT_RUN=FOLDER]"; exit 1; }
+	$(PYTHON) doc/plots/tuning_curves.py $(PLOT_RUN) --name $(RUN)
+	$(PYTHON) doc/plots/lock_transient.py $(PLOT_RUN)/spec/model/tt --name $(RUN)
 
 pending:
 	@echo "== signoff/pending"
