@@ -323,7 +323,7 @@ def collect(run, root=ROOT, configuration_path=CONFIGURATION, pending_path=PENDI
         if name not in in_table:
             raise DatasheetError(f"row {name} is in values.csv but not in table.md")
     for name, entry in in_table.items():
-        if name not in values and entry["Status"] != "not measured":
+        if name not in values and entry["Status"].removesuffix(" (stretch)") != "not measured":
             raise DatasheetError(f"row {name} is {entry['Status']} in table.md but has no values in values.csv")
 
     corners = [corner["name"] for corner in configuration["corners"]]
