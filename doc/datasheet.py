@@ -400,7 +400,7 @@ def render(run, root=ROOT, configuration_path=CONFIGURATION, pending_path=PENDIN
     lines += table_lines(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors and capacitors"],
                          corner_rows)
 
-    unmet = [row for row in measured if row["state"].startswith("unmet")]
+    unmet = [row for row in measured if row["state"] == "unmet"]
     lines += [
         "",
         "## Characteristics",
