@@ -84,7 +84,11 @@ and runs, as each row says. The logic's rows have no corner and stand in the tt 
 | Logic flow, hold slack at the slow and fast Liberty (ns) | 0.163 and 0.134 | | | at least 0 | same run |
 | Logic flow, detailed-route violations | 0 | | | 0 | same run, 2,947 cells, 5% derate |
 
-The datasheet under `doc/` lists every row of the latest recorded run with its minimum, typical and maximum over the
+![Tuning curves of every band at tt, ss_hot and ff_cold, schematic, ring bench](doc/plots/tuning_curves.png)
+
+![Cold start to lock at tt and 100 MHz, model](doc/plots/lock_transient.png)
+
+The plots name their runs. The datasheet under `doc/` lists every row of the latest recorded run with its minimum, typical and maximum over the
 corners. Older runs, the loop runs outside CI and the full transistor runs are kept in the recorded runs note, and the
 benches note tells how each bench reads its figures.
 
@@ -121,8 +125,9 @@ three corners. While designing, run one bench at one corner:
 
 Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor run at
 every corner and both REF ends (20 to 37 minutes each, `LOOP_JOBS` at a time), `make crossings` runs the benches at
-the crossings beyond the specification's corners, and `make datasheet RUN=NAME` writes the datasheet from a recorded
-run. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's cores.
+the crossings beyond the specification's corners, and `make datasheet RUN=NAME` writes the datasheet from a run recorded under `doc/runs/`
+(`python3 doc/datasheet.py record FOLDER NAME --command "..."` records one). `make plots RUN=NAME PLOT_RUN=FOLDER`
+draws the tuning curves (ring bench) and the lock transient (model) from a run folder, after `pip install -e .[plot]`. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's cores.
 
 ## Layout of the repository
 
