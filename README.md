@@ -88,8 +88,10 @@ and runs, as each row says. The logic's rows have no corner and stand in the tt 
 
 ![Cold start to lock at tt and 100 MHz, model](doc/plots/lock_transient.png)
 
-The plots name their runs. The datasheet under `doc/` lists every row of the latest recorded run with its minimum, typical and maximum over the
-corners. Older runs, the loop runs outside CI and the full transistor runs are kept in the recorded runs note, and the
+The plots name their runs. The datasheet under `doc/` lists every row of the recorded run ci-549c541 (the clean-clone
+`.ci/run` of 2026-12-23 at commit 549c541, which exited 0 in 52 minutes on 8 cores with `SIGNOFF OPEN`, 37 of 50 spec
+items passed, every failure on the pending list and the three faults caught) with its minimum, typical and maximum
+over the corners. Older runs, the loop runs outside CI and the full transistor runs are kept in the recorded runs note, and the
 benches note tells how each bench reads its figures.
 
 ## Getting started
