@@ -6,6 +6,7 @@ import time
 import numpy
 
 from omega_measure import injection, raw
+from omega_measure.spur import sawtooth_spur_dbc
 from benches import inject, spice
 
 BAND = 4
@@ -96,6 +97,7 @@ def main():
     print(f"pump_offset_ps = {pump * 1e12:.1f}")
     print(f"delta_signed_ps = {delta * 1e12:.1f}")
     print(f"delta_ps = {abs(delta) * 1e12:.1f}")
+    print(f"spur_dbc = {sawtooth_spur_dbc(delta, 1 / response.period):.2f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
