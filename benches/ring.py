@@ -17,8 +17,16 @@ def main():
     window = sweep.thresholds(where)
     low, high = round(window.low, 4), round(window.high, 4)
     volts = numpy.array([low, round((low + high) / 2, 4), high])
-    points = sweep.frequencies(where, volts)
+    swept = sweep.frequencies(where, volts)
+    points = swept.points
     found = numpy.array([[point.reading.frequency for point in row] for row in points])
+
+    # run sizing
+    print(f"gate_transit_ns = {swept.scan.arrival * 1e9:.1f}")
+    print(f"slot_ns = {swept.slot * 1e9:.0f}")
+    for level, fastest, step in zip(LEVELS, swept.scan.fastest, swept.steps):
+        print(f"scan_{level}_mhz = {fastest / 1e6:.2f}")
+        print(f"step_{level}_ps = {step * 1e12:.1f}")
 
     # every point with its settling
     print("band level vctrl_v   f_mhz      vring_error_mv drift_pct read_ns settled")

@@ -11,7 +11,6 @@ from benches import spice
 BANDS = range(8)
 WINDOW = 40e-9
 START = 320e-9
-SLOT = 240e-9
 STEP = 10e-12
 STEPS_PER_CYCLE = 50
 RERUN_WINDOWS = 15
@@ -19,6 +18,19 @@ ERROR_LIMIT_MV = 2.0
 DRIFT_LIMIT_PCT = 0.1
 ERROR_STEP_MV = 0.1
 ARRIVAL = 0.9
+
+# scan for the row steps and the band slot
+# Past band 0 a point has settled about when its gate arrives (at tt 67 ns, then 0.02% between the next two windows),
+# so a slot holds the transit and two windows, and a point still moving is run again alone. The scan reads band 0
+# early and fast, and the rows keep STEP_MARGIN above that on top of the 50 steps a cycle.
+SCAN_STEP = 20e-12
+SCAN_TRANSIT_STEP = 30e-12
+SCAN_AT = 100e-9
+SCAN_READ = 40e-9
+SCAN_TRANSIT = 150e-9
+STEP_MARGIN = 1.02
+ARRIVAL_MARGIN = 1.15
+SLOT_GRID = 10e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,15 +108,52 @@ def thresholds(where, blocks=None):
     return Thresholds(low=low, high=high)
 
 
-def band_starts():
-    """Start of each band's slot in a row run: band 0 from the kick, then one more bank unit every SLOT."""
-    return [0.0] + [START + index * SLOT for index in range(len(BANDS) - 1)]
+@dataclasses.dataclass(frozen=True)
+class Scan:
+    fastest: list
+    arrival: float
 
 
-def step_for(vctrl, fastest, high):
-    """Largest time step that keeps STEPS_PER_CYCLE steps in the fastest band at vctrl. The ring's gain is above 1,
-    so that band runs no faster than fastest * vctrl / high."""
-    return max(STEP, round(high / (fastest * vctrl) / STEPS_PER_CYCLE, 13))
+def scan(where, volts):
+    """Band 0's early frequency at each of volts (rising) and the band driver's gate transit, in one run kicked at the
+    lowest vctrl. Band 0 is read over SCAN_READ after the kick, while vring still sits above vctrl, so the reading
+    comes out a little fast. In the run at the lowest vctrl band line 0 then rises, and the time its gate takes to
+    reach ARRIVAL of VDD is the transit."""
+    vectors = "v(ck) v(g0)"
+    control = [f"save {vectors}"]
+    for index, vctrl in reversed(list(enumerate(volts))):
+        step, stop = (SCAN_TRANSIT_STEP, SCAN_AT + SCAN_TRANSIT) if index == 0 else (SCAN_STEP, SCAN_AT)
+        control += [f"alter vcontrol dc={vctrl:.4f}", f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+                    f"write scan{index}.raw {vectors}"]
+    spice.run(where, "scan", bench_body(volts[0], spice.band_steps([SCAN_AT])), "\n".join(control))
+
+    fastest = []
+    for index, _ in enumerate(volts):
+        wave = raw.read(where.folder / f"scan{index}.raw")
+        fastest.append(edges.frequency(wave["time"], wave["v(ck)"], where.vdd / 2, SCAN_AT - SCAN_READ, SCAN_AT))
+    wave = raw.read(where.folder / "scan0.raw")
+    arrived = edges.crossings(wave["time"], wave["v(g0)"], ARRIVAL * where.vdd, "rise")
+    arrived = arrived[arrived > SCAN_AT]
+    if not len(arrived):
+        raise MeasureError(f"gate 0 has not reached {ARRIVAL:.0%} of VDD {SCAN_TRANSIT * 1e9:.0f} ns after its band "
+                           f"line rose")
+    return Scan(fastest, float(arrived[0] - SCAN_AT))
+
+
+def step_for(fastest):
+    """Time step that keeps STEPS_PER_CYCLE steps a cycle, with STEP_MARGIN, in a row whose fastest band ran at
+    fastest in the scan."""
+    return numpy.floor(1e13 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)) / 1e13
+
+
+def slot_for(arrival):
+    """Length of a band's slot: the gate transit with ARRIVAL_MARGIN, and two windows, in whole SLOT_GRID."""
+    return numpy.ceil((ARRIVAL_MARGIN * arrival + 2 * WINDOW) / SLOT_GRID - 1e-9) * SLOT_GRID
+
+
+def band_starts(slot):
+    """Start of each band's slot in a row run: band 0 from the kick, then one more bank unit every slot."""
+    return [0.0] + [START + index * slot for index in range(len(BANDS) - 1)]
 
 
 def _read(wave, where, begin, end, gate):
@@ -126,19 +175,19 @@ def _read(wave, where, begin, end, gate):
     return found, done, earlier
 
 
-def row(where, vctrl, step, name):
+def row(where, vctrl, step, slot, name):
     """Every band at one vctrl in one run, from band 0 up. A band step hardly changes the ring's current, so vring
     stays put and each band needs only its gate's transit before it is read."""
-    starts = band_starts()
+    starts = band_starts(slot)
     gates = [f"v(g{line})" for line in range(spice.BAND_LINES)]
     vectors = " ".join(["v(ck)", "v(vring)", "v(vctrl)"] + gates)
-    stop = starts[-1] + SLOT
+    stop = starts[-1] + slot
     control = f"save {vectors}\ntran {step:.3e} {stop:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
     spice.run(where, name, bench_body(vctrl, spice.band_steps(starts[1:])), control)
     wave = raw.read(where.folder / f"{name}.raw")
     found = []
     for band, begin in zip(BANDS, starts):
-        end = begin + (START if band == 0 else SLOT)
+        end = begin + (START if band == 0 else slot)
         try:
             found.append(_read(wave, where, begin, end, gates[band - 1] if band else None))
         except MeasureError as error:
@@ -160,29 +209,44 @@ def single(where, band, vctrl, step, name):
     return found, done
 
 
-def frequencies(where, volts):
-    """Settled ring frequency at every band and each of volts (rising), as Points by band and then by volts.
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    points: list
+    scan: Scan
+    slot: float
+    steps: list
 
-    The highest vctrl runs first at STEP, and its fastest band sets the time step of the others. A point that has not
-    settled in its slot and is still moving is run again alone, once, for RERUN_WINDOWS windows. A point that still
-    has not settled is returned with settled False."""
-    high = volts[-1]
+
+def frequencies(where, volts):
+    """Settled ring frequency at every band and each of volts, as Points by band and then by volts.
+
+    A scan first gives each row's time step and the band slot. A row that ran too fast for its step is run once more
+    at a shorter one. A point that has not settled in its slot and is still moving is run again alone, once, for
+    RERUN_WINDOWS windows. A point that still has not settled is returned with settled False."""
+    found_scan = scan(where, volts)
+    slot = slot_for(found_scan.arrival)
+    steps = []
     table = {}
-    fastest = None
-    for index in reversed(range(len(volts))):
-        vctrl = volts[index]
-        step = STEP if fastest is None else step_for(vctrl, fastest, high)
-        for band, (found, done, earlier) in zip(BANDS, row(where, vctrl, step, f"row{index}")):
+    for index, (vctrl, fastest) in enumerate(zip(volts, found_scan.fastest)):
+        step = step_for(fastest)
+        readings = row(where, vctrl, step, slot, f"row{index}")
+
+        settled_fastest = max(found.frequency for found, _, _ in readings)
+        if 1 / (settled_fastest * step) < STEPS_PER_CYCLE:
+            step = step_for(settled_fastest)
+            readings = row(where, vctrl, step, slot, f"row{index}_again")
+        steps.append(step)
+
+        for band, (found, done, earlier) in zip(BANDS, readings):
             rerun = not done and settling.still_moving(earlier, found, DRIFT_LIMIT_PCT, ERROR_STEP_MV)
             if rerun:
                 found, done = single(where, band, vctrl, step, f"single{index}_{band}")
-            if 1 / (found.frequency * step) < STEPS_PER_CYCLE * 0.99 and step > STEP:
+            if 1 / (found.frequency * step) < STEPS_PER_CYCLE:
                 raise MeasureError(f"band {band} at {vctrl:.4f} V ran at {found.frequency / 1e6:.1f} MHz, too fast "
                                    f"for its {step * 1e12:.1f} ps step")
             table[band, index] = Point(band, vctrl, found, done, rerun)
-        if fastest is None:
-            fastest = max(point.reading.frequency for point in table.values())
-    return [[table[band, index] for index in range(len(volts))] for band in BANDS]
+    points = [[table[band, index] for index in range(len(volts))] for band in BANDS]
+    return Sweep(points, found_scan, slot, steps)
 
 
 # Single points for the model's fit, each read in one 20 ns window 100 ns after the start. That is before vring has
