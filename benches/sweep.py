@@ -143,11 +143,15 @@ def scan(where, volts):
 def step_for(fastest):
     """Time step that keeps STEPS_PER_CYCLE steps a cycle, with STEP_MARGIN, in a row whose fastest band ran at
     fastest in the scan."""
+    if not (numpy.isfinite(fastest) and fastest > 0):
+        raise MeasureError(f"bad scan frequency {fastest}")
     return numpy.floor(1e13 / (STEPS_PER_CYCLE * STEP_MARGIN * fastest)) / 1e13
 
 
 def slot_for(arrival):
     """Length of a band's slot: the gate transit with ARRIVAL_MARGIN, and two windows, in whole SLOT_GRID."""
+    if not (numpy.isfinite(arrival) and arrival >= 0):
+        raise MeasureError(f"bad gate transit {arrival}")
     return numpy.ceil((ARRIVAL_MARGIN * arrival + 2 * WINDOW) / SLOT_GRID - 1e-9) * SLOT_GRID
 
 
