@@ -114,8 +114,8 @@ three corners. While designing, run one bench at one corner:
 
 | Target | Runs | Minutes on one core |
 |---|---|---|
-| `make ring` | the ring bench at tt | 20 |
-| `make pushing` | the pushing bench at tt | 4 |
+| `make ring` | the ring bench at tt | 14 |
+| `make pushing` | the pushing bench at tt | 5 |
 | `make glide` | the glide bench at tt | 9 |
 | `make model` | the model bench at tt, driver runs included | 13 |
 | `make loop` | the CI loop bench at tt | 27 |

@@ -55,7 +55,7 @@ vthhigh) must be rechecked if the switch widths change.
 The `ring` bench holds the bias, regulator, window comparator, band driver, ring core and CK driver as transistors,
 with vctrl driven through 1 kΩ. It first finds the window comparator's thresholds (VCTRL_LO and VCTRL_HI) from a DC
 sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. Each of these three runs steps
-through every band: band 0 runs from the start for 320 ns, and one more band line rises every 240 ns after that. The
+through every band: band 0 runs from the start for 320 ns, and one more band line rises every slot after that. The
 ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets stage 1 lift
 vring until the pass device shuts off.
 
@@ -63,8 +63,16 @@ A band is read from the moment its gate line reaches 90% of VDD, on 40 ns window
 pair of successive windows in which vring stays within 2 mV of vctrl and the frequency moves less than 0.1% from one
 window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
 point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
-point with its vring error, drift and read time, and the figures follow it. The VCTRL_HI run uses a 10 ps step, and
-its fastest band sets a longer step for the other two that still keeps 50 steps a cycle.
+point with its vring error, drift and read time, and the figures follow it.
+
+The three runs are sized by a short scan. One ngspice run kicked at VCTRL_LO reads band 0 over 60 to 100 ns at each
+level, while vring still sits a few mV high, so the scan's frequency is a little above the settled one. In the run
+at VCTRL_LO band line 0 then rises, and the scan times its gate to 90% of VDD. Each row's time step keeps 50 steps a
+cycle, with 2% to spare, at its scanned band 0, and a row whose band 0 settles faster than that is run once more at
+a shorter step. A slot is 1.15 times the gate transit plus two windows, rounded up to 10 ns. Past band 0 the ring's
+current hardly changes with the band, so vring stays put and a point is settled as soon as its gate arrives: at tt
+the drift over the first pair of windows is 0.02% at most. Band 0 keeps its 320 ns, because vring takes 200 to 320 ns
+to settle after the kick, and at ss_hot and VCTRL_LO it takes longer still, so that point is run alone.
 
 | Figure | Meaning |
 |---|---|
@@ -74,19 +82,23 @@ its fastest band sets a longer step for the other two that still keeps 50 steps 
 | `settle_error_mv` | largest \|vring - vctrl\| over the points, averaged over each point's reading window |
 | `window_drift_pct` | largest change of frequency between the two windows of a reading |
 | `unsettled_points` | points that missed either limit |
+| `gate_transit_ns`, `slot_ns` | the scanned gate transit and the slot it gives |
+| `scan_lo_mhz`, `step_lo_ps` (and mid, hi) | band 0 in the scan, and the row's time step |
+| `run_minutes` | the bench's own run time |
 
-The bench takes one core for each corner. On a machine that was running other simulations on most of its cores, it
-took the times below.
+The bench takes one core for each corner. The times below come from `signoff sim signoff/omega.toml ring` on
+2026-12-23 (schematic, 20 fF of wire estimate a ring node), on a machine whose load average was 6 to 9 on 8 cores, so
+the step counts compare the two sizings better than the minutes. The 240 ns slots and the fixed 10 ps step of the
+VCTRL_HI row took 17.2 minutes and 399,387 time points at tt on the same machine at a lighter load.
 
-| Corner | Minutes |
-|---|---|
-| tt | 19.7 |
-| ss_hot | 18.8 |
-| ff_cold | 21.3 |
-| ss_cold_low (crossing) | 14.6 |
-| ff_hot_low (crossing) | 20.0 |
-| tt_rc_high (crossing) | 18.4 |
-| tt_rc_low (crossing) | 15.9 |
+| Corner | Gate transit (ns) | Slot (ns) | Steps at VCTRL_LO, mid, VCTRL_HI (ps) | Time points | Minutes |
+|---|---|---|---|---|---|
+| tt | 67.0 | 160 | 42.9, 20.7, 13.6 | 232,272 | 14.5 |
+| ss_hot | 86.9 | 180 | 54.2, 27.8, 18.9 | 203,940 | 12.7 |
+| ff_cold | 52.4 | 150 | 30.9, 14.8, 9.8 | 302,106 | 19.8 |
+
+At ss_hot band 0 at VCTRL_LO had not settled by 320 ns and was run alone. ff_cold takes longest because its fastest
+band runs near 2 GHz at VCTRL_HI, which needs a 9.8 ps step for 50 steps a cycle.
 
 ## How the core bench runs
 
