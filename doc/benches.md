@@ -87,7 +87,7 @@ to settle after the kick, and at ss_hot and VCTRL_LO it takes longer still, so t
 | `run_minutes` | the bench's own run time |
 
 The bench takes one core for each corner. The times below come from `signoff sim signoff/omega.toml ring` on
-2026-12-23 (schematic, 20 fF of wire estimate a ring node), on a machine whose load average was 6 to 9 on 8 cores, so
+2026-12-23 on a working copy whose ring schematic carried 20 fF of wire estimate a ring node (the landed one carries 4 fF), on a machine whose load average was 6 to 9 on 8 cores, so
 the step counts compare the two sizings better than the minutes. The 240 ns slots and the fixed 10 ps step of the
 VCTRL_HI row took 17.2 minutes and 399,387 time points at tt on the same machine at a lighter load.
 
