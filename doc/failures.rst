@@ -487,3 +487,29 @@ logic flow
   second synchroniser stage now runs on the rising edge instead, so only a plain flop-to-flop stage has half a cycle,
   the compare and count get a whole one and the flag keeps its timing. Slow-corner setup slack is 0.052 ns and the
   logic bench passes.
+
+Feedback from stage 3 and the restoring loop
+--------------------------------------------
+
+These were built on a copy of the tree and are not in the design. Figures come from the schematic through
+`signoff sim` at tt on 2026-12-23 unless a corner is named.
+
+- With the null detector moved to stage 3 and nothing else changed, the REF path sat 118 ps off the injection null at
+  100 MHz, and the inject bench could not find the null at 70 MHz. The loop bench in the specification's two runs still
+  locked at tt and 100 MHz, but at a zero 8 to 10 mV below the free-running vctrl, where the injection pulled the ring
+  about 190 ps each REF cycle and the spur rose to -14.47 dBc. The pulse needs its lag copy, and the REF path its
+  copied crossing, before the detector can move.
+- With the pulse lagged by a ring-stage copy on vring and the REF path's shaper built from stage copies, the REF path
+  came within 12 ps of the null at 100 MHz at every corner (+10.6, +2.1 and -3.0 ps), but the PFD saw only 0.704 of the
+  ring's drift at tt and 0.657 at ss_hot with injection on and the pump off. The pulse starts 45 to 93 ps after the
+  detected crossing while the detector takes about 190 ps to resolve, so the pulse likely moves ring1 while the
+  detector is still deciding. A faster detector or the narrower copy-timed pulse is the next step. The ten stage copies
+  also load vring at every REF edge, and the ring ran 0.8% slower with them than without.
+- On that REF path with the old break-before-make pump, the CI bench's preset stopped 4.51 ps short and the 2 us run
+  carried 34.17 aC per REF cycle (locked = 0, static error 6.00 ps, spur -40.01 dBc).
+- A make-before-break pump with a 3 × Icp unit switched with INJ_EN met the pump rows at every corner (mismatch 0.050
+  to 0.244%, step 3.98 to 3.99), but driven by the real REF path and retime flop its charge against skew still bent
+  (local slope from -2.861 to 3.163 of Icp, up to 312 aC from a line). In the ten-cycle run at tt and 100 MHz the
+  zero found with the pump off carried +2562 aC per REF cycle once the pump was on, with the PFD error at -86 ps, so
+  neither offset run restored. The filter resistor's kick at four times Icp and the replica bias settling behind its
+  50 kOhm with INJ_EN set are the suspects, and neither was run apart.
