@@ -3,6 +3,15 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Clean-clone CI run at d4e5eb5 (2026-12-23)
+
+`.ci/run` on a fresh clone of main at d4e5eb5, with an empty HOME, exited 0 in 49 minutes on 8 cores. pytest passed
+488 tests. The omega sign-off stayed open with 37 of 50 spec rows met, every miss on signoff/pending and all three
+planted faults caught. The ring core's own sign-off passed DRC, PEX and its row, with LVS pending. All figures come
+from the schematic and equal those of the run at 549c541 where the design is unchanged. The ring bench, now sized
+from its scan, took 15.6, 14.1 and 22.0 minutes at tt, ss_hot and ff_cold and gave range_high 1119.78 MHz at ss_hot and
+a window drift of at most 0.0997%.
+
 ## Runs of 2026-12-22 and 2026-12-23
 
 The injection figures below come from the schematic, simulated by the `inject` bench at each corner and REF end in
