@@ -8,7 +8,7 @@ unless it says model. The README's results table gives the figures of the latest
 `.ci/run` on a fresh clone of main at d4e5eb5, with an empty HOME, exited 0 in 49 minutes on 8 cores. pytest passed
 488 tests. The omega sign-off stayed open with 37 of 50 spec rows met, every miss on signoff/pending and all three
 planted faults caught. The ring core's own sign-off passed DRC, PEX and its row, with LVS pending. All figures come
-from the schematic and equal those of the run at 549c541 where the design is unchanged. The ring bench, now sized
+from the schematic, and the circuits are those of the run at 549c541. The ring bench, now sized
 from its scan, took 15.6, 14.1 and 22.0 minutes at tt, ss_hot and ff_cold and gave range_high 1119.78 MHz at ss_hot and
 a window drift of at most 0.0997%.
 
