@@ -3,8 +3,8 @@
 
 * source widths
 * Icp is I0 + k*dI for k asserted band lines. wn0 = 2.59 gives I0 = 4.4 uA and wnu = 0.64 gives dI = 0.93 uA at tt,
-* which puts the loop near 1.7 MHz with the ring's 1.3 to 2.2 GHz/V. Keep wp0 = 4*wn0 and wpu = 4*wnu so that
-* every PMOS unit stays in proportion to its NMOS unit.
+* for a loop the model puts at 4.6 to 7.7 MHz over the corners, above its row. Keep wp0 = 4*wn0 and wpu = 4*wnu so
+* that every PMOS unit stays in proportion to its NMOS unit.
 .param wn0=2.59 wnu=0.64 wp0=10.36 wpu=2.56
 
 * vbp is not used, because the replica amplifier sets the source gates.

@@ -12,7 +12,7 @@ Xstage2 vring vss ring2 ring3 ring_stage
 Xstage3 vring vss ring3 ring1 ring_stage
 
 * injector across stage 1
-XMinj ring2 inj ring1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; injection strength about 0.4 with a 136 ps pulse at 800 MHz
+XMinj ring2 inj ring1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; beta 1.07 with the 141 ps pulse at tt and 800 MHz, holding 284 ps early and 212 ps late (inject bench)
 
 * band banks
 Xbank1 ring1 vss g0 g1 g2 g3 g4 g5 g6 bank
