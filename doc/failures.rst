@@ -513,3 +513,48 @@ These were built on a copy of the tree and are not in the design. Figures come f
   zero found with the pump off carried +2562 aC per REF cycle once the pump was on, with the PFD error at -86 ps, so
   neither offset run restored. The filter resistor's kick at four times Icp and the replica bias settling behind its
   50 kOhm with INJ_EN set are the suspects, and neither was run apart.
+- The +2562 aC came from the INJ_EN step itself, not from the filter or the replica. The added units were switched on
+  their drains alone, so while INJ_EN was clear their drains floated to the rails, and switching them in pulled about
+  100 mV of channel charge through the L=4 gates onto vbpm, which the 50 kΩ gate resistor took some 200 ns to
+  restore. vctrl rose 5 to 9 mV within four REF cycles of the switch-on. Giving the detector, the regulator or the
+  pump an ideal copy of vbn changed nothing. The added units now run into the dummy node while INJ_EN is clear, so
+  their drains stay near vctrl. In a pump-alone run vbpm then moves 0.5 mV at the switch-on instead of 107 mV, and in
+  the whole deck the PFD error settles near -12 ps with vctrl within 0.8 mV of its preset (scratch decks at tt,
+  2026-12-24).
+- With that fix the ten-cycle runs at tt and 100 MHz found the bracket's zero at 1.07903 V (slope -23.88 ps/mV, Icp
+  25.12 µA). The run at the zero counted 8 in every cycle and carried -32.17 aC per REF cycle, the run 0.5 mV above
+  it -304.10 aC (-332.11 expected, restoring) and the run 0.5 mV below it +81.96 aC where +267.78 was expected, 0.38
+  of the expected change, so locked = 0. At 70 MHz (band 7, Icp 43.56 µA) the zero carried -127.70 aC, the run above
+  it 0.44 of the expected change and the run below it restored (loop bench, signoff sim, schematic, 2026-12-24). The
+  settling run stopped at both REF ends, because the model's 24-knot fit of the injection's phase response rang at
+  the jump to the other crossing and showed a third held phase. A pulse maps the phase p to p + a(p), which holds p
+  only where -2 < a'(p) < 0, and the fit now counts only such falls.
+- The UP and DN widths of those tt runs show where the restoring force goes. The PFD turns the skew into UP less DN
+  width with a gain of 1.13 to 1.22, but the pump's net charge against that difference is 48.6 aC/ps (1.9 Icp)
+  between the runs above and at the zero and 15 aC/ps (0.6 Icp) between the runs at and below it. The same PFD and
+  pump with ideal refd and FB edges give 26 to 29 aC/ps over -12 to +12 ps, into an ideal source or into the loop
+  filter. A current probe on the pump's output reads the same charge as the filter capacitors, so the charge is the
+  pump's own. Its net charge at equal widths is -300 to -330 aC both in the deck and in the side runs, about 12 ps of
+  skew at four times Icp, from the switches' charge. With 2 pF on vbn, or with the sink gates fed from vbn through
+  50 kΩ and 1.8 pF, the run below the zero carried -288 aC with UP 12 to 19 ps wider than DN. The pump's charge in
+  the deck therefore depends on more than its UP and DN widths, through its bias lines, and this has not been traced.
+- The main CI bench's preset and 2 us run on the same copy at tt gave locked = 0 (42.84 aC per REF cycle over the
+  window, static error 5.35 ps, spur -39.83 dBc, 3.955 mW; the preset stopped 3.49 ps short after two of its
+  injected runs slipped to the other crossing).
+- The PFD's loss of drift is in the null detector, not the crossing. On a ring-only deck at tt a pulse that starts at
+  or after stage 3's crossing leaves the crossing where it was but brings the detector's output 21.5 ps earlier for
+  a pulse at the crossing, 12.8 ps at +25 ps, 5.7 ps at +50 ps and nothing from +100 ps, because ring1 is pulled
+  down while the detector's internal node is still slewing. Split the same way, the inject bench's slope run gives
+  the crossing 0.89 to 0.94 of the drift at 100 MHz. Three detector attempts were recorded: half-width cross-coupled
+  sinks with a weak comp pull-up (pfd_slope_ratio 0.763, 0.666 and 0.914 at tt, ss_hot and ff_cold, but the REF
+  path 18.8 ps off the null at ss_hot), a latching load (199.3 ps delay, a larger shift) and a differential second
+  stage (336.4 ps, slower). On the slow plateau at ss_hot the pulse starts 14.8 ps before the crossing, so no
+  detector that decides after the crossing can reach 0.8 there. The pulse must clear the crossing by about 70 ps at
+  every corner, or the detector must fire a fixed lead ahead of it with the REF path rebalanced.
+- A third attempt moved the run at the zero one step along the bracket's slope onto the pump's own zero, and read each
+  offset run's expected charge from the mean vctrl it holds, since the pump's charge through the filter resistor
+  takes back part of the offset while the pump is on. At 100 MHz the moved zero (1.07898 V, 0.05 mV below) carried
+  -90.41 aC where the first zero carried -32.17 aC, so a ten-cycle mean started 5 cycles after the switch-on is not
+  repeatable to 20 aC, and at 70 MHz the moved zero carried -42.79 aC and the run below it 2.57 times its expected
+  change. The loop stays unlocked at tt after three recorded attempts on this copy (loop bench, signoff sim,
+  schematic, 2026-12-24).

@@ -3,6 +3,24 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Loop runs on the restoring-loop copy (2026-12-24)
+
+These runs used a copy of the tree that is not in the design (the null detector on stage 3, the copy-timed REF path
+and lag, the make-before-break pump with its INJ_EN step, and the units added with INJ_EN running into the dummy
+while it is clear). Every figure is from the schematic at tt through `signoff sim`. Charges are aC per REF cycle.
+
+| Run | REF | Zero (V) | At the zero | 0.5 mV above | 0.5 mV below | Locked |
+|---|---|---|---|---|---|---|
+| Ten-cycle runs | 100 MHz | 1.07903 | -32.17 | -304.10 (restoring, 0.91 of expected) | +81.96 (0.38 of expected) | 0 |
+| Ten-cycle runs | 70 MHz | 1.07430 | -127.70 | -399.11 (0.44 of expected) | +405.95 (restoring) | 0 |
+| Ten-cycle runs, zero moved one step | 100 MHz | 1.07898 | -90.41 | -272.80 (restoring) | not run | 0 |
+| Ten-cycle runs, zero moved one step | 70 MHz | 1.07420 | -42.79 | -338.97 (restoring) | +480.71 (2.57 of expected) | 0 |
+| Main CI bench, preset and 2 us | 100 MHz | 1.0789 | 42.84 over the window | | | 0 |
+
+In the last two rows the offset runs' expected charge is read from the mean vctrl each run holds, so the filter resistor's share is taken out. The main CI bench's run also gave 5.35 ps of static error, a spur of -39.83 dBc and 3.955 mW. The pump bench at tt
+met its rows on that copy (mismatch 0.0497%, leakage 0.00072 nA, INJ_EN gain 3.984 to 3.987), and the pfd bench
+still missed its skew rows (least local slope -2.971, largest 2.165 and 310.88 aC from the line).
+
 ## Clean-clone CI run at d4e5eb5 (2026-12-23)
 
 `.ci/run` on a fresh clone of main at d4e5eb5, with an empty HOME, exited 0 in 49 minutes on 8 cores. pytest passed
