@@ -3,6 +3,13 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Clean-clone CI run at ba7d1e4 (2026-12-24)
+
+`.ci/run` on a fresh clone of main at ba7d1e4, with an empty HOME, exited 0 in 48 minutes on 8 cores. pytest passed
+488 tests. The omega sign-off stayed open with 37 of 50 spec rows met (the spec check took 44.6 minutes), every miss
+on signoff/pending and all three planted faults caught. The ring core's own sign-off passed DRC, PEX and its rows,
+with LVS pending. The circuits are those of the run at d4e5eb5, so its figures are not repeated here.
+
 ## Loop runs on the restoring-loop copy (2026-12-24)
 
 These runs used a copy of the tree that is not in the design (the null detector on stage 3, the copy-timed REF path
