@@ -558,3 +558,13 @@ These were built on a copy of the tree and are not in the design. Figures come f
   repeatable to 20 aC, and at 70 MHz the moved zero carried -42.79 aC and the run below it 2.57 times its expected
   change. The loop stays unlocked at tt after three recorded attempts on this copy (loop bench, signoff sim,
   schematic, 2026-12-24).
+- The puzzle of the pump's charge in the deck is numerical. Replaying the deck's own UP, UPB, DN and DNB waveforms
+  into a pump alone, with the deck's vctrl, vbn and VDD replayed too, gave -249, -419 and -62 aC per REF cycle for the
+  runs at, above and below the zero, against -31, -303 and +83 aC read in the deck, and the replay did not change
+  with a 25 ps or a 5 ps step or a finer copy of the waveforms. The same three deck runs at reltol=1e-4 instead of
+  ngspice's default 1e-3 gave -258, -397 and -115 aC, close to the replay, with PFD errors of +4.38, -1.03 and
+  +9.96 ps. At that tolerance the pump's charge follows the PFD error at 25.7 aC/ps (1.02 Icp) on both sides of the
+  zero, and its net charge at zero PFD error is about -370 aC, some 15 ps at four times Icp. So at the default
+  tolerance the whole deck misreads the pump's charge by about +100 to +230 aC per REF cycle, which is what bent the
+  ten-cycle runs, and the pump's real offset is far above the 4 ps of the offset budget. Every bench that reads a
+  pump charge runs at the default tolerance (scratch runs at tt and 100 MHz, schematic, 2026-12-24).
