@@ -10,6 +10,14 @@ unless it says model. The README's results table gives the figures of the latest
 on signoff/pending and all three planted faults caught. The ring core's own sign-off passed DRC, PEX and its rows,
 with LVS pending. The circuits are those of the run at d4e5eb5, so its figures are not repeated here.
 
+## Main loop bench at a tighter tolerance (2026-12-24)
+
+The CI loop bench of main (preset and 2 us run) was rerun at tt with every transistor deck at reltol=1e-4 in place of
+ngspice's default 1e-3, on the main design's schematic through `signoff sim`. It still locked, but the pump's charge
+over the window rose from 4.88 to 18.85 aC per REF cycle (the limit of the lock test is 20), the static error from
+0.21 to 0.55 ps and the spur from -48.11 to -42.12 dBc, with 3.429 mW. The default-tolerance figures are those of the
+clean-clone CI run at ba7d1e4.
+
 ## Loop runs on the restoring-loop copy (2026-12-24)
 
 These runs used a copy of the tree that is not in the design (the null detector on stage 3, the copy-timed REF path
