@@ -537,7 +537,8 @@ These were built on a copy of the tree and are not in the design. Figures come f
   pump's own. Its net charge at equal widths is -300 to -330 aC both in the deck and in the side runs, about 12 ps of
   skew at four times Icp, from the switches' charge. With 2 pF on vbn, or with the sink gates fed from vbn through
   50 kΩ and 1.8 pF, the run below the zero carried -288 aC with UP 12 to 19 ps wider than DN. The pump's charge in
-  the deck therefore depends on more than its UP and DN widths, through its bias lines, and this has not been traced.
+  the deck therefore seemed to depend on more than its UP and DN widths. All of these deck runs were at ngspice's
+  default tolerance, and the last entry below shows that the deck misreads the pump's charge there.
 - The main CI bench's preset and 2 us run on the same copy at tt gave locked = 0 (42.84 aC per REF cycle over the
   window, static error 5.35 ps, spur -39.83 dBc, 3.955 mW; the preset stopped 3.49 ps short after two of its
   injected runs slipped to the other crossing).

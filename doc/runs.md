@@ -32,8 +32,11 @@ while it is clear). Every figure is from the schematic at tt through `signoff si
 | Ten-cycle runs, zero moved one step | 70 MHz | 1.07420 | -42.79 | -338.97 (restoring) | +480.71 (2.57 of expected) | 0 |
 | Main CI bench, preset and 2 us | 100 MHz | 1.0789 | 42.84 over the window | | | 0 |
 
-In the last two rows the offset runs' expected charge is read from the mean vctrl each run holds, so the filter resistor's share is taken out. The main CI bench's run also gave 5.35 ps of static error, a spur of -39.83 dBc and 3.955 mW. The pump bench at tt
-met its rows on that copy (mismatch 0.0497%, leakage 0.00072 nA, INJ_EN gain 3.984 to 3.987), and the pfd bench
+In the rows with the zero moved one step, the offset runs' expected charge is read from the mean vctrl each run
+holds, so the filter resistor's share is taken out. Every run in the table used ngspice's default tolerance, at which
+the deck misreads the pump's charge by about +100 to +230 aC per REF cycle (design failures, feedback from stage 3
+and the restoring loop). The main CI bench's run also gave 5.35 ps of static error, a spur of -39.83 dBc and
+3.955 mW. The pump bench at tt met its rows on that copy (mismatch 0.0497%, leakage 0.00072 nA, INJ_EN gain 3.984 to 3.987), and the pfd bench
 still missed its skew rows (least local slope -2.971, largest 2.165 and 310.88 aC from the line).
 
 ## Clean-clone CI run at d4e5eb5 (2026-12-23)
