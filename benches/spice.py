@@ -19,6 +19,36 @@ class SimulationError(RuntimeError):
 
 
 @dataclasses.dataclass(frozen=True)
+class Setting:
+    """Transient accuracy: ngspice's reltol and the cap on its time step."""
+    reltol: float
+    step: float
+
+    def halved(self):
+        return Setting(self.reltol / 2, self.step / 2)
+
+    def option(self):
+        return f".options reltol={self.reltol:.3g}"
+
+    def tran(self, stop, step=None):
+        """A tran line to stop, printing at step (the cap when None) with the step capped."""
+        return f"tran {step or self.step:.3e} {stop:.3e} 0 {self.step:.3e}"
+
+
+# Every deck that reads a pump charge, a PFD error below a picosecond or a spur runs at this setting. At the default
+# reltol ngspice never cuts its step below the cap, so the cap decides how the PFD and pump edges are crossed.
+CONVERGED = Setting(reltol=1e-3, step=5e-12)
+
+
+def converged():
+    """The converged setting, or half of it in both terms where OMEGA_SETTING=half (make loop-converge)."""
+    choice = os.environ.get("OMEGA_SETTING", "converged")
+    if choice not in ("converged", "half"):
+        raise SimulationError(f"OMEGA_SETTING={choice!r} is neither converged nor half")
+    return CONVERGED.halved() if choice == "half" else CONVERGED
+
+
+@dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -44,11 +74,11 @@ def defined(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
 
 
-def run(where, name, body, control, minutes=30, transistors=True, blocks=None):
+def run(where, name, body, control, minutes=30, transistors=True, blocks=None, setting=None):
     """Write NAME.sp in the corner's folder, run it, and return the log text. Any ngspice error raises. A behavioural
     deck (transistors=False) leaves out the corner's models and cells. Where blocks are named, the deck takes those
     the corner's netlist lacks from their schematics in circuits/ and leaves out the top-level wiring, which serves
-    a configuration whose netlist holds one block alone."""
+    a configuration whose netlist holds one block alone. A setting adds its reltol; its step cap is the control's."""
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
     cells = []
@@ -66,6 +96,7 @@ def run(where, name, body, control, minutes=30, transistors=True, blocks=None):
         f"* {name} at {where.name}",
         *cells,
         *solver,
+        *([setting.option()] if setting else []),
         body.strip(),
         ".control",
         "set num_threads=1",
