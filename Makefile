@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
-	glide layout layout-plot datasheet plots
+	glide layout layout-plot datasheet plots bill
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -60,7 +60,7 @@ driver:
 flow:
 	flow/run.sh build/flow
 
-test: setup unit signoff pending
+test: setup unit signoff bill pending
 
 unit: setup
 	$(PYTHON) -m pytest -q
@@ -90,6 +90,10 @@ plots:
 	@test -n "$(RUN)" || { echo "name the run on the plots: make plots RUN=NAME [PLOT_RUN=FOLDER]"; exit 1; }
 	$(PYTHON) doc/plots/tuning_curves.py $(PLOT_RUN) --name $(RUN)
 	$(PYTHON) doc/plots/lock_transient.py $(PLOT_RUN)/spec/model/tt --name $(RUN)
+
+# Core-minutes of every bench run of the last signoff runs, by bench and corner, fault reruns included
+bill:
+	$(PYTHON) -m omega_measure.bill build/signoff
 
 pending:
 	@echo "== signoff/pending"
