@@ -387,3 +387,108 @@ change the loop path and are not built yet, and the last column says so.
      - medium
      - The sweep is centred on each corner's zero-charge skew and spans ±20 ps.
      - The pfd bench with real edges (N2). Not built yet.
+
+Review of the landed loop
+-------------------------
+
+The landed tree was read again with its failure notes. The CI loop bench was rerun at ss_hot and ff_cold at a tighter
+tolerance, the PFD and pump were swept with real edges at four tolerances, a pulse was swept across the ring against
+four detector hookups on a ring-only deck, and the README was followed as a new user would. A fresh reading of the
+revised plan added U1 to U3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Stage 3's crossing sits at 0.82 to 0.84 of vring, where the PMOS-input null detector needs 154 to 252 ps to
+       decide, and ring1, one of its inputs, is pulled by the pulse. The PFD sees 0.69 to 0.78 of the drift at the null
+       and 0.54 to 0.58 with the ring held 100 ps late.
+     - high
+     - The detector moves across stage 2 (ring2 against ring3), two lag copies of a ring stage time the pulse, and
+       ring1 gets a dummy detector input.
+     - The inject bench's slope and clearance rows. Not built yet (pending feedback_before_pulse).
+   * - T2
+     - At ngspice's default tolerance the loop deck never cuts its step below the 25 ps cap, so it misreads the pump's
+       charge by 94 to 227 aC per REF cycle, an error that moves with the operating point.
+     - high
+     - Every deck that reads a pump charge, a sub-picosecond PFD error or a spur runs at one converged setting, found by
+       halving on the pfd deck and the loop deck at tt.
+     - The convergence tables of the pfd and loop decks and ``make loop-converge`` (convergence note).
+   * - T3
+     - Read at a converged setting the landed pump is linear, but its break-before-make sink nets -51 aC at zero skew
+       at tt (-7.0 ps at Icp).
+     - high
+     - Steering matched on conduction instants, make-before-break on both branches.
+     - The pfd bench's real-edge rows at every corner and both window ends. The pump is not redesigned yet, so the
+       zero-skew row stays pending.
+   * - T4
+     - The CI loop bench reads its lock verdict in one window 0.8 to 1.8 µs after injection starts, in the middle of a
+       settling with a time constant near 3 µs.
+     - high
+     - The CI loop rows come from the specification's two runs. A full run reads two windows that start three time
+       constants after injection.
+     - The loop bench's ten-cycle runs from the zero-charge preset; ``make loop-full``.
+   * - T5
+     - CI took 48 to 52 minutes on 8 cores, about 306 core-minutes, which a 2-core machine cannot finish in CI's time.
+     - high
+     - At most 200 core-minutes, fault reruns included, with each bench's minutes printed by CI.
+     - The bill that ``make test`` prints after the sign-off (pending ci_time until it is met).
+   * - T6
+     - With the ring more than twice 8 × REF at band 7, a lost reference before the first lock sends the sequencer back
+       to band search without counting a try, so calibration never fails.
+     - high
+     - A lost reference before the first lock counts a try, with logic bench cases at 2.3, 3 and 4 times.
+     - Not built yet (pending sequencer_below_bands).
+   * - T7
+     - N6, N7 and N8 were open but not pending, so the datasheet showed the logic rows met.
+     - high
+     - Each stands on the pending list until built.
+     - Pending status_through_outage, logic_plant_from_fits and glide_wait_span.
+   * - T8
+     - The driver's register-mock tests decode with the driver's own header, so a swapped STATUS and COUNT still pass,
+       and PSLVERR does not reach the driver.
+     - medium
+     - The mocks take the logic's register table, a planted header swap must fail them, and the bus returns PSLVERR.
+     - Not built yet (pending driver_register_map).
+   * - T9
+     - The ring core's cell schematics carry their 32 wire estimates, so LVS of the drawn core cannot match.
+     - high
+     - The estimates move to a wires subcircuit that only schematic benches instantiate.
+     - Not built yet (pending ring_core:lvs:ring_core).
+   * - T10
+     - ``make setup`` stops on a stock Debian Python, the README claims lock at every temperature, the datasheet is
+       not reproduced from its run, and a waveform cut at 70% reads as clean.
+     - medium
+     - A virtual environment made by ``make setup``, claims only from recorded runs, a datasheet test and
+       end-of-window checks.
+     - Not built yet (pending newcomer_path).
+   * - T11
+     - The model types in its PFD timing, hold resistance and jitter β, and gives every band band 7's shape.
+     - high
+     - Every term from a bench at the corner.
+     - Not built yet (pending model_typed_timing, model_fit_span).
+   * - U1
+     - Lag copies without the bank's band lines run at one delay while the ring's stage delay moves 3.2 times with the
+       band, so the pulse misses stage 1's crossing by 67 to 346 ps.
+     - high
+     - Each lag copy carries a bank unit copy on every band line and dummy gate loads, within 1 fF of its ring node.
+     - ref_path_offset at the lowest and highest band used. Not built yet (pending feedback_before_pulse).
+   * - U2
+     - The benches other than the loop take about 222 core-minutes, and the brackets and ten-cycle runs at both REF ends
+       at a tight tolerance add about 200.
+     - high
+     - A bill per bench and corner. CI's loop bench runs at 100 MHz with short decks, the 70 MHz and full runs are make
+       targets, and the ring bench reads only the points its rows need.
+     - The bill printed by CI (pending ci_time until it is met).
+   * - U3
+     - Bracketing vctrl with the pump off finds where the PFD error is zero, which a pump with 5 to 15 ps of offset
+       leaves 5 to 15 ps off the loop's balance.
+     - high
+     - The preset is where the pump's own net charge over ten REF cycles crosses zero, with injection on and vctrl held.
+     - The loop bench's bracket, whose printed charge at the zero is that of the run at the zero.
