@@ -96,10 +96,12 @@ def deck(where, band, vctrl, rises=(), inject=False, regulated=True):
     return "\n".join(lines)
 
 
-def simulate(where, name, band, vctrl, length, rises=(), inject=False, regulated=True):
+def simulate(where, name, band, vctrl, length, rises=(), inject=False, regulated=True, setting=None):
+    """One run of the deck, at the given setting or else at STEP with ngspice's default tolerance."""
     vectors = saved(where)
-    control = f"save {vectors}\ntran {STEP:.3e} {length:.3e} 0 {STEP:.3e}\nwrite {name}.raw {vectors}"
-    spice.run(where, name, deck(where, band, vctrl, rises, inject, regulated), control, minutes=10)
+    tran = setting.tran(length) if setting else f"tran {STEP:.3e} {length:.3e} 0 {STEP:.3e}"
+    control = f"save {vectors}\n{tran}\nwrite {name}.raw {vectors}"
+    spice.run(where, name, deck(where, band, vctrl, rises, inject, regulated), control, minutes=30, setting=setting)
     return raw.read(where.folder / f"{name}.raw")
 
 
@@ -175,9 +177,10 @@ def ramp(first, period, side):
 
 def sweep(where, band, vctrl, period, first, side, name):
     """One detuning ramp with injection on: per pulse, the free-running phase, the shift, the injector charge and
-    the feedback edge's lead over refd, with the pulse widths."""
+    the feedback edge's lead over refd, with the pulse widths. The lead gives ref_path_offset, so these runs take
+    the converged setting."""
     rises = ramp(first, period, side)
-    wave = simulate(where, name, band, vctrl, rises[-1] + 8 * period, rises, inject=True)
+    wave = simulate(where, name, band, vctrl, rises[-1] + 8 * period, rises, inject=True, setting=spice.converged())
     return readings(wave, where.vdd / 2, period, rises.size, injector(where))
 
 

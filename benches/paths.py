@@ -61,8 +61,9 @@ def pump_offset(where):
         "cw_fb fb 0 20f",
     ] + [f"cw_{name} {name} 0 5f" for name in ("up", "upb", "dn", "dnb")]
     length = refd[-1] + PFD_PERIOD
-    control = f"save {PUMP_SAVED}\ntran 5p {length:.3e} 0 5p\nwrite pump.raw {PUMP_SAVED}"
-    spice.run(where, "pump", "\n".join(lines), control, minutes=5)
+    setting = spice.converged()
+    control = f"save {PUMP_SAVED}\n{setting.tran(length)}\nwrite pump.raw {PUMP_SAVED}"
+    spice.run(where, "pump", "\n".join(lines), control, minutes=5, setting=setting)
     wave = raw.read(where.folder / "pump.raw")
 
     # second cycle of each pair, once the first has settled the pump
@@ -79,7 +80,8 @@ def main():
 
     first = free[free > START][0] - inject.CENTRE_DELAY
     rises = sweep_edges(first, period)
-    wave = inject.simulate(where, "sweep", BAND, VRING, rises[-1] + 8 * period, rises, inject=True, regulated=False)
+    wave = inject.simulate(where, "sweep", BAND, VRING, rises[-1] + 8 * period, rises, inject=True, regulated=False,
+                           setting=spice.converged())
     response, charge, lead, widths = inject.readings(wave, where.vdd / 2, period, rises.size, inject.injector(where))
     null = injection.null_phase(response.theta, charge, response.period)
     read = numpy.isfinite(lead)

@@ -240,9 +240,10 @@ def transistor_step(where, band, vctrl, wave, size, inject, cycles):
     stop = switch_on + (cycles + 1) / FREF
     name = f"step_{'on' if inject else 'off'}"
     vectors = "v(xdut.refd) v(fb)"
-    control = f"save {vectors}\ntran {loop.STEP:.3e} {stop:.4e} 0 {loop.STEP:.3e}\nwrite {name}.raw {vectors}"
+    setting = spice.converged()
+    control = f"save {vectors}\n{setting.tran(stop)}\nwrite {name}.raw {vectors}"
     deck = loop.deck(where, band, vctrl, delay, switch_on if inject else None, switch_on)
-    spice.run(where, name, deck, control, minutes=30)
+    spice.run(where, name, deck, control, minutes=60, setting=setting)
     found = raw.read(where.folder / f"{name}.raw")
     half = where.vdd / 2
     refd = edges.crossings(found["time"], found["v(xdut.refd)"], half, "rise")
