@@ -1,4 +1,5 @@
-"""Ring bench: every band at the window comparator's thresholds and midway, through the regulator, read once settled."""
+"""Ring bench: every band at the window comparator's thresholds and the end bands midway, through the regulator, read
+once settled."""
 
 import sys
 import time
@@ -9,6 +10,9 @@ from omega_measure import bands, settling
 from benches import spice, sweep
 
 LEVELS = ("lo", "mid", "hi")
+# The range, overlap and tuning rows need every band at both thresholds. The midway point serves only the gain
+# figure, which no row judges, so it is read in bands 0 and 7 alone (design review, U2).
+MIDWAY_BANDS = (0, 7)
 
 
 def main():
@@ -17,9 +21,11 @@ def main():
     window = sweep.thresholds(where)
     low, high = round(window.low, 4), round(window.high, 4)
     volts = numpy.array([low, round((low + high) / 2, 4), high])
-    swept = sweep.frequencies(where, volts)
+    every = tuple(sweep.BANDS)
+    swept = sweep.frequencies(where, volts, [every, MIDWAY_BANDS, every])
     points = swept.points
-    found = numpy.array([[point.reading.frequency for point in row] for row in points])
+    read = numpy.array([[point is not None for point in row] for row in points])
+    found = numpy.array([[point.reading.frequency if point else numpy.nan for point in row] for row in points])
 
     # run sizing
     print(f"gate_transit_ns = {swept.scan.arrival * 1e9:.1f}")
@@ -32,6 +38,8 @@ def main():
     print("band level vctrl_v   f_mhz      vring_error_mv drift_pct read_ns settled")
     for row in points:
         for level, point in zip(LEVELS, row):
+            if point is None:
+                continue
             reading = point.reading
             state = ("yes" if point.settled else "NO") + (" (run alone)" if point.rerun else "")
             print(f"{point.band:4d} {level:5s} {point.vctrl:.4f} {reading.frequency / 1e6:9.2f} {reading.error_mv:+14.3f} "
@@ -39,25 +47,30 @@ def main():
 
     print(f"vctrl_lo_v = {window.low:.4f}")
     print(f"vctrl_hi_v = {window.high:.4f}")
-    for band, row in zip(sweep.BANDS, found):
-        slope_low, slope_high = bands.end_slopes_mhz_per_v(volts, row)
+    # a band read at the thresholds alone gives its gain over the whole window
+    gain = []
+    for band, row, taken in zip(sweep.BANDS, found, read):
         print(f"band{band}_lo_mhz = {row[0] / 1e6:.2f}")
-        print(f"band{band}_mid_mhz = {row[1] / 1e6:.2f}")
+        if taken[1]:
+            print(f"band{band}_mid_mhz = {row[1] / 1e6:.2f}")
         print(f"band{band}_hi_mhz = {row[2] / 1e6:.2f}")
-        print(f"band{band}_kvco_mhz_per_v = {bands.kvco_mhz_per_v(volts, row):.1f}")
-        print(f"band{band}_kvco_lo_mhz_per_v = {slope_low:.1f}")
-        print(f"band{band}_kvco_hi_mhz_per_v = {slope_high:.1f}")
-        print(f"band{band}_gain = {bands.gains(volts, row).max():.3f}")
+        print(f"band{band}_kvco_mhz_per_v = {bands.kvco_mhz_per_v(volts[taken], row[taken]):.1f}")
+        if taken[1]:
+            slope_low, slope_high = bands.end_slopes_mhz_per_v(volts, row)
+            print(f"band{band}_kvco_lo_mhz_per_v = {slope_low:.1f}")
+            print(f"band{band}_kvco_hi_mhz_per_v = {slope_high:.1f}")
+        gain.append(bands.gains(volts[taken], row[taken]).max())
+        print(f"band{band}_gain = {gain[-1]:.3f}")
         print(f"band{band}_tuning_ratio = {row[2] / row[0]:.3f}")
     print(f"f_low_mhz = {found[-1, 0] / 1e6:.2f}")
     print(f"f_high_mhz = {found[0, -1] / 1e6:.2f}")
     print(f"overlap_pct = {bands.overlap_pct(found[:, 0], found[:, -1]):.2f}")
-    print(f"gain_max = {max(bands.gains(volts, row).max() for row in found):.3f}")
+    print(f"gain_max = {max(gain):.3f}")
     (ratio_min, _), (ratio_max, _) = bands.tuning_ratio_extremes(found[:, 0], found[:, -1])
     print(f"tuning_ratio_min = {ratio_min:.3f}")
     print(f"tuning_ratio_max = {ratio_max:.3f}")
 
-    readings = [point for row in points for point in row]
+    readings = [point for row in points for point in row if point is not None]
     (error, error_at), (drift, drift_at) = settling.worst_settling([point.reading for point in readings])
     print(f"settle_error_mv = {error:.3f}")
     print(f"window_drift_pct = {drift:.4f}")

@@ -155,19 +155,46 @@ def slot_for(arrival):
     return numpy.ceil((ARRIVAL_MARGIN * arrival + 2 * WINDOW) / SLOT_GRID - 1e-9) * SLOT_GRID
 
 
-def band_starts(slot):
-    """Start of each band's slot in a row run: band 0 from the kick, then one more bank unit every slot."""
-    return [0.0] + [START + index * slot for index in range(len(BANDS) - 1)]
+def band_starts(slot, read=BANDS):
+    """Start of each read band's slot in a row run: band 0 from the kick, then the next band every slot."""
+    return [0.0] + [START + index * slot for index in range(len(read) - 1)]
 
 
-def _read(wave, where, begin, end, gate):
-    """The first settled pair of windows in [begin, end], counted from the arrival of the band's gate at its rail."""
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    bands: tuple
+    starts: list
+    rises: list
+    gates: list
+
+
+def row_plan(slot, read=BANDS):
+    """Slots of a row run that reads the given bands in rising order from band 0. Every band line that a read band
+    adds rises at the start of that band's slot, so a skipped band costs no slot, and the band is read once the last
+    of those lines' gates has arrived."""
+    read = tuple(read)
+    if not read or read[0] != 0 or any(later <= earlier for earlier, later in zip(read, read[1:])) \
+            or read[-1] >= len(BANDS):
+        raise MeasureError(f"a row reads bands rising from band 0 within band {len(BANDS) - 1}, not {read}")
+    starts = band_starts(slot, read)
+    rises, gates = [], [[]]
+    for earlier, band, begin in zip(read, read[1:], starts[1:]):
+        rises += [begin] * (band - earlier)
+        gates.append([f"v(g{line})" for line in range(earlier, band)])
+    return Plan(read, starts, rises, gates)
+
+
+def _read(wave, where, begin, end, gates):
+    """The first settled pair of windows in [begin, end], counted from the arrival of the last of the band's gates
+    at its rail."""
     time, half = wave["time"], where.vdd / 2
     search = begin + WINDOW
-    if gate is not None:
-        arrived = edges.crossings(time, wave[gate], ARRIVAL * where.vdd, "rise")
-        arrived = arrived[arrived > begin]
-        search = arrived[0] if len(arrived) else end
+    if gates:
+        search = begin
+        for gate in gates:
+            arrived = edges.crossings(time, wave[gate], ARRIVAL * where.vdd, "rise")
+            arrived = arrived[arrived > begin]
+            search = max(search, arrived[0] if len(arrived) else end)
     count = int((end - search) / WINDOW + 1e-6)
     if count < 2:
         raise MeasureError(f"the gate arrives {(search - begin) * 1e9:.0f} ns into the slot, leaving less than two "
@@ -179,21 +206,21 @@ def _read(wave, where, begin, end, gate):
     return found, done, earlier
 
 
-def row(where, vctrl, step, slot, name):
-    """Every band at one vctrl in one run, from band 0 up. A band step hardly changes the ring's current, so vring
-    stays put and each band needs only its gate's transit before it is read."""
-    starts = band_starts(slot)
+def row(where, vctrl, step, slot, name, read=BANDS):
+    """The read bands at one vctrl in one run, from band 0 up. A band step hardly changes the ring's current, so vring
+    stays put and each band needs only its gates' transit before it is read."""
+    plan = row_plan(slot, read)
     gates = [f"v(g{line})" for line in range(spice.BAND_LINES)]
     vectors = " ".join(["v(ck)", "v(vring)", "v(vctrl)"] + gates)
-    stop = starts[-1] + slot
+    stop = plan.starts[-1] + slot
     control = f"save {vectors}\ntran {step:.3e} {stop:.3e} 0 {step:.3e}\nwrite {name}.raw {vectors}"
-    spice.run(where, name, bench_body(vctrl, spice.band_steps(starts[1:])), control)
+    spice.run(where, name, bench_body(vctrl, spice.band_steps(plan.rises)), control)
     wave = raw.read(where.folder / f"{name}.raw")
     found = []
-    for band, begin in zip(BANDS, starts):
+    for band, begin, waited in zip(plan.bands, plan.starts, plan.gates):
         end = begin + (START if band == 0 else slot)
         try:
-            found.append(_read(wave, where, begin, end, gates[band - 1] if band else None))
+            found.append(_read(wave, where, begin, end, waited))
         except MeasureError as error:
             raise MeasureError(f"band {band} at {vctrl:.4f} V: {error}") from None
     return found
@@ -207,7 +234,7 @@ def single(where, band, vctrl, step, name):
     spice.run(where, name, bench_body(vctrl, spice.enables(spice.band_levels(band))), control)
     wave = raw.read(where.folder / f"{name}.raw")
     try:
-        found, done, _ = _read(wave, where, 0.0, stop, None)
+        found, done, _ = _read(wave, where, 0.0, stop, [])
     except MeasureError as error:
         raise MeasureError(f"band {band} at {vctrl:.4f} V, run alone: {error}") from None
     return found, done
@@ -221,27 +248,31 @@ class Sweep:
     steps: list
 
 
-def frequencies(where, volts):
-    """Settled ring frequency at every band and each of volts, as Points by band and then by volts.
+def frequencies(where, volts, reads=None):
+    """Settled ring frequency at each of volts in the bands that reads gives for it (every band where reads is None),
+    as Points by band and then by volts, with None where a band is not read.
 
     A scan first gives each row's time step and the band slot. A row that ran too fast for its step is run once more
     at a shorter one. A point that has not settled in its slot and is still moving is run again alone, once, for
     RERUN_WINDOWS windows. A point that still has not settled is returned with settled False."""
+    reads = [tuple(BANDS)] * len(volts) if reads is None else [tuple(read) for read in reads]
+    if len(reads) != len(volts):
+        raise MeasureError(f"{len(reads)} band lists for {len(volts)} control voltages")
     found_scan = scan(where, volts)
     slot = slot_for(found_scan.arrival)
     steps = []
     table = {}
-    for index, (vctrl, fastest) in enumerate(zip(volts, found_scan.fastest)):
+    for index, (vctrl, fastest, read) in enumerate(zip(volts, found_scan.fastest, reads)):
         step = step_for(fastest)
-        readings = row(where, vctrl, step, slot, f"row{index}")
+        readings = row(where, vctrl, step, slot, f"row{index}", read)
 
         settled_fastest = max(found.frequency for found, _, _ in readings)
         if 1 / (settled_fastest * step) < STEPS_PER_CYCLE:
             step = step_for(settled_fastest)
-            readings = row(where, vctrl, step, slot, f"row{index}_again")
+            readings = row(where, vctrl, step, slot, f"row{index}_again", read)
         steps.append(step)
 
-        for band, (found, done, earlier) in zip(BANDS, readings):
+        for band, (found, done, earlier) in zip(read, readings):
             rerun = not done and settling.still_moving(earlier, found, DRIFT_LIMIT_PCT, ERROR_STEP_MV)
             if rerun:
                 found, done = single(where, band, vctrl, step, f"single{index}_{band}")
@@ -249,7 +280,7 @@ def frequencies(where, volts):
                 raise MeasureError(f"band {band} at {vctrl:.4f} V ran at {found.frequency / 1e6:.1f} MHz, too fast "
                                    f"for its {step * 1e12:.1f} ps step")
             table[band, index] = Point(band, vctrl, found, done, rerun)
-    points = [[table[band, index] for index in range(len(volts))] for band in BANDS]
+    points = [[table.get((band, index)) for index in range(len(volts))] for band in BANDS]
     return Sweep(points, found_scan, slot, steps)
 
 

@@ -38,12 +38,16 @@ def figures(log):
 
 
 def curves(log):
-    """vctrl and f in MHz of every band at the low threshold, midway and the high threshold."""
+    """vctrl and f in MHz of every band at the low threshold, midway where the bench read it, and the high
+    threshold."""
     found = figures(log)
     try:
         low, high = round(found["vctrl_lo_v"], 4), round(found["vctrl_hi_v"], 4)
-        volts = [low, round((low + high) / 2, 4), high]
-        return {band: (volts, [found[f"band{band}_{level}_mhz"] for level in LEVELS]) for band in BANDS}
+        volts = dict(zip(LEVELS, [low, round((low + high) / 2, 4), high]))
+        taken = {band: [level for level in LEVELS if level != "mid" or f"band{band}_mid_mhz" in found]
+                 for band in BANDS}
+        return {band: ([volts[level] for level in levels], [found[f"band{band}_{level}_mhz"] for level in levels])
+                for band, levels in taken.items()}
     except KeyError as error:
         sys.exit(f"{log} has no figure {error.args[0]}; the ring bench did not finish there")
 
@@ -89,7 +93,8 @@ def draw(run, name, target):
     axes[0].set_ylabel("Settled ring frequency (MHz)", fontsize=8)
     axes[-1].legend(fontsize=6, loc="lower right", ncol=2)
     figure.suptitle(f"Ring tuning between the window thresholds, {netlist}, ring bench, run {name}", fontsize=9)
-    figure.text(0.01, 0.01, "Grey band: 560 to 800 MHz. Each band is read at VCTRL_LO, midway and VCTRL_HI.",
+    figure.text(0.01, 0.01, "Grey band: 560 to 800 MHz. Each band is read at VCTRL_LO and VCTRL_HI, and midway where "
+                "the run read it.",
                 fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, target)

@@ -54,12 +54,15 @@ vthhigh) must be rechecked if the switch widths change.
 
 The `ring` bench holds the bias, regulator, window comparator, band driver, ring core and CK driver as transistors,
 with vctrl driven through 1 kΩ. It first finds the window comparator's thresholds (VCTRL_LO and VCTRL_HI) from a DC
-sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. Each of these three runs steps
-through every band: band 0 runs from the start for 320 ns, and one more band line rises every slot after that. The
-ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets stage 1 lift
-vring until the pass device shuts off.
+sweep of the comparator alone, then runs the ring at VCTRL_LO, midway and VCTRL_HI. The runs at the two thresholds
+step through every band: band 0 runs from the start for 320 ns, and one more band line rises every slot after that.
+The range, overlap and tuning rows need nothing else. The midway point only feeds the gain figure, so the midway run
+reads bands 0 and 7 alone, with all seven band lines rising together after band 0's 320 ns and a single slot for
+band 7. The ring starts from a kick that puts stage 1's output at vctrl, never above it, because a higher kick lets
+stage 1 lift vring until the pass device shuts off.
 
-A band is read from the moment its gate line reaches 90% of VDD, on 40 ns windows. Its frequency comes from the first
+A band is read from the moment its gate line (every line that rose with it, in the midway run) reaches 90% of VDD,
+on 40 ns windows. Its frequency comes from the first
 pair of successive windows in which vring stays within 2 mV of vctrl and the frequency moves less than 0.1% from one
 window to the next. A point that does not settle in its slot and is still moving is run again alone for 600 ns, and a
 point that never settles keeps its last reading and is marked. The table at the top of the bench's output gives every
@@ -76,8 +79,9 @@ to settle after the kick, and at ss_hot and VCTRL_LO it takes longer still, so t
 
 | Figure | Meaning |
 |---|---|
-| `bandN_lo_mhz`, `bandN_mid_mhz`, `bandN_hi_mhz` | settled frequency of band N at VCTRL_LO, midway and VCTRL_HI |
-| `bandN_kvco_lo_mhz_per_v`, `bandN_kvco_hi_mhz_per_v` | slope of band N at each threshold, from the parabola through its three points |
+| `bandN_lo_mhz`, `bandN_mid_mhz`, `bandN_hi_mhz` | settled frequency of band N at VCTRL_LO, midway (bands 0 and 7) and VCTRL_HI |
+| `bandN_kvco_lo_mhz_per_v`, `bandN_kvco_hi_mhz_per_v` | slope of band 0 or 7 at each threshold, from the parabola through its three points |
+| `bandN_gain`, `gain_max` | largest d ln f / d ln vring between adjacent points of band N (across the whole window in bands 1 to 6), and over the bands |
 | `bandN_tuning_ratio`, `tuning_ratio_min`, `tuning_ratio_max` | frequency at VCTRL_HI over that at VCTRL_LO, per band and over the bands |
 | `settle_error_mv` | largest \|vring - vctrl\| over the points, averaged over each point's reading window |
 | `window_drift_pct` | largest change of frequency between the two windows of a reading |
@@ -296,6 +300,13 @@ the null. The δ held on each side is the offset from the null at which the shif
 that peak shift per REF cycle cannot be held, so that peak is the largest static offset that injection holds. The
 bench also prints that peak as a share of the REF period (hold_early_pct and hold_late_pct). The REF-path offset is
 the PFD error with the ring at the null, positive when FB comes after refd.
+
+The two walking runs read that offset to a few picoseconds, so they run at the converged setting of
+`benches/spice.py` (`spice.CONVERGED`), as does every deck that reads a pump charge, a PFD
+error below a picosecond or a spur. At ngspice's default tolerance the step never falls below its cap, so a 20 or
+25 ps cap decides how the PFD and pump edges are crossed. The band scan and the free-running runs only read a
+frequency and keep their 20 ps step. In the `paths` bench the walking run and the PFD and pump run take the same
+setting, and so do the transistor phase steps of `benches/settle.py`.
 
 The `paths` bench runs the same blocks with the PFD and the charge pump at tt, in the 20 mismatch samples that signoff
 draws with the fixed seeds 1 to 20 for a row with `samples = 20`. The ring runs on a bench supply behind 10 Ω and
