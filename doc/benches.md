@@ -104,6 +104,9 @@ VCTRL_HI row took 17.2 minutes and 399,387 time points at tt on the same machine
 At ss_hot band 0 at VCTRL_LO had not settled by 320 ns and was run alone. ff_cold takes longest because its fastest
 band runs near 2 GHz at VCTRL_HI, which needs a 9.8 ps step for 50 steps a cycle.
 
+The times above read every band midway. With the midway run cut to bands 0 and 7 that run is 470 ns long in place
+of 1370 ns at ff_cold, and the bench took 15.5 minutes there on 2026-12-24 (recorded runs note).
+
 ## How the core bench runs
 
 The `core` bench of `signoff/ring_core.toml` judges the ring core alone, so that its row can be held on the extracted

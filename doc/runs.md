@@ -3,6 +3,63 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Inject bench at the converged setting, ring bench with the midway cut (2026-12-24)
+
+The inject bench's two walking runs, which read the REF-path offset, now run at the converged setting of
+`benches/spice.py` (reltol 1e-3, step capped at 5 ps), while its band scan and free-running runs keep the 20 ps step.
+It was run once at tt with `signoff sim signoff/omega.toml inject --corner tt -j 1` on the schematic, one core at a
+time, on a machine with a load average of 3 to 7 on 8 cores. For the minutes, the 100 MHz run was repeated the same
+way with the walking runs back at the 20 ps step and the default tolerance, which gave exactly the figures of the
+clean-clone CI run at 2b90f34.
+
+| Figure at tt | REF | 20 ps step, default tolerance | Converged setting | Limit |
+|---|---|---|---|---|
+| REF-path offset, FB after refd (ps) | 100 MHz | +1.3 | +2.6 | within ±12 |
+| | 70 MHz | -9.2 | -8.4 | within ±12 |
+| Pulse width as a share of the ring period (%) | 100 MHz | 11.22 | 11.22 | 7.2 to 9 |
+| | 70 MHz | 7.85 | 7.85 | 7.2 to 9 |
+| Injection strength β | 100 MHz | 1.070 | 1.066 | |
+| | 70 MHz | 1.016 | 1.020 | |
+| δ held on the early side (ps) | 100 MHz | 284.4 | 281.7 | at least 200 |
+| | 70 MHz | 377.9 | 376.8 | at least 200 |
+| δ held on the late side (ps) | 100 MHz | 211.6 | 209.5 | at least 200 |
+| | 70 MHz | 286.9 | 285.3 | at least 200 |
+| Injection null after the pulse centre (ps) | 100 MHz | 29.0 | 30.5 | |
+| | 70 MHz | | 26.3 | |
+| Bench minutes | 100 MHz | 5.04 | 10.36 | |
+| | 70 MHz | | 13.58 | |
+
+The 70 MHz column at the default tolerance is the CI run's at 2b90f34, which printed no minutes here. Every row that
+was met stays met, ref_path_offset among them. The two walking runs took 2.8 minutes at the 20 ps step and 8.1 minutes
+at the converged setting at 100 MHz (11.4 minutes at 70 MHz), so the bench's limit in `signoff/omega.toml` went from
+20 to 40 minutes. The paths bench's walking run and its PFD and pump run, and the transistor phase steps of
+`benches/settle.py`, take the same setting. The paths bench was run at tt over the first two fixed-seed samples
+(`--samples 2 -j 1`) and took 3.1 and 3.5 minutes each, within its 10. Seed 1 gave a REF-path offset of -4.5 ps, a
+pump offset of +9.9 ps, δ of 33.8 ps and a spur of -31.36 dBc, and seed 2 gave -13.1 ps, +24.1 ps, 95.8 ps and
+-22.29 dBc, so matched_paths_mismatch stays pending. The settle bench was not run.
+
+The ring bench now reads the midway point in bands 0 and 7 alone. It was run once at ff_cold with
+`signoff sim signoff/omega.toml ring --corner ff_cold -j 1` on the schematic. It took 15.5 minutes (thresholds and scan
+2.0, the VCTRL_LO row 3.3, the midway run 2.0 and the VCTRL_HI row 8.2), against 22.0 minutes in the clean-clone CI
+run at d4e5eb5 on a busier machine. The midway run is 470 ns long in place of 1370 ns. Band 7 at the midway point
+was read 412 ns into that run, settled in its slot, and no point was run alone.
+
+| Figure at ff_cold | Recorded run ci-549c541 | Midway cut | Limit |
+|---|---|---|---|
+| Slowest band at VCTRL_LO (MHz) | 428.99 | 428.92 | at most 560 |
+| Fastest band at VCTRL_HI (MHz) | 2218.47 | 2219.16 | at least 800 |
+| Least overlap of adjacent bands (%) | 197.45 | 197.61 | at least 5 |
+| Band tuning ratio between the thresholds | 3.148 to 3.354 | 3.150 to 3.355 | 1.2 to 1.5 (pending) |
+| Largest ring gain d ln f / d ln vring | 2.68 | 2.676 | below 3 (plan) |
+| Largest \|vring - vctrl\| where each frequency is read (mV) | 1.129 | 1.129 | at most 2 |
+| Largest frequency change between two windows (%) | 0.0802 | 0.0797 | at most 0.1 |
+
+The gain of the recorded column is the README's, from the CI run at 2b90f34, since the recorded values hold rows
+alone.
+
+Every ring row that was met stays met, and band_tuning_ratio_high still misses as before. In bands 1 to 6 the gain
+is now the chord across the window (2.255 to 2.346); bands 0 and 7 give 2.540 and 2.676 from their three points.
+
 ## Clean-clone CI run at ba7d1e4 (2026-12-24)
 
 `.ci/run` on a fresh clone of main at ba7d1e4, with an empty HOME, exited 0 in 48 minutes on 8 cores. pytest passed
