@@ -4,7 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
+.PHONY: setup loop loop-runs loop-full converge ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
 	glide layout layout-plot datasheet plots
 
 setup:
@@ -23,6 +23,12 @@ loop-runs: setup
 loop-full: setup
 	OMEGA_LOOP=full $(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_runs --corner tt,ss_hot,ff_cold \
 		--at fref=70e6,100e6 -j $(LOOP_JOBS) --out build/loop-full
+
+# Outside CI: the loop deck's ten-cycle run at tt over reltol and the step cap, on two cores. CELLS=all runs the
+# whole grid after the halvings.
+CELLS ?= halvings
+converge: setup
+	OMEGA_CELLS=$(CELLS) $(SIGNOFF) sim signoff/converge/converge.toml converge --corner tt --out build/converge
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt
