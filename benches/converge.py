@@ -6,6 +6,7 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
 from omega_measure import convergence, loop
 from omega_measure.errors import MeasureError
@@ -86,7 +87,7 @@ def rst_table(cells):
     for cell in sorted(cells, key=lambda cell: order.get((cell["reltol"], cell["step"]), len(order))):
         counts = cell["counts"]
         shown = f"{counts[0]} in all" if len(set(counts)) == 1 else " ".join(map(str, counts))
-        rows.append((f"{cell['reltol']:.0e}", f"{cell['step'] * 1e12:g}", f"{cell['charge']:+.2f}",
+        rows.append((f"{cell['reltol']:.0e}".replace("e-0", "e-"), f"{cell['step'] * 1e12:g}", f"{cell['charge']:+.2f}",
                      f"{cell['error']:+.3f}", f"{cell['spur']:.2f}", shown, str(cell["points"]),
                      f"{cell['minutes']:.1f}"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
@@ -96,7 +97,19 @@ def rst_table(cells):
     return "\n".join(lines + [rule])
 
 
+def summary(cells):
+    print(rst_table(cells))
+    picked = convergence.pick(cells, RELTOLS, CAPS)
+    print(f"converged_reltol = {picked.reltol:.3g}")
+    print(f"converged_step_ps = {picked.step * 1e12:.3g}")
+
+
 def main():
+    # a kept table is read again without simulating (python3 -m benches.converge FILE)
+    if len(sys.argv) > 1:
+        summary(json.loads(Path(sys.argv[1]).read_text())["cells"])
+        return
+
     where = spice.corner()
     print(f"fref_mhz = {loop_runs.FREF / 1e6:.3f}")
 
@@ -134,10 +147,7 @@ def main():
 
             # kept after every run, so that a stopped table keeps what it has
             (where.folder / "convergence.json").write_text(json.dumps(table, indent=1))
-    print(rst_table(cells))
-    picked = convergence.pick(cells, RELTOLS, CAPS)
-    print(f"converged_reltol = {picked.reltol:.3g}")
-    print(f"converged_step_ps = {picked.step * 1e12:.3g}")
+    summary(cells)
     if failed:
         raise spice.SimulationError(f"{len(failed)} cells failed: {', '.join(map(label, failed))}")
 
@@ -145,6 +155,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, ValueError, KeyError) as error:
+    except (spice.SimulationError, MeasureError, ValueError, KeyError, OSError) as error:
         print(f"convergence run failed: {error}", file=sys.stderr)
         sys.exit(1)

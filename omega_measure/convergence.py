@@ -10,6 +10,9 @@ __all__ = ["Cell", "finer", "pick"]
 CHARGE_WITHIN_AC = 3.0
 ERROR_WITHIN_PS = 0.2
 
+# Two runs with the same time points took 13.6 and 16.2 minutes on a loaded machine, so closer costs count as equal.
+SAME_COST = 0.2
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -54,9 +57,11 @@ def finer(cells, cell, reltols, steps):
             _at(cells, reltol, cell.step) if reltol else None)
 
 
-def pick(runs, reltols, steps, charge_within=CHARGE_WITHIN_AC, error_within=ERROR_WITHIN_PS):
+def pick(runs, reltols, steps, charge_within=CHARGE_WITHIN_AC, error_within=ERROR_WITHIN_PS, same_cost=SAME_COST):
     """The cheapest run whose charge per REF cycle and PFD error move by less than the given amounts when its cap and,
-    separately, its reltol go one grid step finer. A run whose finer neighbours were not both run cannot be picked."""
+    separately, its reltol go one grid step finer. A run whose finer neighbours were not both run cannot be picked.
+    Passing runs within same_cost of the cheapest one's minutes count as equally cheap, and the loosest of them (the
+    largest reltol, then the largest cap) is taken."""
     cells = [_cell(run) for run in runs]
     if not cells:
         raise MeasureError("no runs to pick a setting from")
@@ -74,4 +79,6 @@ def pick(runs, reltols, steps, charge_within=CHARGE_WITHIN_AC, error_within=ERRO
             passing.append(cell)
     if not passing:
         raise MeasureError(f"no run stays within {charge_within:g} aC and {error_within:g} ps of both finer runs")
-    return min(passing, key=lambda cell: cell.minutes)
+    cheapest = min(cell.minutes for cell in passing)
+    equal = [cell for cell in passing if cell.minutes <= cheapest * (1 + same_cost)]
+    return max(equal, key=lambda cell: (cell.reltol, cell.step))

@@ -60,6 +60,22 @@ def test_cheapest_passing_run_in_either_order():
     assert pick(list(reversed(table)), RELTOLS, CAPS).minutes == 7.0
 
 
+@pytest.mark.parametrize("backwards", [False, True])
+def test_equal_costs_go_to_the_loosest_run(backwards):
+    # 5e-4 and 5 ps is 5% cheaper than 1e-3 and 10 ps, within the machine's spread
+    table = grid(lambda reltol, step: 0.0)
+    for cell in table:
+        cell["minutes"] = 30.0
+    table[4]["minutes"] = 7.0
+    table[0]["minutes"] = 7.35
+    table[1]["minutes"] = 7.2
+    table = table[::-1] if backwards else table
+    picked = pick(table, RELTOLS, CAPS)
+    assert (picked.reltol, picked.step) == (1e-3, 10e-12)
+    picked = pick(table, RELTOLS, CAPS, same_cost=0.0)
+    assert (picked.reltol, picked.step) == (5e-4, 5e-12)
+
+
 # missing runs
 def test_run_without_both_finer_runs_is_not_picked():
     table = [run(1e-3, 10e-12, 0.0), run(1e-3, 5e-12, 0.0)]
