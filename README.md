@@ -127,7 +127,8 @@ three corners. While designing, run one bench at one corner:
 
 Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor run at
 every corner and both REF ends (20 to 37 minutes each, `LOOP_JOBS` at a time), `make crossings` runs the benches at
-the crossings beyond the specification's corners, and `make datasheet RUN=NAME` writes the datasheet from a run recorded under `doc/runs/`
+the crossings beyond the specification's corners, `make converge` repeats the loop deck's ten-cycle run at tt over
+reltol and the step cap (`doc/convergence_loop.rst`), and `make datasheet RUN=NAME` writes the datasheet from a run recorded under `doc/runs/`
 (`python3 doc/datasheet.py record FOLDER NAME --command "..."` records one). `make plots RUN=NAME PLOT_RUN=FOLDER`
 draws the tuning curves (ring bench) and the lock transient (model) from a run folder, after `pip install -e .[plot]`. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's cores.
 
