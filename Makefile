@@ -4,7 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
+.PHONY: setup loop loop-runs loop-full pfd-converge ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
 	glide layout layout-plot datasheet plots
 
 setup:
@@ -26,6 +26,10 @@ loop-full: setup
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt
+
+# Outside CI: the pfd bench's deck at every reltol and step cap of its convergence grid, at tt
+pfd-converge: setup
+	$(SIGNOFF) sim signoff/pfdconverge/pfdconverge.toml pfd_converge --corner tt --out build/pfd-converge
 
 core: setup
 	$(SIGNOFF) sim signoff/ring_core.toml core --corner tt
