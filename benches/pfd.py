@@ -46,6 +46,8 @@ RELTOLS = (1e-3, 5e-4, 1e-4, 5e-5, 1e-5)
 STEP_CAPS = (25e-12, 10e-12, 5e-12, 2.5e-12)
 CONVERGE_OFFSETS = (-10e-12, 0.0, 10e-12)
 CONVERGE_READ = 2
+CHARGE_LIMIT_AC = 3.0
+SKEW_LIMIT_PS = 0.2
 
 SAVED = "v(ref) v(refd) v(fb) v(up) v(dn) i(vclamp)"
 
@@ -332,21 +334,37 @@ def converge(where):
     print(f"converge_vctrl_v = {window.low:.4f}")
     print(f"converge_zero_skew_ps = {zero * 1e12:.3f}")
 
-    rows = []
+    cells = []
     for number, setting in enumerate(grid_order()):
         wave, minutes = simulate(where, f"grid{number}", window.low, ref_rises, setting)
         measured = measured_skews(wave, where, ref_rises)
         charge = cycle_charges(wave, where, ref_rises)
         points = numpy.array([measured[row].mean() for row in reads])
-        charges = numpy.array([charge[row].mean() for row in reads])
-        zero_skew = skew.line_zero(points, charges)
-        rows.append((setting.reltol, setting.step * 1e12, *(charges * 1e18), zero_skew * 1e12, minutes))
+        charges = tuple(float(charge[row].mean()) * 1e18 for row in reads)
+        cells.append(skew.Cell(setting.reltol, setting.step, charges, skew.line_zero(points, charges) * 1e12,
+                               wave["time"].size, minutes))
         print(f"grid: reltol {setting.reltol:.0e}, step cap {setting.step * 1e12:g} ps, charge "
-              + " ".join(f"{value * 1e18:+.2f}" for value in charges)
-              + f" aC, zero-charge skew {zero_skew * 1e12:+.3f} ps, {minutes:.2f} minutes", flush=True)
-        numpy.savetxt(where.folder / "grid.csv", numpy.array(rows), fmt="%.6g", delimiter=",",
-                      header="reltol,step_ps,charge_minus10_ac,charge_zero_ac,charge_plus10_ac,zero_skew_ps,minutes")
+              + " ".join(f"{value:+.2f}" for value in charges)
+              + f" aC, zero-charge skew {cells[-1].zero_skew:+.3f} ps, {minutes:.2f} minutes", flush=True)
+    write_grid(where.folder / "grid.csv", cells)
+
+    found = skew.converged_cell(cells, CHARGE_LIMIT_AC, SKEW_LIMIT_PS)
+    print(f"converged_reltol = {found.reltol:.0e}")
+    print(f"converged_step_ps = {found.step * 1e12:g}")
     print(f"converge_minutes = {(time.monotonic() - began) / 60:.2f}")
+
+
+def write_grid(path, cells):
+    """The grid with each cell's changes at the next finer step cap and reltol, blank where the grid ends."""
+    lines = ["reltol,step_ps,charge_minus10_ac,charge_zero_ac,charge_plus10_ac,zero_skew_ps,time_points,minutes,"
+             "step_charge_change_ac,step_skew_change_ps,reltol_charge_change_ac,reltol_skew_change_ps"]
+    for cell in cells:
+        changes = []
+        for change in skew.halving_changes(cells, cell):
+            changes += ["", ""] if change is None else [f"{change[0]:.2f}", f"{change[1]:.3f}"]
+        lines.append(",".join([f"{cell.reltol:.0e}", f"{cell.step * 1e12:g}", *(f"{value:.2f}" for value in cell.charges),
+                               f"{cell.zero_skew:.3f}", str(cell.points), f"{cell.minutes:.2f}", *changes]))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
