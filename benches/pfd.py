@@ -24,7 +24,7 @@ WINDOW_START = 0.25
 
 # zero-charge search
 SECANT_STEPS = 6
-SECANT_LEAD = 2
+SECANT_LEAD = 3
 SECANT_READ = 2
 ZERO_TOLERANCE_AC = 1.5
 LEAST_MOVE = 0.05e-12
@@ -34,7 +34,7 @@ SECOND_SKEW = 8e-12
 SPAN = 20
 REACH = 2
 STEP = 1e-12
-SWEEP_LEAD = 2
+SWEEP_LEAD = 4
 
 # The REF path's replica divider moves refd by about 1.4 ps from one REF cycle to the next, so each point is read in
 # a cycle of the same parity after a settling cycle.
@@ -65,10 +65,9 @@ class Timing:
     def ref_rises(self, skews):
         return self.catches(len(skews)) - self.lead - numpy.asarray(skews)
 
-    def learn(self, wave, where, skews):
-        """Move the REF edges by the mean skew measured against the skew applied."""
-        measured = measured_skews(wave, where, self.ref_rises(skews))
-        self.lead -= float(numpy.mean(measured - numpy.asarray(skews)))
+    def learn(self, applied, measured):
+        """Move the REF edges by the skew measured against the skew applied."""
+        self.lead -= measured - applied
 
 
 def rises(wave, name, where):
@@ -190,33 +189,33 @@ def schedule(points, lead, settle, read):
 
 
 def point_runs(where, vctrl, timing, setting, tag):
-    """A function of skew that runs a short deck at that skew and returns the measured skew and the mean charge."""
+    """A function of the applied skew that runs a short deck at that skew and returns the mean measured skew and
+    charge of its read cycles."""
     names = iter(range(100))
 
     def run(applied):
         skews, reads = schedule([applied], SECANT_LEAD, 0, SECANT_READ)
-        name = f"{tag}_point{next(names)}"
-        wave, minutes = simulate(where, name, vctrl, timing.ref_rises(skews), setting)
         ref_rises = timing.ref_rises(skews)
+        wave, _ = simulate(where, f"{tag}_point{next(names)}", vctrl, ref_rises, setting)
         measured = measured_skews(wave, where, ref_rises)[reads[0]]
         charge = cycle_charges(wave, where, ref_rises)[reads[0]]
-        return wave, skews, float(numpy.mean(measured)), float(numpy.mean(charge)), minutes
+        return float(numpy.mean(measured)), float(numpy.mean(charge))
 
     return run
 
 
 def zero_charge(where, vctrl, setting, tag):
-    """The skew of zero net charge, by a secant on the measured skew from a first run that also places REF."""
+    """The applied skew of zero net charge, by a secant on the measured skew from a first run that also places REF.
+    The measured skew stays a little off the applied one, so each step moves the applied skew by the secant's step."""
     timing = Timing()
     run = point_runs(where, vctrl, timing, setting, tag)
-    wave, skews, first_skew, first_charge, _ = run(0.0)
-    timing.learn(wave, where, skews)
-    points = [(first_skew, first_charge)]
-    second = SECOND_SKEW if abs(first_skew - SECOND_SKEW) > SECOND_SKEW / 2 else 0.0
-    _, _, second_skew, second_charge, _ = run(second)
-    points.append((second_skew, second_charge))
+    first_skew, first_charge = run(0.0)
+    timing.learn(0.0, first_skew)
+    points = [(first_skew, first_charge, first_skew)]
+    applied = SECOND_SKEW if abs(first_skew - SECOND_SKEW) > SECOND_SKEW / 2 else 0.0
+    points.append((*run(applied), applied))
     for _ in range(SECANT_STEPS):
-        (x0, y0), (x1, y1) = points[-2], points[-1]
+        (x0, y0, _), (x1, y1, applied) = points[-2], points[-1]
         print(f"{tag}: skew {x1 * 1e12:+.3f} ps, {y1 * 1e18:+.2f} aC per REF cycle", flush=True)
         if abs(y1) * 1e18 <= ZERO_TOLERANCE_AC or y1 == y0:
             break
@@ -226,14 +225,14 @@ def zero_charge(where, vctrl, setting, tag):
         # The measured skew carries some 0.05 ps from the time step, so a smaller move is noise.
         if abs(target - x1) < LEAST_MOVE:
             break
-        _, _, found_skew, found_charge, _ = run(target)
-        points.append((found_skew, found_charge))
-    best = min(points, key=lambda point: abs(point[1]))
-    if abs(best[1]) * 1e18 > ZERO_TOLERANCE_AC:
+        applied += target - x1
+        points.append((*run(applied), applied))
+    measured, charge, applied = min(points, key=lambda point: abs(point[1]))
+    if abs(charge) * 1e18 > ZERO_TOLERANCE_AC:
         raise spice.SimulationError(f"{tag}: no zero-charge skew within {ZERO_TOLERANCE_AC} aC after "
-                                    f"{len(points)} runs (best {best[1] * 1e18:+.2f} aC at {best[0] * 1e12:+.2f} ps)")
-    print(f"{tag}: zero-charge skew {best[0] * 1e12:+.3f} ps after {len(points)} runs")
-    return best[0], timing, len(points)
+                                    f"{len(points)} runs (best {charge * 1e18:+.2f} aC at {measured * 1e12:+.2f} ps)")
+    print(f"{tag}: zero-charge skew {measured * 1e12:+.3f} ps after {len(points)} runs", flush=True)
+    return applied, measured, timing, len(points)
 
 
 def pump_current(where, vctrl):
@@ -265,8 +264,8 @@ def pump_current(where, vctrl):
 def window_end(where, label, vctrl, setting):
     """Zero-charge search and the sweep around it at one held vctrl."""
     began = time.monotonic()
-    zero, timing, runs = zero_charge(where, vctrl, setting, label)
-    nearest = int(numpy.rint(-zero / STEP))
+    zero, measured, timing, runs = zero_charge(where, vctrl, setting, label)
+    nearest = int(numpy.rint(-measured / STEP))
     offsets = STEP * numpy.arange(min(-SPAN, nearest - REACH), max(SPAN, nearest + REACH) + 1)
     skews, reads = schedule(zero + offsets, SWEEP_LEAD, SETTLE_CYCLES, 1)
     ref_rises = timing.ref_rises(skews)
@@ -328,11 +327,11 @@ def converge(where):
     setting of the grid, at the low window end."""
     began = time.monotonic()
     window = sweep.thresholds(where, blocks=BLOCKS)
-    zero, timing, _ = zero_charge(where, window.low, spice.converged(), "converge")
+    zero, measured, timing, _ = zero_charge(where, window.low, spice.converged(), "converge")
     skews, reads = schedule(zero + numpy.array(CONVERGE_OFFSETS), SWEEP_LEAD, SETTLE_CYCLES, CONVERGE_READ)
     ref_rises = timing.ref_rises(skews)
     print(f"converge_vctrl_v = {window.low:.4f}")
-    print(f"converge_zero_skew_ps = {zero * 1e12:.3f}")
+    print(f"converge_zero_skew_ps = {measured * 1e12:.3f}")
 
     cells = []
     for number, setting in enumerate(grid_order()):
