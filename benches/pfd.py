@@ -24,7 +24,7 @@ WINDOW_START = 0.25
 
 # zero-charge search
 SECANT_STEPS = 6
-SECANT_LEAD = 3
+SECANT_LEAD = 4
 SECANT_READ = 2
 ZERO_TOLERANCE_AC = 1.5
 LEAST_MOVE = 0.05e-12
@@ -34,7 +34,10 @@ SECOND_SKEW = 8e-12
 SPAN = 20
 REACH = 2
 STEP = 1e-12
-SWEEP_LEAD = 4
+
+# At VCTRL_HI the pump's charge per cycle still moves by several aC in the first ten REF cycles after the operating
+# point, so the sweep starts after ten cycles at its first skew.
+SWEEP_LEAD = 10
 
 # The REF path's replica divider moves refd by about 1.4 ps from one REF cycle to the next, so each point is read in
 # a cycle of the same parity after a settling cycle.
