@@ -78,10 +78,11 @@ def rises(wave, name, where):
 
 
 def ref_source(rises):
+    """REF behind 50 ohm. The times carry twelve digits, because seven would round a rise near 1 us to 1 ps."""
     points = ["0 0"]
     for rise in rises:
-        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {{vdd}}", f"{rise + REF_EDGE + REF_HIGH:.6e} {{vdd}}",
-                   f"{rise + 2 * REF_EDGE + REF_HIGH:.6e} 0"]
+        points += [f"{rise:.12e} 0", f"{rise + REF_EDGE:.12e} {{vdd}}", f"{rise + REF_EDGE + REF_HIGH:.12e} {{vdd}}",
+                   f"{rise + 2 * REF_EDGE + REF_HIGH:.12e} 0"]
     return ["vref ref_src 0 pwl(" + " ".join(points) + ")", "rref ref_src ref 50"]
 
 

@@ -306,6 +306,38 @@ cycles at each of -30, -10, 10 and 30 ps between refd and FB, gives the PFD erro
 zero, which is where the tracking loop settles. δ is the distance from the null to the phase at which the PFD error
 equals that pump offset, so it holds the path mismatch, the pulse centre and the pump offset together.
 
+## How the pfd bench runs
+
+The `pfd` bench drives the PFD and the charge pump with the edges they get in the loop. REF comes from a source behind
+50 Ω with 100 ps edges and passes pulse_gen and match_delay, so refd carries the REF path's own delay and edge. vring
+is held at the run's vctrl behind 10 Ω and the regulator's 290 pF. FB comes from the retime flop, whose clock (the null
+net, at 8 × REF) and D input (the divider's output) come from sources behind 1 kΩ with 60 ps edges. A divider hangs
+on the null net and a gate of the injector's size on inj, as their loads. The pump runs in band 3 with the bias block
+and the window comparator, into vctrl held by a source that reads its charge. The skew is FB's rising edge at the PFD
+less refd's, both at VDD/2, so a positive skew makes UP the longer pulse and pushes charge into vctrl.
+
+Each window end is a run of its own, with vctrl and vring held at the window comparator's threshold (VCTRL_LO or
+VCTRL_HI) from the comparator's DC sweep at the corner. A first short run places REF against the flop's clock from the
+skew it measures. A secant of at most six more short runs (two REF cycles read after four of lead) then finds the
+skew at which the net charge per REF cycle is within 1.5 aC of zero. One transient steps the skew in 1 ps over ±20 ps
+around that zero, and on past zero skew by 2 ps where the zero lies further out, after ten lead cycles, because at
+VCTRL_HI the pump's charge still moves by several aC over the first ten cycles after the operating point. The REF
+path's replica divider moves refd by about 1.4 ps (1.9 ps at ss_hot) from one REF cycle to the next, so each point
+gets a settling cycle and is read in the next, and every read cycle has the same parity. The skews measured in the
+read cycles must keep within 0.3 ps of the applied ones, or the run fails. Every transient runs at the converged
+setting of `benches/spice.py` (reltol 1e-3 with a 5 ps step cap), which the pfd deck's convergence note backs.
+
+| Figure | Read from |
+|---|---|
+| `slope_least_icp`, `slope_largest_icp` | the charge change between neighbouring points over their skew, divided by Icp, least and largest over the sweep and both window ends |
+| `line_distance_ac` | the largest distance of a point from the least-squares line through the sweep, worse end |
+| `zero_skew_offset_ps` | the charge at zero skew, interpolated between the two nearest points, divided by Icp, absolute, worse end |
+| `overlap_ps` | UP and DN both high, from the later rise to the earlier fall, at zero skew, printed for each window end |
+| Icp (`icp_low_ua`, `icp_high_ua`) | the mean of the pump's UP and DN currents into vctrl held at the threshold, from two operating points |
+
+The bench also prints each end's own figures, its zero-charge skew from the line and its minutes, and writes each
+sweep to `low_sweep.csv` and `high_sweep.csv` in its run folder.
+
 ## Planted faults
 
 Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its row must
