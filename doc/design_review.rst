@@ -308,7 +308,8 @@ change the loop path and are not built yet, and the last column says so.
      - high
      - Make-before-break steering on both branches with matched gate drives, and the steered-off drains held at vctrl.
      - A pfd bench driven by the real REF path and retime flop that steps the skew in 1 ps over ±20 ps around the
-       zero-charge skew (slope 0.7 to 1.3 of Icp, within 10 aC of a line). Not built yet.
+       zero-charge skew (slope 0.7 to 1.3 of Icp, within 10 aC of a line), with the rows pfd_slope_least,
+       pfd_slope_largest and pfd_line_distance. The bench is built, and the steering fix is not.
    * - N3
      - With β of 1.02 to 1.10 the sawtooth is about the whole offset, so 40 ps of offset gives -29.9 dBc.
      - high
@@ -386,4 +387,4 @@ change the loop path and are not built yet, and the last column says so.
      - The pump's skew sweep of ±10 ps stops short of the 17 to 33 ps where the loop balances.
      - medium
      - The sweep is centred on each corner's zero-charge skew and spans ±20 ps.
-     - The pfd bench with real edges (N2). Not built yet.
+     - The pfd bench with real edges (N2), which centres its sweep on each window end's zero-charge skew.
