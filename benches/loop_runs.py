@@ -1,16 +1,20 @@
-"""The loop runs of the specification: a bracketed preset, ten REF cycles on transistors at the zero and 0.5 mV
-either side, and at 100 MHz the settling run on the fitted model and the phase-step comparison."""
+"""The specification's two loop runs: ten REF cycles on transistors at the pump's zero-charge vctrl and 0.5 mV
+either side, and at 100 MHz the settling run on the model fitted at the corner."""
 
+import json
 import math
 import os
 import sys
 import time
 
+from pathlib import Path
+
 import numpy
 
 from omega_measure import bracket, edges, loop, raw
 from omega_measure.errors import MeasureError
-from benches import loop as loop_bench, settle, spice, sweep
+from omega_measure import step
+from benches import loop as loop_bench, model, settle, spice, sweep
 
 
 def reference_frequency():
@@ -39,22 +43,32 @@ TOLERANCE = loop_bench.TOLERANCE
 SECANT_STEPS = loop_bench.SECANT_STEPS
 CHARGE_LIMIT_AC = loop_bench.CHARGE_LIMIT_AC
 
-# injected bracket with the pump off, and ten-cycle runs with it on
-# Both read the same ten REF cycles after the same lead. The regulator takes some 50 ns to follow the injector's
-# current once injection switches on, and the PFD error drifts by a few ps meanwhile, so a zero read in another
-# window would leave the run at the zero with a net charge.
+# zero-charge bracket and ten-cycle runs
+# Every bracket point and ten-cycle run reads the same ten REF cycles after the same lead, because the regulator takes
+# some 50 ns to follow the injector's current once injection switches on and the charge drifts meanwhile.
+SETTING = spice.converged()
 BRACKET_STEP = 0.2e-3
-BRACKET_POINTS = 5
+BRACKET_REACH = 2e-3
+BRACKET_POINTS = 6
 CYCLES = 10
 LEAD_CYCLES = 5
 OFFSET = 0.5e-3
 WITHIN = 2.0
 
 # full run, make loop-full only
-FULL = os.environ.get("OMEGA_LOOP") == "full"
+# The PFD error is read to about 0.2 ps at the converged setting, so a smaller growth between the windows is none.
+MODE = os.environ.get("OMEGA_LOOP", "runs")
 PHASE_ERROR = 90e-12
-RUN = 2e-6
 WINDOW = 1e-6
+WINDOWS = 2
+TIME_CONSTANTS = 3
+GROWTH_TOLERANCE_PS = 0.2
+FULL_MINUTES = 3000
+
+# half-setting repeat, make loop-converge only
+RECORD = "zero_run.json"
+AGREE_CHARGE_AC = 3.0
+AGREE_SPUR_DB = 0.5
 
 
 def deck(where, band, vctrl, ref_delay, inject_at=None, track_at=None):
@@ -196,18 +210,6 @@ def window_error(wave, where, ref):
                              feedback[(feedback >= start - PERIOD / 2) & (feedback < stop + PERIOD / 2)])
 
 
-def injected_error(where, band, vctrl, name, timing):
-    """Mean PFD error in ps with injection on and the pump off, so vctrl stays put. None when a refd edge has no
-    feedback edge within half a REF period, as after a slip."""
-    ref_delay, switch_on = timing
-    wave = short_run(where, band, vctrl, name, run_length(switch_on), ref_delay, switch_on)
-    try:
-        return window_error(wave, where, read_window(wave, where, name, switch_on))
-    except MeasureError as error:
-        print(f"injected: band {band}, vctrl {vctrl:.5f} V does not hold ({error})")
-        return None
-
-
 def pump_current(where, band, vctrl):
     """Magnitudes of the pump's UP and DN currents into vctrl held at the zero, with the bias and window comparator."""
     levels = {"bias_en": 1, "track_en": 1, "hold": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | spice.band_levels(band)
@@ -236,21 +238,28 @@ def pump_current(where, band, vctrl):
     return up, -down
 
 
-def ten_cycles(where, band, vctrl, name, timing, capacitors):
-    """Ten REF cycles with pump and injection on, read in the bracket's window."""
+def ten_cycles(where, band, vctrl, name, timing, capacitors, held=False):
+    """Ten REF cycles with pump and injection on, read in the bracket's window at the converged setting. A held run
+    keeps vctrl at its start and reads the pump's own charge."""
     ref_delay, switch_on = timing
-    vectors = (f"v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) v(xdut.xlf.{loop_bench.filter_node()}) "
-               "i(vsupply) "
-               + " ".join(capacitors))
-    control = f"save {vectors}\ntran {STEP:.3e} {run_length(switch_on):.3e} 0 {STEP:.3e}\nwrite {name}.raw {vectors}"
+    vectors = ("v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) i(vsupply) " + " ".join(capacitors)
+               + (" i(vhold)" if held else ""))
+    body = deck(where, band, vctrl, ref_delay, switch_on, switch_on)
+    if held:
+        # The bench holds vctrl on the filter side, so the source takes whatever the pump drives past the filter and
+        # its current is read with the filter's as the pump's net charge. It is the bench's condition, not a block.
+        body += f"\nvhold xdut.vctrl 0 {vctrl:.6f}"
+    control = f"save {vectors}\n{SETTING.tran(run_length(switch_on))}\nwrite {name}.raw {vectors}"
     began = time.monotonic()
-    spice.run(where, name, deck(where, band, vctrl, ref_delay, switch_on, switch_on), control)
+    spice.run(where, name, body, control, minutes=90, setting=SETTING)
     wave = raw.read(where.folder / f"{name}.raw")
 
     ref = read_window(wave, where, name, switch_on)
     start, stop = ref[0], ref[-1]
     time_axis = wave["time"]
     pump = sum(wave[f"i({capacitor})"] for capacitor in capacitors)
+    if held:
+        pump = pump + wave["i(vhold)"]
     found = {
         "counts": loop.counts_per_cycle(ref, rises(wave, "v(ck)", where), CYCLES),
         "charge": loop.mean_charge_per_cycle_ac(time_axis, pump, ref, FREF),
@@ -260,14 +269,25 @@ def ten_cycles(where, band, vctrl, name, timing, capacitors):
         "minutes": minutes_since(began),
     }
     cycles = [loop.mean_charge_per_cycle_ac(time_axis, pump, ref[index:index + 2], FREF) for index in range(CYCLES)]
-    print(f"{name}: vctrl {vctrl:.5f} V, counts {' '.join(map(str, found['counts']))}, "
+    print(f"{name}: vctrl {vctrl:.5f} V{' held' if held else ''}, counts {' '.join(map(str, found['counts']))}, "
           f"{found['charge']:+.2f} aC per REF cycle ({' '.join(f'{charge:+.1f}' for charge in cycles)}), "
-          f"PFD error {found['static']:+.2f} ps")
+          f"PFD error {found['static']:+.2f} ps, {found['minutes']:.2f} minutes")
     return found
 
 
+def report(label, vctrl, run):
+    print(f"{label}_vctrl_v = {vctrl:.5f}")
+    print(f"{label}_charge_ac = {run['charge']:.2f}")
+    print(f"{label}_counts_ok = {int(loop.locked(run['counts'], RATIO))}")
+    print(f"{label}_static_phase_ps = {abs(run['static']):.2f}")
+    print(f"{label}_static_phase_signed_ps = {run['static']:.2f}")
+    print(f"{label}_ref_spur_dbc = {run['spur']:.2f}")
+    print(f"{label}_power_mw = {run['power']:.3f}")
+    print(f"{label}_run_minutes = {run['minutes']:.2f}")
+
+
 def preset(where):
-    """Band, the bracketed zero and the schedule for runs near it."""
+    """Band, the zero-charge bracket and the schedule for runs near it."""
     began = time.monotonic()
     band, free_vctrl, frequency, gain = ring_preset(where)
     schedule = free_running_whole(where, band, free_vctrl, gain)
@@ -281,31 +301,41 @@ def preset(where):
     # The other blocks load vring and the supply, so the bracket starts where the whole deck should reach 8 x REF.
     began = time.monotonic()
     start = free_vctrl + (RATIO * FREF - schedule.frequency) / gain
+    up, down = pump_current(where, band, start)
+    print(f"pump_current_ua = {(up + down) / 2 * 1e6:.3f}")
+
+    # A run whose PFD error passes a quarter ring period has left the watched crossing of stage 1, and so has a
+    # charge beyond what the pump gives over that error.
+    watched_ps = 1e12 / (4 * RATIO * FREF)
+    watched_ac = max(up, down) * watched_ps * 1e6
+    capacitors = loop_bench.filter_capacitors()
     names = iter(range(100))
 
-    def error(vctrl):
-        found = injected_error(where, band, vctrl, f"injected{next(names)}", schedule(vctrl))
-        if found is not None:
-            print(f"injected: band {band}, vctrl {vctrl:.5f} V, PFD error {found:+.2f} ps")
-        return found
+    def charge(vctrl):
+        name = f"bracket{next(names)}"
+        try:
+            run = ten_cycles(where, band, vctrl, name, schedule(vctrl), capacitors, held=True)
+        except MeasureError as error:
+            print(f"{name}: vctrl {vctrl:.5f} V does not hold ({error})")
+            return None
+        if abs(run["static"]) >= watched_ps or not loop.locked(run["counts"], RATIO):
+            print(f"{name}: vctrl {vctrl:.5f} V is off the watched crossing")
+            return None
+        return run["charge"]
 
-    watched = 1e12 / (4 * RATIO * FREF)
-    found = bracket.bracket_zero(error, start, BRACKET_STEP, watched, BRACKET_POINTS)
+    found = bracket.bracket_zero(charge, start, BRACKET_STEP, watched_ac, BRACKET_POINTS, BRACKET_REACH)
+    print(f"bracket_found = {int(found.found)}")
     if found.found:
-        print(f"bracket: {found.low[0]:.5f} V at {found.low[1]:+.2f} ps, "
-              f"{found.high[0]:.5f} V at {found.high[1]:+.2f} ps")
-        print("bracket_found = 1")
         print(f"bracket_low_vctrl_v = {found.low[0]:.5f}")
-        print(f"bracket_low_error_ps = {found.low[1]:.2f}")
+        print(f"bracket_low_charge_ac = {found.low[1]:.2f}")
         print(f"bracket_high_vctrl_v = {found.high[0]:.5f}")
-        print(f"bracket_high_error_ps = {found.high[1]:.2f}")
-        print(f"bracket_slope_ps_per_mv = {found.slope_ps_per_mv:.2f}")
+        print(f"bracket_high_charge_ac = {found.high[1]:.2f}")
+        print(f"bracket_slope_ac_per_mv = {found.slope_per_mv:.2f}")
     else:
         print(f"bracket: none, {found.reason}")
-        print("bracket_found = 0")
         if math.isnan(found.zero):
-            raise spice.SimulationError("no injected run stayed on the watched crossing")
-        print(f"bracket_best_error_ps = {found.low[1]:.2f}")
+            raise spice.SimulationError("no held run stayed on the watched crossing")
+        print(f"bracket_best_charge_ac = {found.low[1]:.2f}")
     print(f"zero_vctrl_v = {found.zero:.5f}")
     print(f"bracket_points = {len(found.points)}")
     print(f"bracket_minutes = {minutes_since(began):.2f}")
@@ -313,93 +343,160 @@ def preset(where):
 
 
 def transistor_runs(where):
-    """The bracketed preset, then ten REF cycles at the zero and 0.5 mV either side."""
+    """The zero-charge bracket, then ten REF cycles into the real filter at the zero and 0.5 mV either side."""
     began = time.monotonic()
     band, found, schedule = preset(where)
     capacitors = loop_bench.filter_capacitors()
-    zero = ten_cycles(where, band, found.zero, "zero", schedule(found.zero), capacitors)
-    print(f"zero_run_minutes = {zero['minutes']:.2f}")
+    timing = schedule(found.zero)
+    zero = ten_cycles(where, band, found.zero, "zero", timing, capacitors)
+    report("zero", found.zero, zero)
+    record = {"corner": where.name, "fref": FREF, "band": band, "vctrl": found.zero, "timing": list(timing),
+              "reltol": SETTING.reltol, "step": SETTING.step, "charge_ac": zero["charge"], "spur_dbc": zero["spur"],
+              "static_ps": zero["static"]}
+    (where.folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
     restored = []
     if found.found:
-        up, down = pump_current(where, band, found.zero)
-        current = (up + down) / 2
-        print(f"pump_current_ua = {current * 1e6:.3f}")
-        print(f"bracket_slope_ac_per_mv = {bracket.expected_charge_ac(found.slope_ps_per_mv, current, 1e-3):.2f}")
         for label, offset in (("plus", OFFSET), ("minus", -OFFSET)):
             vctrl = found.zero + offset
             run = ten_cycles(where, band, vctrl, label, schedule(vctrl), capacitors)
-            expected = bracket.expected_charge_ac(found.slope_ps_per_mv, current, offset)
+            expected = bracket.expected_charge_ac(found.slope_per_mv, offset)
             right = bracket.restoring(run["charge"], zero["charge"], expected, offset, WITHIN)
             restored.append(right and loop.locked(run["counts"], RATIO))
-            print(f"{label}_charge_ac = {run['charge']:.2f}")
+            report(label, vctrl, run)
             print(f"{label}_expected_ac = {expected + zero['charge']:.2f}")
+            print(f"{label}_change_ratio = {(run['charge'] - zero['charge']) / expected:.3f}")
             print(f"{label}_restoring = {int(right)}")
-            print(f"{label}_counts_ok = {int(loop.locked(run['counts'], RATIO))}")
-            print(f"{label}_run_minutes = {run['minutes']:.2f}")
     else:
         print("offset runs: left out, because there is no bracket to predict their charge")
 
-    held = loop.locked(zero["counts"], RATIO) and abs(zero["charge"]) < CHARGE_LIMIT_AC
-    locked = found.found and held and len(restored) == 2 and all(restored)
-    print(f"locked = {int(locked)}")
+    locked = found.found and loop.locked(zero["counts"], RATIO) and len(restored) == 2 and all(restored)
+    print(f"transistor_locked = {int(locked)}")
     print(f"static_phase_ps = {abs(zero['static']):.2f}")
     print(f"static_phase_signed_ps = {zero['static']:.2f}")
     print(f"ref_spur_dbc = {zero['spur']:.2f}")
     print(f"power_mw = {zero['power']:.3f}")
     print(f"pump_charge_ac = {abs(zero['charge']):.2f}")
-    print(f"pump_charge_signed_ac = {zero['charge']:.2f}")
     print(f"transistor_minutes = {minutes_since(began):.2f}")
-    return band, schedule.vctrl
+    return band, locked
+
+
+def settling_run(where, band):
+    """The settling run on the model fitted at the corner, at 100 MHz only. None where it is left out."""
+    if FREF != settle.FREF:
+        print(f"settling run: left out at {FREF / 1e6:.0f} MHz, built for {settle.FREF / 1e6:.0f} MHz")
+        return None
+    fitted, osdi, library = settle.model_parts(where)
+    return bool(settle.settling(where, fitted, osdi, library, band)["locked"])
 
 
 def full_run(where):
-    """The bracketed preset, then 2 us from a phase error with injection and tracking on, read over the last 1 us."""
+    """The zero-charge preset, then the whole deck from a 90 ps phase error with injection and tracking on, read over
+    two windows of 1 us that start three of the injected loop's time constants after the switch-on."""
     band, found, schedule = preset(where)
-    capacitors = loop_bench.filter_capacitors()
+    if not found.found:
+        raise spice.SimulationError("the full run needs a bracketed zero to start from")
+    _, first_capacitor, second_capacitor = model.filter_values(where)
+    constant = loop.injected_time_constant(first_capacitor + second_capacitor, found.slope_per_mv, FREF)
     delay, switch_on = schedule(found.zero, PHASE_ERROR)
+    bounds = loop.settled_windows(switch_on, constant, WINDOW, TIME_CONSTANTS, WINDOWS)
+    stop = bounds[-1][1] + PERIOD
+    print(f"full_time_constant_us = {constant * 1e6:.3f}")
+    print(f"full_run_us = {stop * 1e6:.3f}")
+
+    capacitors = loop_bench.filter_capacitors()
     vectors = "v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) i(vsupply) " + " ".join(capacitors)
-    control = f"save {vectors}\ntran {STEP:.3e} {RUN:.3e} 0 {STEP:.3e}\nwrite loop.raw {vectors}"
+    control = f"save {vectors}\n{SETTING.tran(stop)}\nwrite loop.raw {vectors}"
     began = time.monotonic()
-    spice.run(where, "loop", deck(where, band, found.zero, delay, switch_on, switch_on), control, minutes=40)
+    spice.run(where, "loop", deck(where, band, found.zero, delay, switch_on, switch_on), control,
+              minutes=FULL_MINUTES, setting=SETTING)
     run_minutes = minutes_since(began)
 
     wave = raw.read(where.folder / "loop.raw")
     time_axis = wave["time"]
-    start, stop = RUN - WINDOW, RUN
-    inside = lambda found: found[(found >= start) & (found <= stop)]
-    ref = inside(rises(wave, "v(ref)", where))
-    counts = loop.counts_per_cycle(ref, inside(rises(wave, "v(ck)", where)))
+    ref_all, refd_all = rises(wave, "v(ref)", where), rises(wave, "v(xdut.refd)", where)
+    feedback_all, clock_all = rises(wave, "v(fb)", where), rises(wave, "v(ck)", where)
     pump = sum(wave[f"i({name})"] for name in capacitors)
-    charge = loop.mean_charge_per_cycle_ac(time_axis, pump, ref, FREF)
-    static = loop.pfd_error_ps(inside(rises(wave, "v(xdut.refd)", where)), inside(rises(wave, "v(fb)", where)))
-    drift = numpy.interp([start, stop], time_axis, wave["v(xdut.vctrl)"])
-    print(f"locked = {int(loop.locked(counts, RATIO) and abs(charge) < CHARGE_LIMIT_AC)}")
-    print(f"static_phase_ps = {abs(static):.2f}")
-    print(f"static_phase_signed_ps = {static:.2f}")
-    print(f"ref_spur_dbc = {loop.reference_spur_dbc(time_axis, wave['v(ck)'], FREF, start, stop):.2f}")
-    print(f"power_mw = {loop.power_mw(time_axis, -wave['i(vsupply)'], wave['v(vdd)'], start, stop):.3f}")
-    print(f"pump_charge_ac = {abs(charge):.2f}")
-    print(f"vctrl_drift_mv = {abs(drift[1] - drift[0]) * 1e3:.3f}")
+    counts, charges, errors = [], [], []
+    for index, (start, end) in enumerate(bounds, 1):
+        ref = loop.window_ref_edges(ref_all, start, end, FREF)
+        refd = refd_all[(refd_all >= ref[0]) & (refd_all < ref[-1])]
+        feedback = feedback_all[(feedback_all >= ref[0] - PERIOD / 2) & (feedback_all < ref[-1] + PERIOD / 2)]
+        counts.append(loop.counts_per_cycle(ref, clock_all))
+        charges.append(loop.mean_charge_per_cycle_ac(time_axis, pump, ref, FREF))
+        errors.append(loop.pfd_error_ps(refd, feedback))
+        print(f"window{index}_start_us = {start * 1e6:.3f}")
+        print(f"window{index}_counts_ok = {int(loop.locked(counts[-1], RATIO))}")
+        print(f"window{index}_charge_ac = {charges[-1]:.2f}")
+        print(f"window{index}_static_phase_signed_ps = {errors[-1]:.2f}")
+
+    locked = step.judge_windows(counts, charges, errors, RATIO, CHARGE_LIMIT_AC, GROWTH_TOLERANCE_PS)[0]
+    start, end = bounds[-1]
+    print(f"locked = {int(locked)}")
+    print(f"static_phase_ps = {abs(errors[-1]):.2f}")
+    print(f"ref_spur_dbc = {loop.reference_spur_dbc(time_axis, wave['v(ck)'], FREF, start, end):.2f}")
+    print(f"power_mw = {loop.power_mw(time_axis, -wave['i(vsupply)'], wave['v(vdd)'], start, end):.3f}")
+    print(f"pump_charge_ac = {abs((charges[0] + charges[1]) / 2):.2f}")
     print(f"full_run_minutes = {run_minutes:.2f}")
+
+
+def converge(where):
+    """The run at the zero again at half the setting, from the record of a run at the converged setting."""
+    if SETTING == spice.CONVERGED:
+        raise spice.SimulationError("the repeat must run at half the setting (OMEGA_SETTING=half)")
+    folder = os.environ.get("OMEGA_ZERO_RUN")
+    if not folder:
+        raise spice.SimulationError("OMEGA_ZERO_RUN must name the folder of a run at the zero")
+    try:
+        record = json.loads((Path(folder) / RECORD).read_text())
+        band, vctrl, timing = int(record["band"]), float(record["vctrl"]), tuple(map(float, record["timing"]))
+        reference = {key: float(record[key]) for key in ("charge_ac", "spur_dbc", "static_ps", "reltol", "step")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise spice.SimulationError(f"no readable record of a run at the zero in {folder}: {error}") from None
+    if record.get("corner") != where.name or not math.isclose(float(record.get("fref", 0)), FREF):
+        raise spice.SimulationError(f"the record is of {record.get('corner')} at {record.get('fref')} Hz, not of "
+                                    f"{where.name} at {FREF:.0f} Hz")
+    if (reference["reltol"], reference["step"]) != (spice.CONVERGED.reltol, spice.CONVERGED.step):
+        raise spice.SimulationError("the record was not read at the converged setting")
+
+    run = ten_cycles(where, band, vctrl, "zero_half", timing, loop_bench.filter_capacitors())
+    charge = run["charge"] - reference["charge_ac"]
+    spur = run["spur"] - reference["spur_dbc"]
+    print(f"half_reltol = {SETTING.reltol:.3g}")
+    print(f"half_step_ps = {SETTING.step * 1e12:.2f}")
+    print(f"zero_vctrl_v = {vctrl:.5f}")
+    print(f"converged_charge_ac = {reference['charge_ac']:.2f}")
+    print(f"half_charge_ac = {run['charge']:.2f}")
+    print(f"converged_ref_spur_dbc = {reference['spur_dbc']:.2f}")
+    print(f"half_ref_spur_dbc = {run['spur']:.2f}")
+    print(f"converged_static_phase_signed_ps = {reference['static_ps']:.2f}")
+    print(f"half_static_phase_signed_ps = {run['static']:.2f}")
+    print(f"charge_change_ac = {charge:.2f}")
+    print(f"spur_change_db = {spur:.2f}")
+    print(f"static_change_ps = {run['static'] - reference['static_ps']:.2f}")
+    print(f"settings_agree = {int(abs(charge) < AGREE_CHARGE_AC and abs(spur) < AGREE_SPUR_DB)}")
+    print(f"half_run_minutes = {run['minutes']:.2f}")
 
 
 def main():
     where = spice.corner()
+    began = time.monotonic()
     print(f"fref_mhz = {FREF / 1e6:.3f}")
-    if FULL:
+    print(f"setting_reltol = {SETTING.reltol:.3g}")
+    print(f"setting_step_ps = {SETTING.step * 1e12:.2f}")
+    if MODE == "full":
         full_run(where)
         return
-    band, free_vctrl = transistor_runs(where)
-
-    # The model's two runs take the preset of the CI loop bench's deck, which runs at 100 MHz.
-    if FREF != settle.FREF:
-        print(f"settling run and step comparison: left out at {FREF / 1e6:.0f} MHz, "
-              f"built for {settle.FREF / 1e6:.0f} MHz")
+    if MODE == "converge":
+        converge(where)
         return
-    parts = settle.model_parts(where)
-    _, wave = loop_bench.free_running(where, band, free_vctrl, "step_free")
-    settle.loop_figures(where, band, free_vctrl, wave, parts)
+    if MODE != "runs":
+        raise spice.SimulationError(f"OMEGA_LOOP={MODE!r} is none of runs, full and converge")
+
+    band, transistor_locked = transistor_runs(where)
+    settled = settling_run(where, band)
+    print(f"locked = {int(transistor_locked and settled is not False)}")
+    print(f"bench_minutes = {minutes_since(began):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""The vctrl at which the injected ring shows no mean PFD error, bracketed by fine steps."""
+"""The vctrl at which a reading of the injected ring (its PFD error, or the pump's net charge) crosses zero,
+bracketed by fine steps."""
 
 import dataclasses
 import math
@@ -14,7 +15,7 @@ class Bracket:
     zero: float
     low: tuple
     high: tuple
-    slope_ps_per_mv: float
+    slope_per_mv: float
     points: list
     reason: str
 
@@ -30,9 +31,9 @@ def _number(value, name):
 
 
 def _adjacent_zero(points, step, watched):
-    """The first pair of neighbouring points, both on the watched crossing and at most a step apart, whose error changes
-    sign with a restoring slope. A higher vctrl runs the ring faster and moves the feedback edge earlier, so the error
-    (fb after refd positive) must fall as vctrl rises."""
+    """The first pair of neighbouring points, both on the watched crossing and at most a step apart, whose reading
+    changes sign with a restoring slope. A higher vctrl runs the ring faster and moves the feedback edge earlier, so
+    the PFD error (fb after refd positive) and the pump's charge into vctrl must fall as vctrl rises."""
     ordered = sorted(points)
     for (x0, e0), (x1, e1) in zip(ordered, ordered[1:]):
         near = x1 - x0 <= step * (1 + 1e-9)
@@ -42,7 +43,7 @@ def _adjacent_zero(points, step, watched):
     return None
 
 
-def _next(points, step, watched):
+def _next(points, step, watched, reach):
     """The next vctrl to try, or the reason to stop."""
     on = [point for point in points if abs(point[1]) < watched]
     if not on:
@@ -59,7 +60,8 @@ def _next(points, step, watched):
             return None, (f"the error rises with vctrl between {min(x, xq):.5f} and {max(x, xq):.5f} V, so it "
                           f"does not restore")
         distance = -e / slope
-    move = math.copysign(min(step, abs(distance) + step / 4), distance)
+    # A secant step lands a quarter step past the predicted zero, so that the next point brackets it.
+    move = math.copysign(min(reach, abs(distance) + step / 4), distance)
 
     # a point off the watched crossing in that direction is approached by halves
     beyond = [point[0] for point in points if abs(point[1]) >= watched and 0 < (point[0] - x) / move <= 1]
@@ -75,14 +77,16 @@ def _next(points, step, watched):
     return target, ""
 
 
-def bracket_zero(evaluate, start, step, watched, limit):
-    """Step vctrl (V) by at most step from start until two neighbouring points on the watched crossing (|error| below
-    watched, in ps) change sign with a restoring slope. evaluate(vctrl) gives the mean PFD error in ps, or None where
-    the injected ring does not hold, which counts as off the watched crossing. At most limit points are tried. When
-    no bracket is found, zero is the watched point of least error."""
+def bracket_zero(evaluate, start, step, watched, limit, reach=None):
+    """Move vctrl (V) from start until two neighbouring points at most step apart on the watched crossing (reading
+    below watched in magnitude) change sign with a restoring slope. evaluate(vctrl) gives the reading (a mean PFD
+    error in ps or a net charge in aC), or None where the injected ring does not hold, which counts as off the
+    watched crossing. Each move is a secant step towards the zero of at most reach (step when None). At most limit
+    points are tried. When no bracket is found, zero is the watched point of least reading."""
     start, step, watched = _number(start, "start"), _number(step, "step"), _number(watched, "watched")
-    if step <= 0 or watched <= 0 or int(limit) < 2:
-        raise MeasureError("step and watched must be positive and at least 2 points allowed")
+    reach = step if reach is None else _number(reach, "reach")
+    if step <= 0 or watched <= 0 or reach < step or int(limit) < 2:
+        raise MeasureError("step and watched must be positive, reach at least a step and at least 2 points allowed")
     points = []
     target, reason = start, ""
     while True:
@@ -97,7 +101,7 @@ def bracket_zero(evaluate, start, step, watched, limit):
         if len(points) >= int(limit):
             reason = f"no bracket after {len(points)} points"
             break
-        target, reason = _next(points, step, watched)
+        target, reason = _next(points, step, watched, reach)
         if target is None:
             break
 
@@ -107,15 +111,12 @@ def bracket_zero(evaluate, start, step, watched, limit):
     return Bracket(False, zero, best, best, math.nan, points, reason)
 
 
-def expected_charge_ac(slope_ps_per_mv, pump_current, offset):
-    """Mean pump charge per REF cycle (aC) that a vctrl offset (V) should call up, from the bracket's slope and the
-    pump's current magnitude (A)."""
-    slope = _number(slope_ps_per_mv, "slope")
-    current = _number(pump_current, "pump current")
+def expected_charge_ac(slope_ac_per_mv, offset):
+    """Mean pump charge per REF cycle (aC) that a vctrl offset (V) should call up, from the slope of a bracket taken
+    on the pump's charge (aC per mV)."""
+    slope = _number(slope_ac_per_mv, "slope")
     offset = _number(offset, "offset")
-    if current <= 0:
-        raise MeasureError("pass the pump current as a magnitude above zero")
-    return current * slope * offset * 1e3 * 1e-12 * 1e18
+    return slope * offset * 1e3
 
 
 def restoring(charge, zero_charge, expected, offset, within=2.0):

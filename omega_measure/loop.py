@@ -12,6 +12,9 @@ __all__ = [
     "mean_charge_per_cycle_ac",
     "reference_spur_dbc",
     "power_mw",
+    "injected_time_constant",
+    "settled_windows",
+    "window_ref_edges",
 ]
 
 
@@ -169,3 +172,47 @@ def power_mw(time, current, volts, start, stop):
     if power < 0:
         raise MeasureError(f"mean power {power * 1e3:.4g} mW is negative, pass the current drawn from the supply")
     return power * 1e3
+
+
+def injected_time_constant(capacitance, slope_ac_per_mv, fref):
+    """Time constant in s of the injected loop, from the filter's capacitance (F) and the pump's charge per REF cycle
+    against vctrl (aC per mV), which must be restoring (negative)."""
+    fref = _frequency(fref)
+    try:
+        capacitance, slope = float(capacitance), float(slope_ac_per_mv)
+    except (TypeError, ValueError):
+        raise MeasureError("capacitance and slope must be numbers") from None
+    if not (np.isfinite(capacitance) and capacitance > 0 and np.isfinite(slope)):
+        raise MeasureError(f"bad capacitance {capacitance} or slope {slope}")
+    if slope >= 0:
+        raise MeasureError(f"a slope of {slope:+.3g} aC per mV pushes vctrl away and has no time constant")
+    return capacitance / (-slope * 1e-15) / fref
+
+
+def settled_windows(inject_on, time_constant, width, constants=3, count=2):
+    """Start and stop of count successive windows of width (s), the first starting constants time constants after
+    injection is enabled."""
+    try:
+        inject_on, time_constant, width = float(inject_on), float(time_constant), float(width)
+    except (TypeError, ValueError):
+        raise MeasureError("the switch-on time, time constant and width must be numbers") from None
+    if not all(np.isfinite(value) for value in (inject_on, time_constant, width, constants)):
+        raise MeasureError("the switch-on time, time constant and width must be finite")
+    if time_constant <= 0 or width <= 0 or constants < 0 or int(count) < 1:
+        raise MeasureError("the time constant and width must be positive and at least one window asked for")
+    first = inject_on + constants * time_constant
+    return [(first + index * width, first + (index + 1) * width) for index in range(int(count))]
+
+
+def window_ref_edges(ref_edges, start, stop, fref):
+    """The REF edges inside a window, which must come within a period of both its ends, so that a run cut short
+    fails rather than giving a shorter window."""
+    ref = _edges(ref_edges, "ref")
+    fref = _frequency(fref)
+    start, stop = window(start, stop)
+    inside = ref[(ref >= start) & (ref <= stop)]
+    slack = (1 + 1e-6) / fref
+    if inside.size < 2 or inside[0] - start > slack or stop - inside[-1] > slack:
+        reach = f"{ref[-1]:.4g} s" if ref.size else "nowhere"
+        raise MeasureError(f"the REF edges (last at {reach}) do not fill the window [{start:.4g}, {stop:.4g}] s")
+    return inside

@@ -20,7 +20,7 @@ def test_bracket_of_a_line(zero):
     found = bracket_zero(linear(zero), START, STEP, WATCHED, 8)
     assert found.found
     assert found.zero == pytest.approx(zero, abs=1e-9)
-    assert found.slope_ps_per_mv == pytest.approx(-40.0, rel=1e-9)
+    assert found.slope_per_mv == pytest.approx(-40.0, rel=1e-9)
     assert found.low[0] < zero < found.high[0]
     assert found.low[1] > 0 > found.high[1]
     assert found.high[0] - found.low[0] <= STEP * (1 + 1e-9)
@@ -52,7 +52,7 @@ def test_bracket_needs_a_restoring_slope():
     # a rising error crosses zero but pushes the ring away, so no bracket is found
     found = bracket_zero(linear(1.0001, 40.0), START, STEP, WATCHED, 6)
     assert not found.found
-    assert math.isnan(found.slope_ps_per_mv)
+    assert math.isnan(found.slope_per_mv)
     assert "does not restore" in found.reason
     assert len(found.points) == 2
 
@@ -99,18 +99,59 @@ def test_bracket_bad_settings(start, step, watched, limit):
         bracket_zero(linear(1.0), start, step, watched, limit)
 
 
+# secant steps on the pump's charge
+def charge_line(zero, slope_ac_per_mv=-62.0):
+    return lambda vctrl: slope_ac_per_mv * (vctrl - zero) * 1e3
+
+
+@pytest.mark.parametrize("zero", [1.00131, 0.99874], ids=["above", "below"])
+def test_secant_steps_reach_a_far_zero_in_fewer_points(zero):
+    stepped = bracket_zero(charge_line(zero), START, STEP, 5000.0, 12)
+    reached = bracket_zero(charge_line(zero), START, STEP, 5000.0, 12, reach=10 * STEP)
+    assert stepped.found and reached.found
+    assert reached.zero == pytest.approx(zero, abs=1e-9)
+    assert reached.slope_per_mv == pytest.approx(-62.0, rel=1e-9)
+    assert len(reached.points) == 4
+    assert len(stepped.points) >= 7
+    assert reached.high[0] - reached.low[0] <= STEP * (1 + 1e-9)
+
+
+def test_secant_step_is_capped_by_its_reach():
+    found = bracket_zero(charge_line(1.004), START, STEP, 5000.0, 12, reach=5 * STEP)
+    tried = [point[0] for point in found.points]
+    assert max(abs(b - a) for a, b in zip(tried, tried[1:])) <= 5 * STEP * (1 + 1e-9)
+    assert found.found and found.zero == pytest.approx(1.004, abs=1e-9)
+
+
+def test_secant_on_a_curved_charge():
+    # a charge that bends away from a line still ends on a bracket no wider than a step
+    def charge(vctrl):
+        offset = (vctrl - 1.0011) * 1e3
+        return -62.0 * offset - 30.0 * offset * abs(offset)
+
+    found = bracket_zero(charge, START, STEP, 5000.0, 10, reach=10 * STEP)
+    assert found.found
+    assert found.low[0] < 1.0011 < found.high[0]
+    assert found.high[0] - found.low[0] <= STEP * (1 + 1e-9)
+    assert found.low[1] > 0 > found.high[1]
+
+
+def test_reach_below_a_step_is_refused():
+    with pytest.raises(MeasureError):
+        bracket_zero(charge_line(1.0), START, STEP, 5000.0, 8, reach=STEP / 2)
+
+
 # expected and restoring charge
 def test_expected_charge():
-    # 10 uA against 20 ps of error is 200 aC
-    assert expected_charge_ac(-40.0, 10e-6, 0.5e-3) == pytest.approx(-200.0, rel=1e-12)
-    assert expected_charge_ac(-40.0, 10e-6, -0.5e-3) == pytest.approx(200.0, rel=1e-12)
+    # -62 aC per mV over 0.5 mV is -31 aC
+    assert expected_charge_ac(-62.0, 0.5e-3) == pytest.approx(-31.0, rel=1e-12)
+    assert expected_charge_ac(-62.0, -0.5e-3) == pytest.approx(31.0, rel=1e-12)
 
 
-def test_expected_charge_needs_a_current_magnitude():
+@pytest.mark.parametrize("slope, offset", [(math.nan, 0.5e-3), ("fast", 0.5e-3), (-62.0, None)])
+def test_expected_charge_bad_input(slope, offset):
     with pytest.raises(MeasureError):
-        expected_charge_ac(-40.0, -10e-6, 0.5e-3)
-    with pytest.raises(MeasureError):
-        expected_charge_ac(math.nan, 10e-6, 0.5e-3)
+        expected_charge_ac(slope, offset)
 
 
 @pytest.mark.parametrize("offset, expected", [(0.5e-3, -200.0), (-0.5e-3, 200.0)], ids=["plus", "minus"])

@@ -4,12 +4,16 @@ import pytest
 from omega_measure import MeasureError
 from omega_measure.loop import (
     counts_per_cycle,
+    injected_time_constant,
     locked,
     mean_charge_per_cycle_ac,
     pfd_error_ps,
     power_mw,
     reference_spur_dbc,
+    settled_windows,
+    window_ref_edges,
 )
+from omega_measure.step import judge_windows
 
 REF_PERIOD = 10e-9
 REF = 1.234e-9 + REF_PERIOD * np.arange(20)
@@ -300,3 +304,67 @@ def test_power_bad_window():
         power_mw(time, np.full(time.size, 1e-3), 1.8, 1e-9, 12e-9)
     with pytest.raises(MeasureError):
         power_mw(time, np.full(time.size, 1e-3), np.ones(5), 1e-9, 9e-9)
+
+
+# full run windows
+def test_time_constant_of_the_injected_loop():
+    # 52.5 pF against 62 aC per mV each REF cycle is 846.8 cycles, 8.468 us at 100 MHz
+    assert injected_time_constant(52.5e-12, -62.0, 100e6) == pytest.approx(8.4677e-6, rel=1e-4)
+    assert injected_time_constant(52.5e-12, -124.0, 100e6) == pytest.approx(4.2339e-6, rel=1e-4)
+    assert injected_time_constant(52.5e-12, -62.0, 70e6) == pytest.approx(12.097e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("capacitance, slope", [(52.5e-12, 62.0), (52.5e-12, 0.0), (-1e-12, -62.0),
+                                                (np.nan, -62.0), (52.5e-12, "steep")])
+def test_time_constant_needs_a_restoring_slope(capacitance, slope):
+    with pytest.raises(MeasureError):
+        injected_time_constant(capacitance, slope, 100e6)
+
+
+def test_windows_start_three_time_constants_after_injection():
+    bounds = settled_windows(0.3e-6, 2e-6, 1e-6)
+    assert bounds == [pytest.approx((6.3e-6, 7.3e-6)), pytest.approx((7.3e-6, 8.3e-6))]
+    assert settled_windows(0.3e-6, 4e-6, 1e-6)[0][0] == pytest.approx(12.3e-6)
+    assert settled_windows(0.3e-6, 2e-6, 1e-6, constants=5)[0][0] == pytest.approx(10.3e-6)
+
+
+@pytest.mark.parametrize("inject_on, constant, width, count", [(0.3e-6, 0.0, 1e-6, 2), (0.3e-6, 2e-6, -1e-6, 2),
+                                                                (np.nan, 2e-6, 1e-6, 2), (0.3e-6, 2e-6, 1e-6, 0)])
+def test_windows_bad_input(inject_on, constant, width, count):
+    with pytest.raises(MeasureError):
+        settled_windows(inject_on, constant, width, count=count)
+
+
+def test_window_edges_fill_the_window():
+    ref = 0.5e-9 + REF_PERIOD * np.arange(1000)
+    inside = window_ref_edges(ref, 6.3e-6, 7.3e-6, 100e6)
+    assert inside[0] == pytest.approx(6.3005e-6)
+    assert inside.size == 100
+    assert inside[-1] <= 7.3e-6
+
+
+def test_window_edges_of_a_run_cut_short_fail():
+    ref = 0.5e-9 + REF_PERIOD * np.arange(700)
+    with pytest.raises(MeasureError):
+        window_ref_edges(ref, 6.3e-6, 7.3e-6, 100e6)
+    with pytest.raises(MeasureError):
+        window_ref_edges([], 6.3e-6, 7.3e-6, 100e6)
+
+
+def test_window_edges_with_a_gap_at_the_start_fail():
+    ref = 0.5e-9 + REF_PERIOD * np.arange(1000)
+    with pytest.raises(MeasureError):
+        window_ref_edges(ref[ref > 6.4e-6], 6.3e-6, 7.3e-6, 100e6)
+
+
+@pytest.mark.parametrize("errors, verdict", [((4.0, 2.5), True), ((2.5, 4.0), False), ((-4.0, 2.5), True),
+                                             ((2.5, -4.0), False)])
+def test_two_window_verdict_needs_an_error_that_does_not_grow(errors, verdict):
+    counts = [[8] * 100, [8] * 100]
+    assert judge_windows(counts, [3.0, -2.0], errors, 8, 20.0, 0.2) == [verdict]
+
+
+def test_two_window_verdict_needs_both_windows():
+    assert judge_windows([[8] * 100, [8] * 99 + [9]], [3.0, -2.0], [4.0, 2.5], 8, 20.0, 0.2) == [False]
+    assert judge_windows([[8] * 99 + [7], [8] * 100], [3.0, -2.0], [4.0, 2.5], 8, 20.0, 0.2) == [False]
+    assert judge_windows([[8] * 100, [8] * 100], [35.0, 10.0], [4.0, 2.5], 8, 20.0, 0.2) == [False]
