@@ -4,7 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop loop-runs loop-full ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
+.PHONY: setup loop loop-runs loop-full loop-converge ring core pushing buffer crossings logic driver flow test unit signoff pending lock clean model \
 	glide layout layout-plot datasheet plots
 
 setup:
@@ -13,16 +13,24 @@ setup:
 loop: setup
 	$(SIGNOFF) sim signoff/omega.toml loop --corner tt
 
-# Outside CI: the specification's loop runs, and the full transistor run from a 90 ps phase error, at every corner
-# and both REF ends
+# Outside CI: the specification's two loop runs, and the full transistor run from a 90 ps phase error, at every
+# corner and both REF ends
 LOOP_JOBS ?= 2
 loop-runs: setup
 	$(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_runs --corner tt,ss_hot,ff_cold --at fref=70e6,100e6 \
 		-j $(LOOP_JOBS) --out build/loop-runs
 
 loop-full: setup
-	OMEGA_LOOP=full $(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_runs --corner tt,ss_hot,ff_cold \
+	OMEGA_LOOP=full $(SIGNOFF) sim signoff/loopruns/loopruns.toml loop_full --corner tt,ss_hot,ff_cold \
 		--at fref=70e6,100e6 -j $(LOOP_JOBS) --out build/loop-full
+
+# The tt run at the zero again at half the converged setting. ZERO_RUN is the tt folder of a loop or loop-runs run
+# at 100 MHz, which holds the record of its run at the zero.
+ZERO_RUN ?=
+loop-converge: setup
+	@test -n "$(ZERO_RUN)" || { echo "name the tt folder of a run at the zero: make loop-converge ZERO_RUN=FOLDER"; exit 1; }
+	OMEGA_LOOP=converge OMEGA_SETTING=half OMEGA_ZERO_RUN=$(abspath $(ZERO_RUN)) $(SIGNOFF) sim \
+		signoff/loopruns/loopruns.toml loop_runs --corner tt --out build/loop-converge
 
 ring: setup
 	$(SIGNOFF) sim signoff/omega.toml ring --corner tt

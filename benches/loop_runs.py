@@ -243,12 +243,12 @@ def ten_cycles(where, band, vctrl, name, timing, capacitors, held=False):
     keeps vctrl at its start and reads the pump's own charge."""
     ref_delay, switch_on = timing
     vectors = ("v(ref) v(xdut.refd) v(fb) v(ck) v(vdd) v(xdut.vctrl) i(vsupply) " + " ".join(capacitors)
-               + (" i(vhold)" if held else ""))
+               + (" i(vheld)" if held else ""))
     body = deck(where, band, vctrl, ref_delay, switch_on, switch_on)
     if held:
         # The bench holds vctrl on the filter side, so the source takes whatever the pump drives past the filter and
         # its current is read with the filter's as the pump's net charge. It is the bench's condition, not a block.
-        body += f"\nvhold xdut.vctrl 0 {vctrl:.6f}"
+        body += f"\nvheld xdut.vctrl 0 {vctrl:.6f}"
     control = f"save {vectors}\n{SETTING.tran(run_length(switch_on))}\nwrite {name}.raw {vectors}"
     began = time.monotonic()
     spice.run(where, name, body, control, minutes=90, setting=SETTING)
@@ -259,7 +259,7 @@ def ten_cycles(where, band, vctrl, name, timing, capacitors, held=False):
     time_axis = wave["time"]
     pump = sum(wave[f"i({capacitor})"] for capacitor in capacitors)
     if held:
-        pump = pump + wave["i(vhold)"]
+        pump = pump + wave["i(vheld)"]
     found = {
         "counts": loop.counts_per_cycle(ref, rises(wave, "v(ck)", where), CYCLES),
         "charge": loop.mean_charge_per_cycle_ac(time_axis, pump, ref, FREF),
