@@ -61,7 +61,7 @@ def _next(points, step, watched, reach):
                           f"does not restore")
         distance = -e / slope
     # A secant step lands a quarter step past the predicted zero, so that the next point brackets it.
-    move = math.copysign(min(reach, abs(distance) + step / 4), distance)
+    move = math.copysign(min(reach, abs(distance) + step / 4), distance) if others else distance
 
     # a point off the watched crossing in that direction is approached by halves
     beyond = [point[0] for point in points if abs(point[1]) >= watched and 0 < (point[0] - x) / move <= 1]

@@ -116,6 +116,14 @@ def test_secant_steps_reach_a_far_zero_in_fewer_points(zero):
     assert reached.high[0] - reached.low[0] <= STEP * (1 + 1e-9)
 
 
+@pytest.mark.parametrize("zero", [1.00017, 0.99983], ids=["above", "below"])
+def test_first_move_is_one_step(zero):
+    # with no slope known yet the second point lies one step away, which brackets a zero that near
+    found = bracket_zero(charge_line(zero), START, STEP, 5000.0, 12, reach=10 * STEP)
+    assert abs(found.points[1][0] - START) == pytest.approx(STEP, rel=1e-9)
+    assert found.found and len(found.points) == 2
+
+
 def test_secant_step_is_capped_by_its_reach():
     found = bracket_zero(charge_line(1.004), START, STEP, 5000.0, 12, reach=5 * STEP)
     tried = [point[0] for point in found.points]
