@@ -64,7 +64,8 @@ def _next(points, step, watched, reach):
     move = math.copysign(min(reach, abs(distance) + step / 4), distance) if others else distance
 
     # a point off the watched crossing in that direction is approached by halves
-    beyond = [point[0] for point in points if abs(point[1]) >= watched and 0 < (point[0] - x) / move <= 1]
+    beyond = [point[0] for point in points
+              if abs(point[1]) >= watched and 0 < (point[0] - x) / move <= 1 + 1e-9]
     if beyond:
         nearest = min(beyond, key=lambda other: abs(other - x))
         if abs(nearest - x) <= step / 4 * (1 + 1e-9):

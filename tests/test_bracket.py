@@ -144,6 +144,19 @@ def test_secant_on_a_curved_charge():
     assert found.low[1] > 0 > found.high[1]
 
 
+def test_secant_past_the_other_crossing_halves_back():
+    # The secant lands exactly on a point that has left the watched crossing, and the search must halve its way back
+    # rather than stop at a point it has tried.
+    def charge(vctrl):
+        return None if vctrl > 1.0665 else -133.7 * (vctrl - 1.06696) * 1e3
+
+    found = bracket_zero(charge, 1.06502, STEP, 5000.0, 5, reach=10 * STEP)
+    tried = [point[0] for point in found.points]
+    assert len(tried) == 5
+    assert tried[3] == pytest.approx((tried[1] + tried[2]) / 2, abs=1e-9)
+    assert "returns" not in found.reason
+
+
 def test_reach_below_a_step_is_refused():
     with pytest.raises(MeasureError):
         bracket_zero(charge_line(1.0), START, STEP, 5000.0, 8, reach=STEP / 2)
