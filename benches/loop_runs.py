@@ -378,16 +378,21 @@ def transistor_runs(where):
     print(f"power_mw = {zero['power']:.3f}")
     print(f"pump_charge_ac = {abs(zero['charge']):.2f}")
     print(f"transistor_minutes = {minutes_since(began):.2f}")
-    return band, locked
+    return band, schedule.vctrl, locked
 
 
-def settling_run(where, band):
-    """The settling run on the model fitted at the corner, at 100 MHz only. None where it is left out."""
+def model_runs(where, band, free_vctrl, compare):
+    """The settling run on the model fitted at the corner, and where asked the phase-step comparison, at 100 MHz
+    only. None where the settling run is left out."""
     if FREF != settle.FREF:
         print(f"settling run: left out at {FREF / 1e6:.0f} MHz, built for {settle.FREF / 1e6:.0f} MHz")
         return None
     fitted, osdi, library = settle.model_parts(where)
-    return bool(settle.settling(where, fitted, osdi, library, band)["locked"])
+    settled = bool(settle.settling(where, fitted, osdi, library, band)["locked"])
+    if compare:
+        _, wave = loop_bench.free_running(where, band, free_vctrl, "step_free")
+        settle.step_comparison(where, fitted, osdi, band, free_vctrl, wave)
+    return settled
 
 
 def full_run(where):
@@ -493,8 +498,9 @@ def main():
     if MODE != "runs":
         raise spice.SimulationError(f"OMEGA_LOOP={MODE!r} is none of runs, full and converge")
 
-    band, transistor_locked = transistor_runs(where)
-    settled = settling_run(where, band)
+    # make loop-runs adds the phase-step comparison, which CI's loop bench leaves out for time
+    band, free_vctrl, transistor_locked = transistor_runs(where)
+    settled = model_runs(where, band, free_vctrl, "--step" in sys.argv[1:])
     print(f"locked = {int(transistor_locked and settled is not False)}")
     print(f"bench_minutes = {minutes_since(began):.2f}")
 
