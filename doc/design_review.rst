@@ -208,17 +208,17 @@ a loop run at every corner. Where the last column says not built yet, the item s
        as the fast-side hold range.
      - high
      - Bracket the zero in steps of at most 0.2 mV, and judge the closed run on two windows.
-     - The loop runs (``make loop-runs``, outside CI) bracket the zero in steps of at most 0.2 mV with a restoring
-       slope on the watched crossing, and print both points and the slope. The CI loop bench still uses its four-step
-       secant, because at tt the ten-cycle runs do not restore. The full run's two windows are not built yet.
+     - The CI loop bench brackets the zero of the pump's own charge into held vctrl in steps of at most 0.2 mV with
+       a restoring slope on the watched crossing, using secant steps, and prints both points and the slope. The full
+       run (``make loop-full``) reads two windows of 1 µs from three time constants after injection, and has not
+       been run with them.
    * - L10
      - The transistor loop takes 31 to over 45 minutes a corner.
      - high
      - The specification's two runs judge the loop rows: a settling run on the behavioural oscillator and ten REF
        cycles on transistors.
-     - Both runs are built in ``make loop-runs`` and print their run times (17 to 29 minutes a corner and REF end on a
-       loaded machine for the transistor part, and about 15 more for the model fit, the settling run and the step
-       comparison). They are not yet the CI loop bench (L9), and the full run is ``make loop-full``.
+     - Both runs are the CI loop bench at 100 MHz at the converged setting and print their run times. ``make
+       loop-runs`` runs them at 70 and 100 MHz with the step comparison, and the full run is ``make loop-full``.
    * - L11
      - The spur measurement reads about 1 dB high on sharp edges, because resampling at 64 points a period folds
        harmonics 63 and 65 onto the sidebands.
@@ -268,14 +268,15 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Starting the settling run with injection on and a 300 ps error can capture the other crossing, on every CI run.
      - medium to high
      - The settling run starts with injection off and lets the logic enable it.
-     - The settling run on the fitted model (``make loop-runs``) starts with injection off and locks at tt and
-       ss_hot. The full run of ``make loop-full`` starts with injection on from 90 ps.
+     - The settling run on the fitted model (the CI loop bench) starts with injection off and locks at tt,
+       ss_hot and ff_cold. The full run of ``make loop-full`` starts with injection on from 90 ps.
    * - P5
      - Ten cycles from the zero-charge preset cannot show the sign of the correction.
      - medium
      - Two more ten-cycle runs 0.5 mV above and below the zero, each with a restoring pump charge within 2 times of
        the bracket's slope.
-     - The loop runs. At tt both offset runs push vctrl away from the zero (design failures, closed loop).
+     - The CI loop bench. At 100 MHz on the converged setting both offset runs restore at tt and ss_hot, and at
+       ff_cold no bracket is found (lock_corners).
 
 Review of the injected loop
 ---------------------------

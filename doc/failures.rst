@@ -287,6 +287,17 @@ Closed loop
   alone gives +7.2 aC a ps, so some charge that grows with the timing of the UP and DN edges, about 13 aC a ps,
   outweighs the pump current. At ss_hot the same runs restore. The pump's steering and the PFD's reset timing near
   zero error at tt are the next thing to trace, and the lead stays at 5 cycles to keep the runs short.
+- Read at the converged setting (reltol 1e-3 with a 5 ps step cap) and bracketed on the pump's own charge into held
+  vctrl, the tt runs restore. From the zero at 1.06353 V the runs 0.5 mV above and below change the charge by 0.93 and
+  0.87 times the bracket's -81.94 aC per mV. The wrong-way charge above was the 25 ps step's misreading of the pump
+  (design review, T2), and the fix is the setting, not the pump (CI loop bench, `signoff sim` at tt, 2026-12-24,
+  schematic).
+- At ff_cold and 100 MHz the same bench finds no zero. The held charge falls from +259.73 to +226.31 aC per REF cycle
+  over 0.25 mV (PFD error +15.05 to +12.65 ps), which puts the zero about 1.7 mV higher, but the ring had left the
+  watched crossing at the secant's point there (1.06701 V, -727 ps). The search then stopped on a rounding tie in the
+  bracket, now fixed and not yet rerun, so we do not know yet whether the pump's zero lies inside the injection's
+  hold. The run at the last watched point carries +210.06 aC per REF cycle, and ff_cold stays unlocked (`signoff sim`
+  at ff_cold, 2026-12-24, schematic).
 
 Closed loop on the redesigned blocks
 ------------------------------------

@@ -64,8 +64,10 @@ CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figur
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
-Every figure in the table above comes from the schematic in run CI-2b90f34. The figures below come from other benches
-and runs, as each row says. The logic's rows have no corner and stand in the tt column.
+Every figure in the table above comes from the schematic in run CI-2b90f34. Its loop rows come from the earlier CI
+loop bench, a preset search and one 2 µs run at ngspice's default tolerance. The CI loop bench is now the
+specification's two runs at the converged setting, whose figures (schematic, `signoff sim` of 2026-12-24) are in the
+benches note. The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -118,7 +120,7 @@ three corners. While designing, run one bench at one corner:
 | `make pushing` | the pushing bench at tt | 5 |
 | `make glide` | the glide bench at tt | 9 |
 | `make model` | the model bench at tt, driver runs included | 13 |
-| `make loop` | the CI loop bench at tt | 27 |
+| `make loop` | the CI loop bench at tt | 58 |
 | `make logic` | the logic's testbench and reset test | 1 |
 | `make driver` | the C driver's register-mock tests | under 1 |
 | `make flow` | the logic through the OpenROAD flow | 6 (3 cores) |
@@ -126,7 +128,8 @@ three corners. While designing, run one bench at one corner:
 | `make core` | the ring core's own bench on the extracted layout | 2 |
 
 Outside CI, `make loop-runs` and `make loop-full` run the specification's loop runs and the full transistor run at
-every corner and both REF ends (20 to 37 minutes each, `LOOP_JOBS` at a time), `make crossings` runs the benches at
+every corner and both REF ends (`LOOP_JOBS` at a time; the full run takes many hours), `make loop-converge
+ZERO_RUN=FOLDER` repeats a tt run at the zero at half the converged setting, `make crossings` runs the benches at
 the crossings beyond the specification's corners, and `make datasheet RUN=NAME` writes the datasheet from a run recorded under `doc/runs/`
 (`python3 doc/datasheet.py record FOLDER NAME --command "..."` records one). `make plots RUN=NAME PLOT_RUN=FOLDER`
 draws the tuning curves (ring bench) and the lock transient (model) from a run folder, after `pip install -e .[plot]`. Each simulation is single-threaded, and `signoff run` spreads the corners over the machine's cores.

@@ -135,139 +135,92 @@ core layout document). The item is on the pending list until every bench takes t
 
 ## How the loop bench runs
 
-The `loop` bench simulates the whole IP as transistors at one corner, with a 100 MHz reference (800 MHz out). It first
-finds its own starting point. Two free-running runs of the whole deck pick the band, and a secant on vctrl brings the
-free-running ring to 8 × REF within 0.05% (the scan's run stands for the secant's first point when it is the chosen
-band). A search over short runs with injection on and the pump off then finds the vctrl at which the injected ring
-shows no mean PFD error, within 0.3 ps, because at tt the pump's charge in the main run moves about 8 aC per ps of
-preset error. It starts from the free-running vctrl and a point 0.2 mV above it and goes on by secant. A point that
-has jumped to the other crossing of stage 1 (over 300 ps of error) is never kept, and the search then halves its way
-back towards the last point that did not, for at most five runs. The ring
-sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every run lets
-the ring run free for 200 ns and switches injection on (and, in the main run, tracking) half a REF period before the
-first reference edge that counts, when the PFD is idle. The main run places that edge 300 ps ahead of the feedback
-edge and runs to 2 µs at a step of at most 25 ps.
+The `loop` bench (`benches/loop_runs.py`) holds the specification's two loop runs, which stand in for a transistor run
+from a phase error to lock. The first is ten REF cycles of the whole IP as transistors at the vctrl where the pump's
+own charge is zero, and 0.5 mV either side of it. The second is the settling run on the model fitted at the corner.
+CI runs the bench at 100 MHz (800 MHz out), where the spur row is tightest. `make loop-runs` runs the same bench at
+every corner at 70 and 100 MHz (REF from `SIGNOFF_FREF`) and adds the phase-step comparison with the model at 100 MHz
+(model document). The earlier CI bench, a preset search and one 2 µs run read over its last 1 µs, is still in
+`benches/loop.py`, whose deck and schedule the loop runs share, but no configuration runs it.
 
-The last 1 µs is read. `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is
-below 20 aC per REF cycle. The bench also prints the preset, the vctrl drift over the window and its own run times.
-The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral of the
-piecewise-linear CK waveform over whole REF periods.
-
-## The specification's loop runs
-
-`make loop-runs` runs `benches/loop_runs.py` at every corner and both REF ends (REF from `SIGNOFF_FREF`), outside CI.
-It holds the specification's two runs, a bracketed zero and ten REF cycles on transistors at it and 0.5 mV either
-side, and at 100 MHz the settling run on the fitted model and the phase-step comparison with the model (model
-document). They are not yet CI's loop bench, because at tt the pump pushes vctrl away from the zero, and the lock row
-that the preset and 2 µs run meets there would then fail (design failures, closed loop).
+### Preset
 
 The free-running part of the preset runs on the ring and regulator alone (bias, regulator, window comparator, band
 driver, ring core and CK driver with their loads, as in the ring bench). Bands 0 and 7 at one vctrl pick the band, and
 a secant on vctrl brings the ring to 8 × REF within 0.05%, read 250 ns after the start. One free-running run of the
-whole deck at that vctrl then gives the edges from which every later run is scheduled. The ring sits still at the
-operating point and the regulator takes some 200 ns to settle once it oscillates, so every run of the whole deck lets
-the ring run free for 200 ns and switches injection on (and tracking, where it is used) half a REF period before a
-reference edge that is placed against a feedback edge. The feedback edges of that free-running run are moved by the
-ring's gain for a run at another vctrl, because the ring drifts by some 300 ps a mV before the switch-on.
+whole deck at that vctrl then gives the edges from which every later run is scheduled. The feedback edges of that run
+are moved by the ring's gain for a run at another vctrl, because the ring drifts by some 300 ps a mV before the
+switch-on.
 
-The loop runs then bracket the zero on the whole deck, with injection on and the pump off so that vctrl stays put. They
-step vctrl by at most 0.2 mV until two neighbouring points change the sign of the mean PFD error with a restoring
-slope (the error falls as vctrl rises), both on the watched crossing of stage 1, which is taken as an error below a
-quarter of a ring period. They try at most five points, to stay within 25 minutes a corner. The zero is the line
-through those two points. Every run reads the same ten REF cycles,
-five REF cycles after the switch-on, because the regulator takes some 50 ns to follow the injector's current and the
-PFD error drifts by a few ps meanwhile.
+The ring sits still at the operating point and the regulator takes some 200 ns to settle once it oscillates, so every
+run of the whole deck lets the ring run free for 200 ns and switches injection and tracking on half a REF period before
+a reference edge that is placed against a feedback edge. The wait cannot be shortened. In the free-running run of the
+whole deck at tt (the tt run in the table below) the ring is still 0.75% fast 100 ns after the start and 0.09% fast at
+200 ns, so an earlier switch-on would start injection while the regulator is still moving.
 
-Three runs of the whole deck with pump and injection on follow, from the zero and from 0.5 mV either side. A short
-operating point of the pump alone, with UP or DN held and vctrl held at the zero, gives the pump current. The current
-times the bracket's slope times the offset is the mean charge per REF cycle that each offset run should add to the run
-at the zero. `locked` is 1 only when all three runs count 8 CK cycles in every one of their ten REF cycles, the mean
-pump charge at the zero is below 20 aC per REF cycle, and each offset run moves vctrl back toward the zero with a
-change of charge within 2 times of the expected one. Static phase error, spur, power and pump charge are read in the
-run at the zero. The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral
-of the piecewise-linear CK waveform over the ten REF cycles. Where no bracket is found, the run at the zero starts
-from the watched point of least error, the offset runs are left out and `locked` is 0.
+### Zero-charge bracket
+
+The zero is the vctrl at which the pump's own net charge over ten REF cycles crosses zero, with injection and the pump
+on. A zero of the PFD error with the pump off is not the same point, because the pump's offset moves it (design
+review, U3). In the bracket runs the bench holds vctrl with a source on the filter side, and the pump's charge is the
+current into that source and the filter. The source is the bench's condition, not part of the loop.
+
+The first point is the vctrl at which the whole deck should run at 8 × REF. The next point is 0.2 mV away, in the
+direction that the charge's sign calls for, and every later point is a secant step through the two nearest points that
+lands a quarter step past the predicted zero, at most 2 mV away. The search ends when two points at most 0.2 mV apart
+change the sign of the charge with a restoring slope (the charge falls as vctrl rises), and tries at most six points.
+A run whose PFD error passes a quarter of a ring period, or that counts other than 8 CK cycles in a REF cycle, has left
+the watched crossing of stage 1. The search then halves its way back from it. The zero is the line through the
+bracketing pair, and the slope between them (aC per mV) predicts the charge of the offset runs.
+
+### Ten-cycle runs and the lock verdict
+
+Three runs with the pump driving the real filter follow, at the zero and 0.5 mV above and below it. Every bracket
+point and ten-cycle run reads the same ten REF cycles, five REF cycles after the switch-on, because the regulator takes
+some 50 ns to follow the injector's current. They all run at the converged setting (`spice.converged()`, reltol 1e-3
+with a 5 ps step cap).
+
+`locked` is 1 only when every one of the three runs counts 8 CK cycles in each of its ten REF cycles, each offset run
+pulls vctrl back with a change of charge from the run at the zero of 1/2 to 2 times the slope times the offset, and, at
+100 MHz, the settling run locks. The settling run starts from the preset band with REF 300 ps ahead of FB, tracking on
+and injection off, lets the logic enable injection as in the product, and locks when every REF cycle of two successive
+windows of 64 counts 8, their mean charge is below 20 aC per REF cycle and the PFD error does not grow (model
+document). The row figures (`static_phase_ps`, `ref_spur_dbc`, `power_mw`, `pump_charge_ac`) come from the run at the
+zero, and each run also prints its own under its name.
 
 | Figure | Meaning |
 |---|---|
-| `bracket_low_vctrl_v`, `bracket_high_vctrl_v` and their `_error_ps` | the two points of the bracket |
-| `bracket_slope_ps_per_mv`, `bracket_slope_ac_per_mv` | the slope between them, as PFD error and as pump charge per REF cycle |
+| `bracket_low_vctrl_v`, `bracket_high_vctrl_v` and their `_charge_ac` | the two points of the bracket, held vctrl |
+| `bracket_slope_ac_per_mv` | the pump's charge per REF cycle against vctrl between them |
 | `zero_vctrl_v` | the zero, from which the three runs start |
-| `plus_charge_ac`, `minus_charge_ac` | mean pump charge per REF cycle of the runs 0.5 mV above and below the zero |
-| `plus_expected_ac`, `minus_expected_ac` | the charge expected from the bracket's slope |
-| `locked`, `static_phase_ps`, `ref_spur_dbc`, `power_mw`, `pump_charge_ac` | the loop figures, named as the loop rows name them |
-| `ring_preset_minutes`, `bracket_minutes`, `zero_run_minutes`, `plus_run_minutes`, `minus_run_minutes` | run times |
+| `zero_`, `plus_`, `minus_` with `charge_ac`, `counts_ok`, `static_phase_ps`, `ref_spur_dbc`, `power_mw` | each run's own figures |
+| `plus_expected_ac`, `minus_expected_ac`, `plus_change_ratio`, `minus_change_ratio` | the charge expected from the slope, and the change found against it |
+| `transistor_locked`, `settle_locked`, `locked` | the two verdicts and the row's |
+| `ring_preset_minutes`, `bracket_minutes`, `*_run_minutes`, `transistor_minutes`, `model_fit_minutes`, `settle_minutes`, `bench_minutes` | run times |
 
-`make loop-full` runs the longer check at every corner and both REF ends. It sets `OMEGA_LOOP=full`,
-finds the same preset and then runs 2 µs of the whole deck from 90 ps of phase error with injection and tracking on
-from the switch-on, and reads the last 1 µs. A start error of 300 ps captured the other crossing of stage 1 in 4 of 10
-runs of the path bench, so the full run starts well inside a quarter of a ring period.
+RESULTS_TABLE
 
-The figures below come from the ten-cycle runs on the schematic, one `signoff sim ... --corner C --at fref=F -j 1`
-for each corner and REF end on 2026-12-22, made with the same code before it moved from the `loop` bench name to
-`loop_runs`, on a machine that was busy on most of its cores. Static phase error, spur, power and pump charge are read over the ten REF
-cycles of the run at the bracketed zero. The expected charge of an offset run is the charge at the zero plus the pump
-current times the bracket's slope times the offset, and the run restores when its charge pulls vctrl back and its
-change from the zero is within 2 times of the expected change.
+### Convergence repeat
 
-| Figure | REF | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Band | 100 MHz | 3 | 0 | 7 |
-| | 70 MHz | 7 | 4 | 7 |
-| Bracket, V at ps | 100 MHz | 1.06134 at +1.08, 1.06152 at -0.48 | 1.05704 at +0.40, 1.05724 at -1.45 | none in six points, +12.56 ps at 1.06293 V falling to +4.29 ps at 1.06393 V |
-| | 70 MHz | 1.03765 at +0.87, 1.03785 at -2.43 | 1.04353 at +0.64, 1.04368 at -1.29 | 0.92685 at +0.29, 0.92705 at -3.83 |
-| Bracket slope (ps/mV) | 100 MHz | -8.64 | -9.27 | about -8 |
-| | 70 MHz | -16.52 | -13.34 | -20.61 |
-| Pump current (µA) | 100 MHz | 7.23 | 4.41 | |
-| | 70 MHz | 10.93 | 7.87 | 11.62 |
-| Charge at the zero (aC per REF cycle) | 100 MHz | +18.52 | -6.02 | -74.97 at +4.75 ps |
-| | 70 MHz | +7.81 | -13.66 | +34.99 |
-| Charge at +0.5 mV, found and expected (aC) | 100 MHz | +24.20, -12.71 | -28.09, -26.45 | |
-| | 70 MHz | -39.32, -82.51 | -68.65, -66.17 | +20.55, -84.71 |
-| Charge at -0.5 mV, found and expected (aC) | 100 MHz | -23.48, +49.75 | +15.79, +14.40 | |
-| | 70 MHz | +4.38, +98.12 | +29.52, +38.85 | +235.14, +154.68 |
-| Locked (1 = yes) | 100 MHz | 0 | 1 | 0 |
-| | 70 MHz | 0 | 1 | 0 |
-| Static phase error (ps) | 70 MHz | 0.17 | 1.04 | 1.32 |
-| Reference spur (dBc) | 70 MHz | -42.88 | -33.63 | -51.10 |
-| Power (mW) | 70 MHz | 2.92 | 2.65 | 2.94 |
-| Bench minutes | 100 MHz | 21.3 | 17.2 | 28.8 |
-| | 70 MHz | 22.2 | 24.5 | 23.2 |
+`make loop-converge ZERO_RUN=FOLDER` repeats the run at the zero at half the converged setting (`OMEGA_SETTING=half`,
+reltol 5e-4 with a 2.5 ps cap). It takes the band, the vctrl and the schedule from `zero_run.json`, which the bench
+writes in the corner's folder, and prints `settings_agree`, which is 1 when the charge per REF cycle moved by less than
+3 aC and the spur by less than 0.5 dB.
 
-At tt the pump's net charge runs against the PFD error near the zero. At 100 MHz both offset runs push vctrl further
-away, and at 70 MHz the run below the zero changes the charge by -3.4 aC where +90 aC is expected, so tt misses lock
-at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run at the zero carries 35 aC per REF cycle
-and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
--33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
+CONVERGE_RESULT
 
-`make loop-runs` at tt and 100 MHz (`signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-23)
-gave the same transistor figures and took 20.0 minutes for them, 4.8 minutes for the model fit, 0.3 minutes for the
-settling run and 8.3 minutes for the step comparison. The settling run on the model locked 17.97 µs after tracking
-started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
-injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
+### Full transistor run
 
-### Full transistor runs
-
-`make loop-full LOOP_JOBS=6` ran once at every corner and both REF ends on 2026-12-23 (schematic, `signoff sim`
-through `signoff/loopruns/loopruns.toml`). Each run takes the loop runs' bracketed preset, then 2 µs of the whole
-deck from 90 ps of phase error with injection and tracking on, and reads the last 1 µs. Locked means 8 counts in every
-REF cycle and less than 20 aC per REF cycle.
-
-| Corner | REF | Locked | Static error (ps) | Spur (dBc) | Power (mW) | Charge (aC per REF cycle) | vctrl drift (mV) | Minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 100 MHz | 1 | 0.03 | -48.99 | 3.43 | 6.13 | 0.024 | 26.3 |
-| tt | 70 MHz | 1 | 0.61 | -42.48 | 2.92 | 13.27 | 0.014 | 23.6 |
-| ss_hot | 100 MHz | 1 | 3.02 | -39.84 | 3.09 | 7.66 | 0.006 | 21.5 |
-| ss_hot | 70 MHz | 1 | 3.38 | -32.66 (misses) | 2.66 | 5.86 | 0.004 | 26.2 |
-| ff_cold | 100 MHz | 1 | 6.42 | -37.03 | 3.87 | 9.87 | 0.063 | 36.8 |
-| ff_cold | 70 MHz | 0 | 3.34 | -59.73 | 2.95 | 22.19 (misses) | 0.014 | 27.5 |
-
-At ff_cold and 100 MHz the bracket found no sign change in five points, so the run started from the best point
-(+6.57 ps), and it still locked over the last 1 µs. This is the first full run that locks at ff_cold, where the CI loop
-bench's secant preset stops 12 ps short. ff_cold at 70 MHz carries 22.2 aC per REF cycle, just over the limit, and
-ss_hot at 70 MHz has a spur of -32.7 dBc. The runs read one window of 1 µs, not the two windows of design review L9,
-so they do not show whether the PFD error still shrinks. The minutes are the ring preset, bracket and full run
-together, with six runs sharing the machine.
+`make loop-full` runs the `loop_full` bench at every corner and both REF ends. It takes the same zero-charge preset
+and runs the whole deck from 90 ps of phase error with injection and tracking on from the switch-on. A start error of
+300 ps captured the other crossing of stage 1 in 4 of 10 runs of the paths bench, so the run starts well inside a
+quarter of a ring period. It reads two windows of 1 µs that start three of the injected loop's time constants after
+the switch-on. The time constant is (C1 + C2) / |slope| REF periods, with C1 and C2 from a short .ac of the filter at
+the corner and the slope from the bracket. `locked` needs 8 counts in every REF cycle of both windows, a mean charge
+of the pair below 20 aC per REF cycle, and a PFD error in the second window no larger in magnitude than in the first
+plus 0.2 ps, which is about what the converged setting resolves. At tt the bracket's -81.94 aC per mV and the 52.6 pF
+filter give a time constant of about 6.4 µs, so the run is some 22 µs of the whole deck, many hours on one core. It has
+not been run with the two windows. The earlier one-window runs are in the recorded runs note.
 
 ## How the injection benches run
 

@@ -48,6 +48,77 @@ from the schematic, and the circuits are those of the run at 549c541. The ring b
 from its scan, took 15.6, 14.1 and 22.0 minutes at tt, ss_hot and ff_cold and gave range_high 1119.78 MHz at ss_hot and
 a window drift of at most 0.0997%.
 
+## Loop runs with the PFD-error bracket (2026-12-22 and 2026-12-23)
+
+These runs bracketed the zero of the PFD error with injection on and the pump off, and every deck ran at ngspice's default
+tolerance with a 25 ps step cap, at which the decks misread the pump's charge (design review, T2).
+
+The figures below come from the ten-cycle runs on the schematic, one `signoff sim ... --corner C --at fref=F -j 1`
+for each corner and REF end on 2026-12-22, made with the same code before it moved from the `loop` bench name to
+`loop_runs`, on a machine that was busy on most of its cores. Static phase error, spur, power and pump charge are read over the ten REF
+cycles of the run at the bracketed zero. The expected charge of an offset run is the charge at the zero plus the pump
+current times the bracket's slope times the offset, and the run restores when its charge pulls vctrl back and its
+change from the zero is within 2 times of the expected change.
+
+| Figure | REF | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band | 100 MHz | 3 | 0 | 7 |
+| | 70 MHz | 7 | 4 | 7 |
+| Bracket, V at ps | 100 MHz | 1.06134 at +1.08, 1.06152 at -0.48 | 1.05704 at +0.40, 1.05724 at -1.45 | none in six points, +12.56 ps at 1.06293 V falling to +4.29 ps at 1.06393 V |
+| | 70 MHz | 1.03765 at +0.87, 1.03785 at -2.43 | 1.04353 at +0.64, 1.04368 at -1.29 | 0.92685 at +0.29, 0.92705 at -3.83 |
+| Bracket slope (ps/mV) | 100 MHz | -8.64 | -9.27 | about -8 |
+| | 70 MHz | -16.52 | -13.34 | -20.61 |
+| Pump current (µA) | 100 MHz | 7.23 | 4.41 | |
+| | 70 MHz | 10.93 | 7.87 | 11.62 |
+| Charge at the zero (aC per REF cycle) | 100 MHz | +18.52 | -6.02 | -74.97 at +4.75 ps |
+| | 70 MHz | +7.81 | -13.66 | +34.99 |
+| Charge at +0.5 mV, found and expected (aC) | 100 MHz | +24.20, -12.71 | -28.09, -26.45 | |
+| | 70 MHz | -39.32, -82.51 | -68.65, -66.17 | +20.55, -84.71 |
+| Charge at -0.5 mV, found and expected (aC) | 100 MHz | -23.48, +49.75 | +15.79, +14.40 | |
+| | 70 MHz | +4.38, +98.12 | +29.52, +38.85 | +235.14, +154.68 |
+| Locked (1 = yes) | 100 MHz | 0 | 1 | 0 |
+| | 70 MHz | 0 | 1 | 0 |
+| Static phase error (ps) | 70 MHz | 0.17 | 1.04 | 1.32 |
+| Reference spur (dBc) | 70 MHz | -42.88 | -33.63 | -51.10 |
+| Power (mW) | 70 MHz | 2.92 | 2.65 | 2.94 |
+| Bench minutes | 100 MHz | 21.3 | 17.2 | 28.8 |
+| | 70 MHz | 22.2 | 24.5 | 23.2 |
+
+At tt the pump's net charge runs against the PFD error near the zero. At 100 MHz both offset runs push vctrl further
+away, and at 70 MHz the run below the zero changes the charge by -3.4 aC where +90 aC is expected, so tt misses lock
+at both REF ends (design failures, closed loop). At ff_cold and 70 MHz the run at the zero carries 35 aC per REF cycle
+and the run above the zero pushes the wrong way. At ff_cold and 100 MHz the zero lies about 1.7 mV above the free-running vctrl, beyond the bracket's points, and the pump takes 75 aC per REF cycle at +4.75 ps of error, against the error's sign. That run was made with a limit of six bracket points and took 28.8 minutes, so the runs now stop at five. ss_hot locks at both REF ends, but its spur at 70 MHz is
+-33.6 dBc over these ten cycles, above the -35 dBc row. These figures are on the pending list under loop_two_runs and loop_70_rows.
+
+`make loop-runs` at tt and 100 MHz (`signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-23)
+gave the same transistor figures and took 20.0 minutes for them, 4.8 minutes for the model fit, 0.3 minutes for the
+settling run and 8.3 minutes for the step comparison. The settling run on the model locked 17.97 µs after tracking
+started, with 3.8 aC per REF cycle and no growth of the PFD error (model). The step comparison gave 25.78% with
+injection off and 23.91% with injection on (model against schematic), so step_agreement_pct is 25.78%.
+
+### Full transistor runs
+
+`make loop-full LOOP_JOBS=6` ran once at every corner and both REF ends on 2026-12-23 (schematic, `signoff sim`
+through `signoff/loopruns/loopruns.toml`). Each run takes the loop runs' bracketed preset, then 2 µs of the whole
+deck from 90 ps of phase error with injection and tracking on, and reads the last 1 µs. Locked means 8 counts in every
+REF cycle and less than 20 aC per REF cycle.
+
+| Corner | REF | Locked | Static error (ps) | Spur (dBc) | Power (mW) | Charge (aC per REF cycle) | vctrl drift (mV) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 MHz | 1 | 0.03 | -48.99 | 3.43 | 6.13 | 0.024 | 26.3 |
+| tt | 70 MHz | 1 | 0.61 | -42.48 | 2.92 | 13.27 | 0.014 | 23.6 |
+| ss_hot | 100 MHz | 1 | 3.02 | -39.84 | 3.09 | 7.66 | 0.006 | 21.5 |
+| ss_hot | 70 MHz | 1 | 3.38 | -32.66 (misses) | 2.66 | 5.86 | 0.004 | 26.2 |
+| ff_cold | 100 MHz | 1 | 6.42 | -37.03 | 3.87 | 9.87 | 0.063 | 36.8 |
+| ff_cold | 70 MHz | 0 | 3.34 | -59.73 | 2.95 | 22.19 (misses) | 0.014 | 27.5 |
+
+At ff_cold and 100 MHz the bracket found no sign change in five points, so the run started from the best point
+(+6.57 ps), and it still locked over the last 1 µs. This is the first full run that locks at ff_cold, where the CI loop
+bench's secant preset stops 12 ps short. ff_cold at 70 MHz carries 22.2 aC per REF cycle, just over the limit, and
+ss_hot at 70 MHz has a spur of -32.7 dBc. The runs read one window of 1 µs, not the two windows of design review L9,
+so they do not show whether the PFD error still shrinks. The minutes are the ring preset, bracket and full run
+together, with six runs sharing the machine.
+
 ## Runs of 2026-12-22 and 2026-12-23
 
 The injection figures below come from the schematic, simulated by the `inject` bench at each corner and REF end in
