@@ -7,7 +7,7 @@ import numpy
 
 from omega_measure import edges, injection, raw, skew
 from omega_measure.errors import MeasureError
-from omega_measure.worst import worst
+from omega_measure.worst import nearest_edge, worst
 from benches import spice, sweep
 
 BLOCKS = ["bias", "window_comp", "pulse_gen", "match_delay", "divider", "retime", "pfd", "charge_pump"]
@@ -29,6 +29,9 @@ SECANT_READ = 2
 ZERO_TOLERANCE_AC = 1.5
 LEAST_MOVE = 0.05e-12
 SECOND_SKEW = 8e-12
+
+# The pfd_overlap row's range (ps), so that the worse window end is the one nearer either limit
+OVERLAP_RANGE_PS = (150.0, 400.0)
 
 # sweep around the zero, reaching past zero skew where the zero lies further out
 SPAN = 20
@@ -315,8 +318,10 @@ def bench(where):
     print(f"line_distance_ac = {worst([found.line_distance * 1e18 for found in results], 'max')[0]:.2f}")
     offsets = [abs(found.zero_skew_charge / current) * 1e12 for found, current in zip(results, currents)]
     print(f"zero_skew_offset_ps = {worst(offsets, 'max')[0]:.3f}")
-    for end in ends.values():
-        print(f"overlap_ps = {end[2] * 1e12:.1f}")
+    overlaps = [end[2] * 1e12 for end in ends.values()]
+    for label, value in zip(ends, overlaps):
+        print(f"overlap_{label}_ps = {value:.1f}")
+    print(f"overlap_ps = {nearest_edge(overlaps, *OVERLAP_RANGE_PS)[0]:.1f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 

@@ -579,4 +579,12 @@ These were built on a copy of the tree and are not in the design. Figures come f
   zero, and its net charge at zero PFD error is about -370 aC, some 15 ps at four times Icp. So at the default
   tolerance the whole deck misreads the pump's charge by about +100 to +230 aC per REF cycle, which is what bent the
   ten-cycle runs, and the pump's real offset is far above the 4 ps of the offset budget. Every bench that reads a
-  pump charge runs at the default tolerance (scratch runs at tt and 100 MHz, schematic, 2026-12-24).
+  pump charge ran at the default tolerance (scratch runs at tt and 100 MHz, schematic, 2026-12-24).
+  Cause: at reltol 1e-3 ngspice never cut its step below the bench's 25 ps cap, so the PFD and pump edges were
+  crossed in 25 ps steps and the charge they carry was misread by an amount that moves with the operating point.
+  Fix: one converged setting, reltol 1e-3 with the step capped at 5 ps, found by halving the step cap and the
+  tolerance on the loop deck and on the pfd deck (convergence note), kept in ``benches/spice.py`` and taken by every
+  deck that reads a pump charge, a PFD error below a picosecond or a spur. The -370 aC above belongs to the scratch
+  copy's pump and was not read again at the converged setting. Read at that setting, the landed loop restores at tt
+  (closed loop, above), and the pfd bench reads the landed pump's charge at zero skew at every corner (pfd bench,
+  runs note).

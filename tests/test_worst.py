@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.worst import worst
+from omega_measure.worst import nearest_edge, worst
 
 
 @pytest.mark.parametrize(
@@ -34,3 +34,28 @@ def test_worst_returns_plain_numbers():
 def test_worst_bad_input(values, sense):
     with pytest.raises(MeasureError):
         worst(values, sense)
+
+
+@pytest.mark.parametrize(
+    "values, expected",
+    [
+        ([242.1, 390.0], (390.0, 1)),
+        ([390.0, 242.1], (390.0, 0)),
+        ([160.0, 242.1], (160.0, 0)),
+        ([242.1, 160.0], (160.0, 1)),
+        ([100.0, 300.0], (100.0, 0)),
+    ],
+)
+def test_nearest_edge_picks_the_least_margin(values, expected):
+    assert nearest_edge(values, 150.0, 400.0) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan]], ids=["empty", "nan"])
+def test_nearest_edge_bad_input(values):
+    with pytest.raises(MeasureError):
+        nearest_edge(values, 150.0, 400.0)
+
+
+def test_nearest_edge_limits_in_order():
+    with pytest.raises(MeasureError):
+        nearest_edge([200.0], 400.0, 150.0)
