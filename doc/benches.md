@@ -292,7 +292,7 @@ VCTRL_HI the pump's charge still moves by several aC over the first ten cycles a
 path's replica divider moves refd by about 1.4 ps (1.9 ps at ss_hot) from one REF cycle to the next, so each point
 gets a settling cycle and is read in the next, and every read cycle has the same parity. The skews measured in the
 read cycles must keep within 0.3 ps of the applied ones, or the run fails. Every transient runs at the converged
-setting of `benches/spice.py` (reltol 1e-3 with a 5 ps step cap), which the pfd deck's convergence note backs.
+setting of `benches/spice.py` (reltol 1e-3 with a 5 ps step cap), found on the pfd deck and the loop deck (convergence note).
 
 | Figure | Read from |
 |---|---|

@@ -3,6 +3,45 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## pfd bench with real edges (2026-12-24)
+
+The pfd bench drives the PFD from the REF path (pulse_gen and match_delay) and FB from the retime flop, with the pump
+into the loop filter and vctrl held at each window end, and steps the skew by 1 ps over ±20 ps around the zero-charge
+skew that a secant finds first, all at the converged setting (benches note, the pfd bench). It ran once at every
+corner on the schematic: `signoff sim signoff/omega.toml pfd --corner tt --out build/pfd-tt` and `signoff sim
+signoff/omega.toml pfd --corner ss_hot,ff_cold -j 2 --out build/pfd-corners`, with the landed pump, while six loop
+runs shared the machine. The skew is FB after refd, positive, and a positive charge raises vctrl.
+
+| Figure | End | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Held vctrl (V) | low | 0.8090 | 0.7710 | 0.8510 | |
+| | high | 1.3510 | 1.2830 | 1.4210 | |
+| Icp (µA) | low | 7.202 | 6.986 | 7.555 | |
+| | high | 7.232 | 7.009 | 7.604 | |
+| Zero-charge skew (ps) | low | -8.43 | -2.00 | -15.81 | |
+| | high | +25.03 | +40.18 | +19.50 | |
+| Least local slope (Icp) | low | 1.057 | 1.126 | 0.968 | at least 0.7 |
+| | high | 1.014 | -0.416 | 1.087 | |
+| Largest local slope (Icp) | low | 1.228 | 1.220 | 1.270 | at most 1.3 |
+| | high | 1.228 | 1.151 | 1.346 | |
+| Largest distance from the line (aC per REF cycle) | low | 1.82 | 1.54 | 4.89 | at most 10 |
+| | high | 4.42 | 29.82 | 5.89 | |
+| Net charge at zero skew (aC per REF cycle) | low | +69.79 | +15.47 | +134.35 | |
+| | high | -206.89 | -296.88 | -179.86 | |
+| The same as a time at Icp (ps) | low | 9.69 | 2.21 | 17.78 | within 4 |
+| | high | 28.61 | 42.36 | 23.65 | |
+| UP and DN overlap at zero skew (ps) | both | 242.1 | 325.4 | 189.0 | 150 to 400 |
+| Secant runs to the zero | low, high | 4, 4 | 4, 4 | 5, 4 | |
+| Bench minutes | | 14.45 | 17.33 | 18.66 | |
+
+The slope and line rows hold at tt. At ss_hot and VCTRL_HI the charge bends over the sweep (a least slope of -0.416
+Icp, 29.82 aC from the line), and at ff_cold and VCTRL_HI the largest slope is 1.346 Icp. The net charge at zero skew
+changes sign between the window ends at every corner and reaches 23.65 to 42.36 ps at Icp at VCTRL_HI, far beyond the
+4 ps row and beyond the 7 ps that design review T3 gives at the loop's operating point. These rows are on the pending
+list until the pump's steering is redesigned (design review, T3). The pump's UP and DN currents, which the pump bench
+matches within its 1% row over 0.8 to 1.35 V, give at most about 17 aC over 242 ps of overlap at 1% of 7.2 µA, so
+most of the charge at VCTRL_HI comes from the switching; where exactly was not traced.
+
 ## Inject bench at the converged setting, ring bench with the midway cut (2026-12-24)
 
 The inject bench's two walking runs, which read the REF-path offset, now run at the converged setting of
