@@ -427,8 +427,9 @@ revised plan added U1 to U3.
        at tt (-7.0 ps at Icp).
      - high
      - Steering matched on conduction instants, make-before-break on both branches.
-     - The pfd bench's real-edge rows at every corner and both window ends. The pump is not redesigned yet, so the
-       zero-skew row stays pending.
+     - The pfd bench's real-edge rows at every corner and both window ends (recorded runs note, pfd bench with real
+       edges). The pump is not redesigned yet: it misses the zero-skew row at every corner (23.65 to 42.36 ps at
+       VCTRL_HI) and the slope and line rows at VCTRL_HI at ss_hot or ff_cold, all pending with their figures.
    * - T4
      - The CI loop bench reads its lock verdict in one window 0.8 to 1.8 µs after injection starts, in the middle of a
        settling with a time constant near 3 µs.
