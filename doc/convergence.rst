@@ -296,7 +296,12 @@ The repeat at the zero
 (``OMEGA_SETTING=half``: reltol 5e-4 with a 2.5 ps cap), from the band, vctrl and schedule that the bench wrote in
 ``zero_run.json``. The two runs must agree within 3 aC and 0.5 dB, which the bench prints as ``settings_agree``.
 
-CONVERGE_RESULT
+The repeat was run once, from the tt folder of the ``make loop-runs`` of 2026-12-24 (schematic, ``signoff sim
+signoff/loopruns/loopruns.toml loop_runs --corner tt`` with ``OMEGA_LOOP=converge``, 14.86 minutes). At the zero
+(1.06353 V) it read +8.97 aC per REF cycle against +9.65 aC at the converged setting, 0.69 aC apart, and a PFD error of
++4.96 against +5.00 ps, so the charge and the error agree. The spur read -71.56 against -72.46 dBc, 0.90 dB apart,
+which misses the 0.5 dB asked, although the spur lies 37 dB below its -35 dBc row there. Why the spur moves at that
+level was not traced, and the miss stays on the pending list under loop_converge_repeat with these figures.
 
 Rerunning
 ---------

@@ -208,17 +208,20 @@ a loop run at every corner. Where the last column says not built yet, the item s
        as the fast-side hold range.
      - high
      - Bracket the zero in steps of at most 0.2 mV, and judge the closed run on two windows.
-     - The CI loop bench brackets the zero of the pump's own charge into held vctrl in steps of at most 0.2 mV with
-       a restoring slope on the watched crossing, using secant steps, and prints both points and the slope. The full
-       run (``make loop-full``) reads two windows of 1 µs from three time constants after injection, and has not
-       been run with them.
+     - The loop runs (``make loop-runs``) bracket the zero of the pump's own charge into held vctrl in steps of at
+       most 0.2 mV with a restoring slope on the watched crossing, using secant steps, and print both points and the
+       slope. The CI loop bench still uses its preset search, because the two runs miss the spur at ff_cold
+       (charge_tolerance). The full run (``make loop-full``) reads two windows of 1 µs from three time constants after
+       injection, and has not been run with them (loop_full_target).
    * - L10
      - The transistor loop takes 31 to over 45 minutes a corner.
      - high
      - The specification's two runs judge the loop rows: a settling run on the behavioural oscillator and ten REF
        cycles on transistors.
-     - Both runs are the CI loop bench at 100 MHz at the converged setting and print their run times. ``make
-       loop-runs`` runs them at 70 and 100 MHz with the step comparison, and the full run is ``make loop-full``.
+     - Both runs are built at the converged setting and print their run times; ``make loop-runs`` runs them at 70
+       and 100 MHz with the step comparison, and the full run is ``make loop-full``. They are not the CI loop bench
+       yet, because at ff_cold and 100 MHz the run at the zero has a -30.41 dBc spur (charge_tolerance), and they take
+       72 to over 80 minutes a corner (loop_bench_time).
    * - L11
      - The spur measurement reads about 1 dB high on sharp edges, because resampling at 64 points a period folds
        harmonics 63 and 65 onto the sidebands.
@@ -268,15 +271,16 @@ a loop run at every corner. Where the last column says not built yet, the item s
      - Starting the settling run with injection on and a 300 ps error can capture the other crossing, on every CI run.
      - medium to high
      - The settling run starts with injection off and lets the logic enable it.
-     - The settling run on the fitted model (the CI loop bench) starts with injection off and locks at tt,
+     - The settling run on the fitted model (``make loop-runs``) starts with injection off and locks at tt,
        ss_hot and ff_cold. The full run of ``make loop-full`` starts with injection on from 90 ps.
    * - P5
      - Ten cycles from the zero-charge preset cannot show the sign of the correction.
      - medium
      - Two more ten-cycle runs 0.5 mV above and below the zero, each with a restoring pump charge within 2 times of
        the bracket's slope.
-     - The CI loop bench. At 100 MHz on the converged setting both offset runs restore at tt and ss_hot, and at
-       ff_cold no bracket is found (lock_corners).
+     - The loop runs. On the converged setting both offset runs restore at tt and ss_hot at both REF ends and at
+       ff_cold at 70 MHz; at ff_cold and 100 MHz the run 0.5 mV above the zero slips to the other crossing
+       (lock_corners).
 
 Review of the injected loop
 ---------------------------
@@ -436,7 +440,9 @@ revised plan added U1 to U3.
      - high
      - The CI loop rows come from the specification's two runs. A full run reads two windows that start three time
        constants after injection.
-     - The loop bench's ten-cycle runs from the zero-charge preset; ``make loop-full``.
+     - The ten-cycle runs from the zero-charge preset in ``make loop-runs``, and ``make loop-full`` (not run,
+       loop_full_target). The CI loop bench keeps the one-window run until the two runs meet the spur at ff_cold
+       (charge_tolerance).
    * - T5
      - CI took 48 to 52 minutes on 8 cores, about 306 core-minutes, which a 2-core machine cannot finish in CI's time.
      - high
@@ -494,4 +500,5 @@ revised plan added U1 to U3.
        leaves 5 to 15 ps off the loop's balance.
      - high
      - The preset is where the pump's own net charge over ten REF cycles crosses zero, with injection on and vctrl held.
-     - The loop bench's bracket, whose printed charge at the zero is that of the run at the zero.
+     - The loop runs' bracket, whose printed charge at the zero is that of the run at the zero (``make
+       loop-runs``).

@@ -142,13 +142,31 @@ core layout document). The item is on the pending list until every bench takes t
 
 ## How the loop bench runs
 
-The `loop` bench (`benches/loop_runs.py`) holds the specification's two loop runs, which stand in for a transistor run
-from a phase error to lock. The first is ten REF cycles of the whole IP as transistors at the vctrl where the pump's
-own charge is zero, and 0.5 mV either side of it. The second is the settling run on the model fitted at the corner.
-CI runs the bench at 100 MHz (800 MHz out), where the spur row is tightest. `make loop-runs` runs the same bench at
-every corner at 70 and 100 MHz (REF from `SIGNOFF_FREF`) and adds the phase-step comparison with the model at 100 MHz
-(model document). The earlier CI bench, a preset search and one 2 µs run read over its last 1 µs, is still in
-`benches/loop.py`, whose deck and schedule the loop runs share, but no configuration runs it.
+The CI `loop` bench is `benches/loop.py`, which simulates the whole IP as transistors at one corner with a 100 MHz
+reference (800 MHz out). It finds its own starting point: two free-running runs of the whole deck pick the band, and a
+secant on vctrl brings the free-running ring to 8 × REF within 0.05%. A search over short runs with injection on and
+the pump off then finds the vctrl at which the injected ring shows no mean PFD error, within 0.3 ps, starting from the
+free-running vctrl and a point 0.2 mV above it, by secant, for at most five runs; a point that has jumped to the other
+crossing of stage 1 is never kept. Every run lets the ring run free for 200 ns and switches injection on (and, in the
+main run, tracking) half a REF period before the first reference edge that counts. The main run places that edge
+300 ps ahead of the feedback edge and runs to 2 µs at a step of at most 25 ps, at ngspice's default tolerance. The last
+1 µs is read: `locked` is 1 only when every REF cycle holds exactly 8 CK cycles and the mean pump charge is below 20 aC
+per REF cycle. The spur is the largest sideband at 1 to 7 times REF from the carrier, from the exact Fourier integral
+of the piecewise-linear CK waveform over whole REF periods.
+
+This bench keeps its setting and its preset and 2 µs run, although at that setting it misreads the pump's charge
+(design review, T2), because the specification's two runs below, read at the converged setting, miss the reference
+spur at ff_cold and 100 MHz (-30.41 dBc at the zero, recorded runs note). The two runs' figures at every corner stand
+on the pending list under charge_tolerance until the loop on stage 2's crossing replaces this bench.
+
+## The specification's loop runs
+
+`benches/loop_runs.py` holds the specification's two loop runs, which stand in for a transistor run from a phase error
+to lock. The first is ten REF cycles of the whole IP as transistors at the vctrl where the pump's own charge is zero,
+and 0.5 mV either side of it. The second is the settling run on the model fitted at the corner. `make loop-runs` runs
+them at every corner at 70 and 100 MHz (REF from `SIGNOFF_FREF`), with the phase-step comparison with the model at
+100 MHz (model document), through `signoff/loopruns/loopruns.toml`, outside CI. They share the deck and schedule of
+`benches/loop.py`.
 
 ### Preset
 
@@ -205,7 +223,8 @@ zero, and each run also prints its own under its name.
 | `transistor_locked`, `settle_locked`, `locked` | the two verdicts and the row's |
 | `ring_preset_minutes`, `bracket_minutes`, `*_run_minutes`, `transistor_minutes`, `model_fit_minutes`, `settle_minutes`, `bench_minutes` | run times |
 
-RESULTS_TABLE
+The figures of `make loop-runs` at every corner and both REF ends are in the recorded runs note (loop runs at the
+converged setting).
 
 ### Convergence repeat
 
@@ -214,7 +233,11 @@ reltol 5e-4 with a 2.5 ps cap). It takes the band, the vctrl and the schedule fr
 writes in the corner's folder, and prints `settings_agree`, which is 1 when the charge per REF cycle moved by less than
 3 aC and the spur by less than 0.5 dB.
 
-CONVERGE_RESULT
+`make loop-converge` from the tt run of that `make loop-runs` gave +8.97 aC per REF cycle against +9.65 aC (0.69 aC
+apart), a PFD error of +4.96 against +5.00 ps, and a spur of -71.56 against -72.46 dBc. The spur moved 0.90 dB, more
+than the 0.5 dB asked, so `settings_agree` is 0; the spur lies 37 dB below its row and is on the pending list under
+loop_converge_repeat (schematic, `signoff sim signoff/loopruns/loopruns.toml loop_runs --corner tt`, 2026-12-24,
+14.86 minutes).
 
 ### Full transistor run
 
@@ -225,9 +248,11 @@ quarter of a ring period. It reads two windows of 1 µs that start three of the 
 the switch-on. The time constant is (C1 + C2) / |slope| REF periods, with C1 and C2 from a short .ac of the filter at
 the corner and the slope from the bracket. `locked` needs 8 counts in every REF cycle of both windows, a mean charge
 of the pair below 20 aC per REF cycle, and a PFD error in the second window no larger in magnitude than in the first
-plus 0.2 ps, which is about what the converged setting resolves. At tt the bracket's -81.94 aC per mV and the 52.6 pF
-filter give a time constant of about 6.4 µs, so the run is some 22 µs of the whole deck, many hours on one core. It has
-not been run with the two windows. The earlier one-window runs are in the recorded runs note.
+plus 0.2 ps, which is about what the converged setting resolves. At tt and 100 MHz the bracket's -82.25 aC per mV and
+the 52.6 pF filter give a time constant of about 6.4 µs, so the run is some 21 µs of the whole deck; at ss_hot
+(-50.75 aC per mV) it is about 33 µs. The ten-cycle runs take 6 to 9 minutes for some 0.35 µs, so the full runs would
+take about 4 to 12 hours each on one core, some 35 core-hours for the six. They have not been run with the two
+windows. The earlier one-window runs are in the recorded runs note.
 
 ## How the injection benches run
 
