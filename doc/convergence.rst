@@ -221,16 +221,18 @@ reltol is on the grid to judge it, and it takes more Newton iterations a point; 
 The loop deck
 -------------
 
-The figures below are from the schematic at tt and 100 MHz REF, from one run of ``make converge CELLS=all`` on
-2026-12-24, which is ``signoff sim signoff/converge/converge.toml converge --corner tt --out build/converge`` with two
-cells at a time on a shared machine, the bench ``python3 -m benches.converge``. It found the band and the free-running
-preset as the loop bench does (band 3, the ring alone at 800.011 MHz at vctrl 1.06374 V, a ring gain of 1.680 GHz/V)
-and ran every cell at the vctrl of 1.06367 V where the whole deck should run at 8 × REF. Each cell is the loop bench's
+The figures below are from the schematic at tt and 100 MHz REF, from one run of ``make converge`` on 2026-12-24, which
+is ``signoff sim signoff/converge/converge.toml converge --corner tt --out build/converge`` with two cells at a time
+while four to six other simulations shared the machine, the bench ``python3 -m benches.converge``. It ran the nine
+cells of the halvings around the picked setting. It found the band and the free-running preset as the loop runs do
+(band 3, the ring alone at 800.011 MHz at vctrl 1.06374 V, the whole deck at 800.120 MHz there, a ring gain of
+1.680 GHz/V) and ran every cell at 1.06367 V, where the whole deck should run at 8 × REF. Each cell is the loop runs'
 ten-cycle run with the same schedule: injection and the pump switch on together, and the charge into the filter
 capacitors, the mean PFD error (FB after refd positive) and the spur on CK are read over the same ten REF cycles after
-five cycles of lead. The machine that made the run was shut down before the grid was whole: seven cells had finished,
-and their figures below were copied from the run's printout before its folder was lost. The other thirteen cells of the
-grid, among them 5e-4 with 2.5 ps and every cell at 1e-5, did not finish.
+five cycles of lead. Every cell counted 8 CK cycles in each REF cycle. The table was copied from the run's printout.
+An earlier ``make converge CELLS=all`` of the same day, whose machine was shut down after seven cells, gave the same
+figures in those seven cells; the other cells of the whole grid (the coarser caps at the tighter tolerances, and
+1e-5 below 5 ps) have not been run on the loop deck.
 
 .. list-table::
    :header-rows: 1
@@ -240,54 +242,77 @@ grid, among them 5e-4 with 2.5 ps and every cell at 1e-5, did not finish.
      - Charge (aC per REF cycle)
      - PFD error (ps)
      - Spur (dBc)
+     - Time points
      - Minutes
    * - 1e-3
      - 25
      - +5.96
      - +2.432
      - -54.26
-     - 2.0
+     - 15710
+     - 2.1
    * - 1e-3
      - 10
      - +3.18
      - +4.097
      - -55.92
-     - 4.4
+     - 37818
+     - 3.9
    * - 1e-3
      - 5
      - -0.68
      - +3.896
      - -53.40
-     - 7.4
-   * - 5e-4
-     - 5
-     - -0.71
-     - +3.897
-     - -53.40
-     - 7.4
-   * - 1e-4
-     - 5
-     - -0.73
-     - +3.895
-     - -53.40
-     - 7.2
-   * - 5e-5
-     - 5
-     - +0.51
-     - +3.909
-     - -53.31
+     - 75179
      - 8.7
    * - 1e-3
      - 2.5
      - -1.26
      - +3.855
      - -52.84
-     - 13.6
+     - 149899
+     - 13.7
+   * - 5e-4
+     - 5
+     - -0.71
+     - +3.897
+     - -53.40
+     - 75179
+     - 8.7
+   * - 5e-4
+     - 2.5
+     - -1.29
+     - +3.855
+     - -52.84
+     - 149899
+     - 11.0
+   * - 1e-4
+     - 5
+     - -0.73
+     - +3.895
+     - -53.40
+     - 75179
+     - 8.1
+   * - 5e-5
+     - 5
+     - +0.51
+     - +3.909
+     - -53.31
+     - 75558
+     - 6.2
+   * - 1e-5
+     - 5
+     - -0.10
+     - +3.961
+     - -53.32
+     - 83987
+     - 6.7
 
 At 10 ps against 5 ps the charge moves 3.86 aC, over the 3 aC of the rule, and the PFD error 0.20 ps. At 1e-3 with a
 5 ps cap, halving the cap moves the charge by 0.58 aC and the error by 0.041 ps, and halving the reltol moves them by
-0.03 aC and 0.001 ps, so that setting is converged on the loop deck too, and the spur moves by 0.56 dB at the halved
-cap. The pfd deck and the loop deck pick the same setting.
+0.03 aC and 0.001 ps, so that setting is converged on the loop deck too (the bench prints the same pick). Down to 1e-5
+at 5 ps the charge stays within 1.2 aC and the error within 0.07 ps of it. The spur moves by 0.56 dB at the halved cap.
+The pfd deck and the loop deck pick the same setting.
 
 The repeat at the zero
 ----------------------

@@ -298,6 +298,14 @@ Closed loop
   bracket, now fixed and not yet rerun, so we do not know yet whether the pump's zero lies inside the injection's
   hold. The run at the last watched point carries +210.06 aC per REF cycle, and ff_cold stays unlocked (`signoff sim`
   at ff_cold, 2026-12-24, schematic).
+- With the tie fixed, the two runs at the converged setting found the ff_cold zero at 1.06656 V in six points, within
+  0.5 mV of the point (1.06703 V) where the ring leaves the watched crossing. The run 0.5 mV above the zero slipped to
+  the other crossing (-517 ps), and the run at the zero carried +192 aC in its first read cycle and a spur of
+  -30.41 dBc over the ten, against the -35 dBc row. Cause: at ff_cold the pump's zero sits at the fast edge of the
+  injection's hold. That the landed pump's offset (17.8 ps at Icp at VCTRL_LO at ff_cold, pfd bench) and the REF
+  path's offset move the balance there is the likely reason, and no run has split the two yet. Fix: none yet in this loop, so the CI loop bench keeps its
+  preset and 2 µs run at its present setting, where the spur row holds, and the two runs wait for the loop on stage
+  2's crossing with a pump without offset (`make loop-runs`, 2026-12-24, schematic; recorded runs note).
 
 Closed loop on the redesigned blocks
 ------------------------------------

@@ -64,10 +64,13 @@ CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figur
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
-Every figure in the table above comes from the schematic in run CI-2b90f34. Its loop rows come from the earlier CI
-loop bench, a preset search and one 2 µs run at ngspice's default tolerance. The CI loop bench is now the
-specification's two runs at the converged setting, whose figures (schematic, `signoff sim` of 2026-12-24) are in the
-benches note. The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
+Every figure in the table above comes from the schematic in run CI-2b90f34. Its loop rows come from the CI loop
+bench, a preset search and one 2 µs run at ngspice's default tolerance, at which the pump's charge is misread (design
+review, T2). The specification's two loop runs at the converged setting (`make loop-runs`, schematic, 2026-12-24)
+lock at tt and ss_hot at 100 MHz with spurs of -72.46 and -35.48 dBc, but miss the spur at ff_cold (-30.41 dBc) and
+do not lock there, so they are not yet the CI loop bench; their figures are in the recorded runs note and on the
+pending list under charge_tolerance. The pfd bench now reads the pump's charge against skew with real edges, and its
+overlap row comes from it in the next CI run (242.1, 325.4 and 189.0 ps in its first runs, recorded runs note). The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -120,7 +123,7 @@ three corners. While designing, run one bench at one corner:
 | `make pushing` | the pushing bench at tt | 5 |
 | `make glide` | the glide bench at tt | 9 |
 | `make model` | the model bench at tt, driver runs included | 13 |
-| `make loop` | the CI loop bench at tt | 58 |
+| `make loop` | the CI loop bench at tt | 30 |
 | `make logic` | the logic's testbench and reset test | 1 |
 | `make driver` | the C driver's register-mock tests | under 1 |
 | `make flow` | the logic through the OpenROAD flow | 6 (3 cores) |

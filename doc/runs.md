@@ -3,6 +3,46 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Loop runs at the converged setting (2026-12-24)
+
+`make loop-runs LOOP_JOBS=6` ran once at every corner and both REF ends (`signoff sim signoff/loopruns/loopruns.toml
+loop_runs --corner tt,ss_hot,ff_cold --at fref=70e6,100e6 -j 6 --out build/loop-runs`, schematic, the settling run and
+the step comparison on the model fitted at the corner). Every transistor run is at the converged setting (reltol 1e-3,
+5 ps step cap). The zero is where the pump's own charge into held vctrl crosses zero (benches note, the
+specification's loop runs). The static error, spur and power come from the run at the zero. The runs shared the
+machine's eight cores with the pfd bench and the convergence runs, so their minutes are those of a loaded machine.
+
+| Figure | tt 100 MHz | tt 70 MHz | ss_hot 100 MHz | ss_hot 70 MHz | ff_cold 100 MHz | ff_cold 70 MHz |
+|---|---|---|---|---|---|---|
+| Band | 3 | 7 | 0 | 4 | 7 | 7 |
+| Bracket points | 2 | 3 | 4 | 4 | 6 | 3 |
+| Zero (V) | 1.06353 | 1.04012 | 1.05914 | 1.04609 | 1.06656 | 0.92950 |
+| Bracket slope (aC per REF cycle per mV) | -82.25 | -219.78 | -50.75 | -125.58 | -186.69 | -364.43 |
+| Charge at the zero (aC per REF cycle) | +9.65 | +11.16 | +7.53 | +13.28 | +44.22 | +4.46 |
+| Charge 0.5 mV above, found and expected | -28.48, -31.47 | -84.98, -98.73 | -16.77, -17.85 | -43.39, -49.51 | -6083.07, -49.12 | -144.46, -177.75 |
+| Charge 0.5 mV below, found and expected | +45.32, +50.78 | +97.23, +121.05 | +31.30, +32.91 | +66.89, +76.08 | +107.58, +137.57 | +137.42, +186.67 |
+| Change against the expected, above and below | 0.927, 0.867 | 0.875, 0.783 | 0.958, 0.937 | 0.903, 0.854 | 65.6, 0.679 | 0.817, 0.730 |
+| Ten-cycle runs locked | 1 | 1 | 1 | 1 | 0 | 1 |
+| Settling run on the model locked, at (µs) | 1, 17.97 | | 1, 26.29 | | 1, 12.85 | |
+| Locked | 1 | 1 | 1 | 1 | 0 | 1 |
+| Static phase error (ps) | 5.00 | 3.26 | 7.02 | 6.51 | 0.17 | 10.23 |
+| Reference spur (dBc) | -72.46 | -44.03 | -35.48 | -31.37 (misses) | -30.41 (misses) | -39.94 |
+| Power (mW) | 3.427 | 2.918 | 3.084 | 2.651 | 3.876 | 2.941 |
+| Step comparison, worse of injection off and on (%) | 141.40 | | 192.96 | | 122.54 | |
+| Bracket minutes | 12.28 | 25.45 | 26.92 | 33.32 | 45.48 | 26.50 |
+| Transistor minutes (preset, bracket and three runs) | 40.60 | 57.18 | 52.32 | 63.54 | 73.45 | 58.64 |
+| Bench minutes | 72.14 | 57.18 | 80.53 | 63.54 | 95.50 | 58.64 |
+
+Read at the converged setting, the offset runs restore wherever the ring stays on the watched crossing, at 0.68 to
+0.96 of the change the bracket's slope predicts. At ff_cold and 100 MHz the search found its bracket in six points
+after one point (1.06703 V) had left the watched crossing, so the zero lies within 0.5 mV of the edge of the
+injection's hold. The run 0.5 mV above it slipped to the other crossing of stage 1 (-517 ps), and the run at the zero
+carries +192 aC in its first read cycle, falling to about zero by the fifth, with a spur of -30.41 dBc over the ten.
+The spur therefore misses at ff_cold and 100 MHz and at ss_hot and 70 MHz, and the CI loop bench keeps its preset and
+2 µs run (benches note; pending charge_tolerance, lock_corners and loop_70_rows). The step comparison misses its 20%
+by far at every corner (model_agreement). `make loop-converge` from the tt folder of this run is in the convergence
+note.
+
 ## pfd bench with real edges (2026-12-24)
 
 The pfd bench drives the PFD from the REF path (pulse_gen and match_delay) and FB from the retime flop, with the pump
