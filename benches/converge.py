@@ -99,7 +99,8 @@ def rst_table(cells):
 
 def summary(cells):
     print(rst_table(cells))
-    picked = convergence.pick(cells, RELTOLS, CAPS)
+    picked = convergence.converged_cell([convergence.loop_cell(cell) for cell in cells], convergence.CHARGE_WITHIN_AC,
+                                        convergence.ERROR_WITHIN_PS)
     print(f"converged_reltol = {picked.reltol:.3g}")
     print(f"converged_step_ps = {picked.step * 1e12:.3g}")
 

@@ -14,7 +14,7 @@ import numpy
 from omega_measure import bracket, edges, loop, raw
 from omega_measure.errors import MeasureError
 from omega_measure import step
-from benches import loop as loop_bench, model, settle, spice, sweep
+from benches import loop as loop_bench, model, pfd, settle, spice, sweep
 
 
 def reference_frequency():
@@ -210,34 +210,6 @@ def window_error(wave, where, ref):
                              feedback[(feedback >= start - PERIOD / 2) & (feedback < stop + PERIOD / 2)])
 
 
-def pump_current(where, band, vctrl):
-    """Magnitudes of the pump's UP and DN currents into vctrl held at the zero, with the bias and window comparator."""
-    levels = {"bias_en": 1, "track_en": 1, "hold": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | spice.band_levels(band)
-    body = "\n".join(spice.supply() + spice.enables(levels) + [
-        f"vclamp vctrl 0 {vctrl:.6f}",
-        "xbias vdd 0 bias_en vbn vbp bias",
-        "xwin vdd 0 vbn vctrl hi lo vmid window_comp",
-        "xcp vdd 0 vbn vbp up upb dn dnb track_en hold " + " ".join(f"band{line}" for line in range(spice.BAND_LINES))
-        + " vmid vctrl charge_pump",
-        "* next-stage loads",
-        "cload_hi hi 0 5f",
-        "cload_lo lo 0 5f",
-    ])
-    control = "\n".join([
-        "op", "write pump_up.raw i(vclamp)",
-        "alter vup dc=0", f"alter vupb dc={where.vdd}", f"alter vdn dc={where.vdd}", "alter vdnb dc=0",
-        "op", "write pump_down.raw i(vclamp)",
-    ])
-    spice.run(where, "pump", body, control)
-    up, down = (float(numpy.real(raw.read(where.folder / f"pump_{name}.raw")["i(vclamp)"][0]))
-                for name in ("up", "down"))
-
-    # The source takes what the pump drives into vctrl, so UP shows as a positive current and DN as a negative one.
-    if not (up > 0 > down):
-        raise spice.SimulationError(f"the pump drives {up * 1e6:+.3f} uA with UP and {down * 1e6:+.3f} uA with DN")
-    return up, -down
-
-
 def ten_cycles(where, band, vctrl, name, timing, capacitors, held=False):
     """Ten REF cycles with pump and injection on, read in the bracket's window at the converged setting. A held run
     keeps vctrl at its start and reads the pump's own charge."""
@@ -301,7 +273,7 @@ def preset(where):
     # The other blocks load vring and the supply, so the bracket starts where the whole deck should reach 8 x REF.
     began = time.monotonic()
     start = free_vctrl + (RATIO * FREF - schedule.frequency) / gain
-    up, down = pump_current(where, band, start)
+    up, down = pfd.pump_currents(where, band, start)
     print(f"pump_current_ua = {(up + down) / 2 * 1e6:.3f}")
 
     # A run whose PFD error passes a quarter ring period has left the watched crossing of stage 1, and so has a

@@ -5,7 +5,7 @@ import time
 
 import numpy
 
-from omega_measure import edges, injection, raw, skew
+from omega_measure import convergence, edges, injection, raw, skew
 from omega_measure.errors import MeasureError
 from omega_measure.worst import nearest_edge, worst
 from benches import spice, sweep
@@ -52,8 +52,6 @@ RELTOLS = (1e-3, 5e-4, 1e-4, 5e-5, 1e-5)
 STEP_CAPS = (25e-12, 10e-12, 5e-12, 2.5e-12)
 CONVERGE_OFFSETS = (-10e-12, 0.0, 10e-12)
 CONVERGE_READ = 2
-CHARGE_LIMIT_AC = 3.0
-SKEW_LIMIT_PS = 0.2
 
 SAVED = "v(ref) v(refd) v(fb) v(up) v(dn) i(vclamp)"
 
@@ -242,9 +240,9 @@ def zero_charge(where, vctrl, setting, tag):
     return applied, measured, timing, len(points)
 
 
-def pump_current(where, vctrl):
-    """Mean magnitude of the pump's UP and DN currents into vctrl held at the level, with bias and window comparator."""
-    levels = {"bias_en": 1, "track_en": 1, "hold": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | spice.band_levels(BAND)
+def pump_currents(where, band, vctrl):
+    """Magnitudes of the pump's UP and DN currents into vctrl held at the level, with the bias and window comparator."""
+    levels = {"bias_en": 1, "track_en": 1, "hold": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | spice.band_levels(band)
     lines = spice.supply() + spice.enables(levels) + [
         f"vclamp vctrl 0 {vctrl:.6f}",
         "xbias vdd 0 bias_en vbn vbp bias",
@@ -263,9 +261,16 @@ def pump_current(where, vctrl):
     spice.run(where, "pump", "\n".join(lines), control, blocks=BLOCKS)
     up, down = (float(numpy.real(raw.read(where.folder / f"pump_{name}.raw")["i(vclamp)"][0]))
                 for name in ("up", "down"))
+
+    # The source takes what the pump drives into vctrl, so UP shows as a positive current and DN as a negative one.
     if not (up > 0 > down):
         raise spice.SimulationError(f"the pump drives {up * 1e6:+.3f} uA with UP and {down * 1e6:+.3f} uA with DN")
-    return (up - down) / 2
+    return up, -down
+
+
+def pump_current(where, vctrl):
+    """Icp at the bench's band: the mean of the UP and DN magnitudes."""
+    return sum(pump_currents(where, BAND, vctrl)) / 2
 
 
 def window_end(where, label, vctrl, setting):
@@ -349,14 +354,14 @@ def converge(where):
         charge = cycle_charges(wave, where, ref_rises)
         points = numpy.array([measured[row].mean() for row in reads])
         charges = tuple(float(charge[row].mean()) * 1e18 for row in reads)
-        cells.append(skew.Cell(setting.reltol, setting.step, charges, skew.line_zero(points, charges) * 1e12,
+        cells.append(convergence.Cell(setting.reltol, setting.step, charges, skew.line_zero(points, charges) * 1e12,
                                wave["time"].size, minutes))
         print(f"grid: reltol {setting.reltol:.0e}, step cap {setting.step * 1e12:g} ps, charge "
               + " ".join(f"{value:+.2f}" for value in charges)
-              + f" aC, zero-charge skew {cells[-1].zero_skew:+.3f} ps, {minutes:.2f} minutes", flush=True)
+              + f" aC, zero-charge skew {cells[-1].error:+.3f} ps, {minutes:.2f} minutes", flush=True)
     write_grid(where.folder / "grid.csv", cells)
 
-    found = skew.converged_cell(cells, CHARGE_LIMIT_AC, SKEW_LIMIT_PS)
+    found = convergence.converged_cell(cells, convergence.CHARGE_WITHIN_AC, convergence.ERROR_WITHIN_PS)
     print(f"converged_reltol = {found.reltol:.0e}")
     print(f"converged_step_ps = {found.step * 1e12:g}")
     print(f"converge_minutes = {(time.monotonic() - began) / 60:.2f}")
@@ -368,10 +373,10 @@ def write_grid(path, cells):
              "step_charge_change_ac,step_skew_change_ps,reltol_charge_change_ac,reltol_skew_change_ps"]
     for cell in cells:
         changes = []
-        for change in skew.halving_changes(cells, cell):
+        for change in convergence.halving_changes(cells, cell):
             changes += ["", ""] if change is None else [f"{change[0]:.2f}", f"{change[1]:.3f}"]
         lines.append(",".join([f"{cell.reltol:.0e}", f"{cell.step * 1e12:g}", *(f"{value:.2f}" for value in cell.charges),
-                               f"{cell.zero_skew:.3f}", str(cell.points), f"{cell.minutes:.2f}", *changes]))
+                               f"{cell.error:.3f}", str(cell.points), f"{cell.minutes:.2f}", *changes]))
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -1,84 +1,87 @@
-"""The converged transient setting from a table of runs over reltol and the step cap."""
+"""The converged transient setting from a grid of runs over reltol and the step cap.
+
+A run is converged when its next finer step cap and, separately, its next finer reltol in the grid move each charge
+it reads by less than a charge limit and its timing figure (a PFD error or a zero-charge skew) by less than a time
+limit. The converged setting is the cheapest such run, counted in time points, with the looser reltol at equal
+points, since it takes fewer Newton iterations. Minutes are left out, because they follow the machine's load."""
 
 import dataclasses
 import math
 
+import numpy as np
+
 from .errors import MeasureError
 
-__all__ = ["Cell", "finer", "pick"]
+__all__ = ["Cell", "loop_cell", "halving_changes", "converged_cell", "CHARGE_WITHIN_AC", "ERROR_WITHIN_PS"]
 
+# the rule of the design review (T2): halving the cap or the tolerance moves a charge by less than 3 aC per REF cycle
+# and the PFD error by less than 0.2 ps
 CHARGE_WITHIN_AC = 3.0
 ERROR_WITHIN_PS = 0.2
-
-# Two runs with the same time points took 13.6 and 16.2 minutes on a loaded machine, so closer costs count as equal.
-SAME_COST = 0.2
 
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
     reltol: float
     step: float
-    charge: float
-    error: float
+    charges: tuple  # aC per REF cycle, one for each point that the run reads
+    error: float  # ps: the PFD error or the zero-charge skew
+    points: int
     minutes: float
 
 
-def _cell(found):
+def loop_cell(run):
+    """A cell from one run of the loop deck's table (a dict with reltol, step, charge, error, points and minutes)."""
     try:
-        cell = Cell(*(float(found[key]) for key in ("reltol", "step", "charge", "error", "minutes")))
+        values = [float(run[key]) for key in ("reltol", "step", "charge", "error", "points", "minutes")]
     except KeyError as missing:
         raise MeasureError(f"a run lacks its {missing.args[0]}") from None
     except (TypeError, ValueError):
         raise MeasureError("a run holds a figure that is not a number") from None
-    if not all(math.isfinite(value) for value in dataclasses.astuple(cell)):
-        raise MeasureError(f"the run at reltol {cell.reltol:g}, cap {cell.step:g} s holds a figure that is not finite")
-    if cell.reltol <= 0 or cell.step <= 0 or cell.minutes < 0:
-        raise MeasureError(f"the run at reltol {cell.reltol:g}, cap {cell.step:g} s has no valid setting or time")
-    return cell
+    reltol, step, charge, error, points, minutes = values
+    return Cell(reltol, step, (charge,), error, int(points), minutes)
 
 
-def _next_below(value, grid):
-    smaller = [point for point in grid if point < value * (1 - 1e-9)]
-    return max(smaller) if smaller else None
-
-
-def _at(cells, reltol, step):
-    for cell in cells:
-        if math.isclose(cell.reltol, reltol, rel_tol=1e-6) and math.isclose(cell.step, step, rel_tol=1e-6):
-            return cell
-    return None
-
-
-def finer(cells, cell, reltols, steps):
-    """The runs one grid step finer in the cap and in reltol, or None where the grid or the table has none."""
-    step = _next_below(cell.step, steps)
-    reltol = _next_below(cell.reltol, reltols)
-    return (_at(cells, cell.reltol, step) if step else None,
-            _at(cells, reltol, cell.step) if reltol else None)
-
-
-def pick(runs, reltols, steps, charge_within=CHARGE_WITHIN_AC, error_within=ERROR_WITHIN_PS, same_cost=SAME_COST):
-    """The cheapest run whose charge per REF cycle and PFD error move by less than the given amounts when its cap and,
-    separately, its reltol go one grid step finer. A run whose finer neighbours were not both run cannot be picked.
-    Passing runs within same_cost of the cheapest one's minutes count as equally cheap, and the loosest of them (the
-    largest reltol, then the largest cap) is taken."""
-    cells = [_cell(run) for run in runs]
+def _check(cells):
     if not cells:
-        raise MeasureError("no runs to pick a setting from")
+        raise MeasureError("no grid cells")
     for index, cell in enumerate(cells):
-        if _at(cells[:index], cell.reltol, cell.step) is not None:
-            raise MeasureError(f"two runs at reltol {cell.reltol:g}, cap {cell.step:g} s")
+        if not all(math.isfinite(value) for value in (cell.reltol, cell.step, cell.error, cell.points, *cell.charges)):
+            raise MeasureError(f"the cell at reltol {cell.reltol:g}, step {cell.step:g} is not finite")
+        if cell.reltol <= 0 or cell.step <= 0 or cell.points <= 0 or not cell.charges:
+            raise MeasureError(f"the cell at reltol {cell.reltol:g}, step {cell.step:g} has no valid setting or reading")
+        if any(math.isclose(other.reltol, cell.reltol, rel_tol=1e-6) and math.isclose(other.step, cell.step, rel_tol=1e-6)
+               for other in cells[:index]):
+            raise MeasureError(f"two cells at reltol {cell.reltol:g}, step {cell.step:g}")
 
+
+def halving_changes(cells, cell):
+    """The largest change of charge and the change of the timing figure from a cell to its next finer step cap and its
+    next finer reltol in the grid, or None for a side that the grid does not hold."""
+    changes = []
+    for finer in (lambda other: other.reltol == cell.reltol and other.step < cell.step,
+                  lambda other: other.step == cell.step and other.reltol < cell.reltol):
+        candidates = [other for other in cells if finer(other)]
+        if not candidates:
+            changes.append(None)
+            continue
+        nearest = max(candidates, key=lambda other: (other.step, other.reltol))
+        if len(nearest.charges) != len(cell.charges):
+            raise MeasureError("grid cells read different numbers of points")
+        changes.append((float(np.max(np.abs(np.subtract(nearest.charges, cell.charges)))),
+                        abs(nearest.error - cell.error)))
+    return changes
+
+
+def converged_cell(cells, charge_limit, error_limit):
+    """The cheapest cell at which both halvings change the charge and the timing figure by less than the limits."""
+    cells = list(cells)
+    _check(cells)
     passing = []
     for cell in cells:
-        neighbours = finer(cells, cell, reltols, steps)
-        if None in neighbours:
-            continue
-        if all(abs(other.charge - cell.charge) < charge_within and abs(other.error - cell.error) < error_within
-               for other in neighbours):
+        changes = halving_changes(cells, cell)
+        if all(change is not None and change[0] < charge_limit and change[1] < error_limit for change in changes):
             passing.append(cell)
     if not passing:
-        raise MeasureError(f"no run stays within {charge_within:g} aC and {error_within:g} ps of both finer runs")
-    cheapest = min(cell.minutes for cell in passing)
-    equal = [cell for cell in passing if cell.minutes <= cheapest * (1 + same_cost)]
-    return max(equal, key=lambda cell: (cell.reltol, cell.step))
+        raise MeasureError("no cell of the grid has converged")
+    return min(passing, key=lambda cell: (cell.points, -cell.reltol))

@@ -6,8 +6,7 @@ import numpy as np
 
 from .errors import MeasureError
 
-__all__ = ["Sweep", "Worst", "Cell", "follow", "overlap", "axis", "at_zero", "sweep_figures", "worst_of", "line_zero",
-           "halving_changes", "converged_cell"]
+__all__ = ["Sweep", "Worst", "follow", "overlap", "axis", "at_zero", "sweep_figures", "worst_of", "line_zero"]
 
 UNIFORM = 0.01
 
@@ -143,51 +142,3 @@ def line_zero(skews, charges):
     if slope == 0:
         raise MeasureError("the charge does not move with the skew")
     return float(-intercept / slope)
-
-
-@dataclasses.dataclass(frozen=True)
-class Cell:
-    reltol: float
-    step: float
-    charges: tuple
-    zero_skew: float
-    points: int
-    minutes: float
-
-
-def halving_changes(cells, cell):
-    """The largest change of charge and of zero-charge skew from a cell to its next finer step cap and its next finer
-    reltol in the grid, or None for a side that the grid does not hold."""
-    changes = []
-    for finer in (lambda other: other.reltol == cell.reltol and other.step < cell.step,
-                  lambda other: other.step == cell.step and other.reltol < cell.reltol):
-        candidates = [other for other in cells if finer(other)]
-        if not candidates:
-            changes.append(None)
-            continue
-        nearest = max(candidates, key=lambda other: (other.step, other.reltol))
-        if len(nearest.charges) != len(cell.charges):
-            raise MeasureError("grid cells read different numbers of points")
-        changes.append((float(np.max(np.abs(np.subtract(nearest.charges, cell.charges)))),
-                        abs(nearest.zero_skew - cell.zero_skew)))
-    return changes
-
-
-def converged_cell(cells, charge_limit, skew_limit):
-    """The cheapest cell at which both halvings change the charge and the zero-charge skew by less than the limits.
-    Cost is the run's time points, and at equal points the looser reltol, which takes fewer Newton iterations. The
-    minutes are left out because they follow the machine's load."""
-    cells = list(cells)
-    if not cells:
-        raise MeasureError("no grid cells")
-    for cell in cells:
-        if not all(np.isfinite([cell.reltol, cell.step, cell.zero_skew, cell.points, *cell.charges])):
-            raise MeasureError(f"the cell at reltol {cell.reltol:g}, step {cell.step:g} is not finite")
-    passing = []
-    for cell in cells:
-        changes = halving_changes(cells, cell)
-        if all(change is not None and change[0] < charge_limit and change[1] < skew_limit for change in changes):
-            passing.append(cell)
-    if not passing:
-        raise MeasureError("no cell of the grid has converged")
-    return min(passing, key=lambda cell: (cell.points, -cell.reltol))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from omega_measure import MeasureError
-from omega_measure.skew import (Cell, at_zero, axis, converged_cell, follow, halving_changes, line_zero, overlap,
+from omega_measure.skew import (at_zero, axis, follow, line_zero, overlap,
                                  sweep_figures, worst_of)
 
 ICP = 7e-6
@@ -160,52 +160,3 @@ def test_line_zero():
         line_zero(skews, [1.0, 1.0, 1.0])
     with pytest.raises(MeasureError):
         line_zero(skews[:1], [1.0])
-
-
-def grid(error, skew_share=0.01):
-    """A grid whose charge error grows with the step cap and the tolerance, and whose cost grows the other way."""
-    cells = []
-    for reltol in (1e-3, 1e-4, 1e-5):
-        for step in (25e-12, 10e-12, 5e-12):
-            offset = error(reltol, step)
-            points = round(1000 * 25e-12 / step * (1e-3 / reltol) ** 0.3)
-            cells.append(Cell(reltol, step, (-80 + offset, offset, 80 + offset), -8 + skew_share * offset, points, 1.0))
-    return cells
-
-
-def test_converged_cell_picks_the_cheapest():
-    cells = grid(lambda reltol, step: 0.4e12 * step)
-    found = converged_cell(cells, 3.0, 0.2)
-    assert (found.reltol, found.step) == (1e-3, 10e-12)
-    assert halving_changes(cells, found) == [pytest.approx((2.0, 0.02)), pytest.approx((0.0, 0.0))]
-
-
-def test_converged_cell_needs_the_tolerance_halving_too():
-    cells = grid(lambda reltol, step: 0.4e12 * step + 5e3 * reltol)
-    found = converged_cell(cells, 3.0, 0.2)
-    assert (found.reltol, found.step) == (1e-4, 10e-12)
-
-
-def test_converged_cell_needs_a_steady_zero():
-    with pytest.raises(MeasureError):
-        converged_cell(grid(lambda reltol, step: 0.4e12 * step, skew_share=0.5), 3.0, 0.2)
-
-
-def test_finest_cells_cannot_pass_and_empty_grid_fails():
-    cells = grid(lambda reltol, step: 0.0)
-    assert halving_changes(cells, cells[-1]) == [None, None]
-    with pytest.raises(MeasureError):
-        converged_cell([], 3.0, 0.2)
-    with pytest.raises(MeasureError):
-        converged_cell(grid(lambda reltol, step: 2e12 * step), 3.0, 0.2)
-
-
-def test_equal_points_go_to_the_looser_tolerance():
-    cells = [Cell(reltol, step, (0.0,), -8.0, 1000 if step == 5e-12 else 2000, minutes)
-             for reltol, minutes in ((1e-3, 0.96), (5e-4, 0.92), (1e-4, 1.0)) for step in (5e-12, 2.5e-12)]
-    found = converged_cell(cells, 3.0, 0.2)
-    assert (found.reltol, found.step) == (1e-3, 5e-12)
-    cells = [Cell(reltol, step, (0.0,), -8.0, 1000 if step == 5e-12 else 2000, 1.0)
-             for reltol in (1e-4, 5e-4, 1e-3, 5e-5) for step in (2.5e-12, 5e-12)]
-    found = converged_cell(cells, 3.0, 0.2)
-    assert (found.reltol, found.step) == (1e-3, 5e-12)
