@@ -12,19 +12,27 @@ THREADS = {"flow": 3}
 BUDGET_CORE_MINUTES = 200.0
 
 
+# signoff writes run.log for a bench that is a deck and command.log for a bench that is a command, each beside the
+# command line it ran (the same name with .cmd)
+LOGS = ("run.log", "command.log")
+
+
 def runs(folder):
     """(configuration, part, bench, where, minutes) for each run folder below build/signoff. A run lasts from its
     command file to the last line of its log. part is 'spec' or the fault's name."""
     folder = Path(folder)
+    commands = sorted({command for log in LOGS for command in folder.glob(f"*/**/{log}.cmd")})
     found = []
-    for command in sorted(folder.glob("*/**/run.log.cmd")):
+    for command in commands:
         parts = command.relative_to(folder).parts
         if "spec" not in parts:
             continue
         spec = parts.index("spec")
         if len(parts) != spec + 4:
             continue
-        log = command.with_name("run.log")
+        if sum((command.parent / f"{log}.cmd").is_file() for log in LOGS) > 1:
+            raise MeasureError(f"{command.parent} holds both a deck's and a command's run")
+        log = command.with_suffix("")
         if not log.is_file():
             raise MeasureError(f"{command.parent} has a command but no log: the run did not finish")
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60
