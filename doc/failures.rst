@@ -442,6 +442,11 @@ Benches and measurements
   65 onto the sidebands. Its tests used sine waves and a square wave with 62 ps edges, which it read within their
   0.3 dB tolerance. A trapezoid with 20 ps edges at -60 dBc read -58.67 dBc, and -56.70 dBc when sampled at its corners
   alone. The sidebands are now the exact Fourier integral of the piecewise-linear waveform.
+- The CI bill first read only the run.log that signoff writes beside a deck bench, and missed every command bench
+  (ring, loop, model, pfd, inject, paths and the rest), which write command.log instead; its tests had built only
+  deck folders. Read while the clean-clone run at 7c431a5 was under way, it showed 4.2 core-minutes for some 275. Fix:
+  the bill reads both logs, and its tests hold command benches, an unfinished one and a folder with both kinds. The
+  printout of that CI run is therefore wrong, and its bill was read again from its folders with the fixed code.
 
 Jitter estimate
 ---------------
