@@ -447,6 +447,14 @@ Benches and measurements
   deck folders. Read while the clean-clone run at 7c431a5 was under way, it showed 4.2 core-minutes for some 275. Fix:
   the bill reads both logs, and its tests hold command benches, an unfinished one and a folder with both kinds. The
   printout of that CI run is therefore wrong, and its bill was read again from its folders with the fixed code.
+- Read at the converged setting, the REF-path offset at 100 MHz moved from +1.3, -10.7 and +8.8 ps (tt, ss_hot,
+  ff_cold, default tolerance, 20 ps step) to +2.6, -9.2 and +12.8 ps, so ref_path_offset missed at ff_cold in the
+  clean-clone run at 7c431a5. Cause: the edge shaper's corner spread, 22 ps between ss_hot and ff_cold, nearly fills
+  the ±12 ps row, and the coarse step had hidden 4 ps of it at ff_cold. Trials on the inject bench at ss_hot and
+  ff_cold (schematic, 2026-12-24): the replica flop's load (10 fF) moves ss_hot 2.1 times as far as ff_cold (+3.4 fF:
+  -6.3 and -3.0 ps), which widens the spread, while the shaper's slow resistor moves ff_cold further (+1 µm: -0.7 and
+  -1.0 ps). Fix: that resistor from 6 to 8 µm, which the trials put at about -10.6 and +10.8 ps. The shaper still
+  rests on a resistor and a MIM capacitor, and a shaper of ring-stage copies that follows the ring is the lasting fix.
 
 Jitter estimate
 ---------------

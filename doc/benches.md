@@ -330,6 +330,44 @@ setting of `benches/spice.py` (reltol 1e-3 with a 5 ps step cap), found on the p
 The bench also prints each end's own figures, its zero-charge skew from the line and its minutes, and writes each
 sweep to `low_sweep.csv` and `high_sweep.csv` in its run folder.
 
+## CI bill
+
+CI's whole run, fault reruns included, is to take at most 200 core-minutes, so that a 2-core machine finishes within
+CI's 120 minutes. `make test` ends with `make bill` (`omega_measure/bill.py`), which reads every run folder that
+`signoff run` made under `build/signoff`, takes each run's minutes from its command file to the last line of its log,
+counts the flow at its 3 threads and every other run at one, and prints the core-minutes by bench and corner and the
+whole against the 200.
+
+The first clean-clone run that printed a bill, at 7c431a5 on 2026-12-24 (8 cores, 50.6 minutes), gave 399.2
+core-minutes for the main configuration (read again from its folders with the fixed bill, design failures, benches
+and measurements; the ring core's configuration did not run, because the main one failed first):
+
+| Bench | tt | ss_hot | ff_cold | Core-minutes | Runs at the converged setting |
+|---|---|---|---|---|---|
+| loop (preset and 2 µs run) | 29.8 | 24.8 | 38.1 | 92.7 | none: it keeps its setting (pending charge_tolerance) |
+| inject, 100 and 70 MHz | 7.7, 12.4 | 7.6, 12.8 | 8.4, 13.8 | 62.7 | two walking runs a REF end |
+| paths, 20 samples at tt | 1.9 to 4.3 a sample | | | 60.5 | a walking run and a PFD and pump run a sample |
+| pfd | 15.3 | 14.7 | 16.3 | 46.3 | 4 to 5 zero-search runs and a sweep of some 55 REF cycles at each window end |
+| model | 13.8 | 12.3 | 13.7 | 39.7 | none (the step comparison is not in CI) |
+| ring | 9.6 | 9.1 | 14.4 | 33.1 | none |
+| glide | 7.8 | 7.0 | 8.5 | 23.2 | none |
+| flow (3 threads) | 19.0 | | | 19.0 | |
+| pushing | 4.4 | 3.5 | 7.0 | 15.0 | none |
+| pump, buffer, logic | | | | 4.9 | none |
+| faults (buffer, pump, logic) | | | | 2.2 | none |
+
+The minutes are those of 8 runs sharing 8 cores. The specification's two loop runs, which are not in CI yet, took
+72 to 96 minutes a corner at 100 MHz in `make loop-runs` (bracket runs and three ten-cycle runs of some 0.35 µs at 6
+to 9 minutes each, the model fit, the settling run and the step comparison, recorded runs note), and the model bench's
+step comparison with steps of one sign, injection off and on, took 15.9 to 25.9 of them; steps of both signs would
+double that. Put in CI as they stand, they would add some 150 core-minutes over the present loop bench.
+
+The bill is not met (pending ci_time). The cuts planned to meet it, none made or measured yet: a first bracket point
+from the pfd bench's zero-charge skew and the ring's gain, so that the loop runs need two bracket points in place of
+up to six; fewer time points in the paths bench's twenty samples and the inject bench's 70 MHz runs, which together
+take about a third of the bill; and one set of free-running runs shared by the ring and model benches, which read the
+same bands.
+
 ## Planted faults
 
 Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its row must
