@@ -455,6 +455,14 @@ Benches and measurements
   -6.3 and -3.0 ps), which widens the spread, while the shaper's slow resistor moves ff_cold further (+1 µm: -0.7 and
   -1.0 ps). Fix: that resistor from 6 to 8 µm, which the trials put at about -10.6 and +10.8 ps. The shaper still
   rests on a resistor and a MIM capacitor, and a shaper of ring-stage copies that follows the ring is the lasting fix.
+- With that resistor at 8 µm the clean-clone run at c4cdbfa read the REF-path offset at 100 MHz as +0.3, -10.5 and
+  +10.8 ps, so ref_path_offset holds, but the CI loop bench, which keeps ngspice's default tolerance and its 25 ps
+  step, lost lock at tt: its preset moved to 1.06383 V and the last 1 µs carried 25.62 aC per REF cycle against the
+  20 aC limit (locked 0, static error 0.54 ps, spur -57.17 dBc), where the run at 7c431a5 with the 6 µm resistor
+  carried 4.88 aC. That bench misreads the pump's charge by tens of aC (design review, T2), and the two runs at the
+  converged setting were not run on the new resistor. Not fixed: lock_typical fails CI with the resistor at 8 µm, and
+  ref_path_offset fails it at 6 µm. The shaper of ring-stage copies and the loop on stage 2's crossing, which are to
+  replace both the shaper and the CI loop bench, are the next design step.
 
 Jitter estimate
 ---------------

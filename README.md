@@ -66,11 +66,13 @@ CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figur
 
 Every figure in the table above comes from the schematic in run CI-2b90f34. Its loop rows come from the CI loop
 bench, a preset search and one 2 µs run at ngspice's default tolerance, at which the pump's charge is misread (design
-review, T2). The specification's two loop runs at the converged setting (`make loop-runs`, schematic, 2026-12-24)
-lock at tt and ss_hot at 100 MHz with spurs of -72.46 and -35.48 dBc, but miss the spur at ff_cold (-30.41 dBc) and
+review, T2). The specification's two loop runs at the converged setting (`make loop-runs`, schematic, 2026-12-24, with the
+REF path's shaper resistor at its earlier 6 µm) lock at tt and ss_hot at 100 MHz with spurs of -72.46 and -35.48 dBc, but miss the spur at ff_cold (-30.41 dBc) and
 do not lock there, so they are not yet the CI loop bench; their figures are in the recorded runs note and on the
 pending list under charge_tolerance. The pfd bench now reads the pump's charge against skew with real edges, and its
-overlap row comes from it in the next CI run (242.1, 325.4 and 189.0 ps in its first runs, recorded runs note). The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
+first runs gave an overlap of 242.1, 325.4 and 189.0 ps (recorded runs note). The latest clean-clone run, at c4cdbfa,
+ended `SIGNOFF FAIL`: lock_typical failed at tt in the CI loop bench after the REF path's shaper resistor was
+lengthened to bring ref_path_offset within its row at ff_cold (recorded runs note; design failures). The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -114,7 +116,7 @@ make unit     # installs the Python package and runs the unit tests, the driver'
 make test     # the main job: the unit tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make test` is what CI runs. It takes about 45 minutes on 8 cores, most of it the loop, ring and model benches at
+`make test` is what CI runs. It takes about 50 minutes on 8 cores (381 core-minutes, over the 200 asked), most of it the loop, ring and model benches at
 three corners. While designing, run one bench at one corner:
 
 | Target | Runs | Minutes on one core |

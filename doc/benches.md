@@ -356,7 +356,8 @@ and measurements; the ring core's configuration did not run, because the main on
 | pump, buffer, logic | | | | 4.9 | none |
 | faults (buffer, pump, logic) | | | | 2.2 | none |
 
-The minutes are those of 8 runs sharing 8 cores. The specification's two loop runs, which are not in CI yet, took
+The minutes are those of 8 runs sharing 8 cores. The second clean-clone run, at c4cdbfa, took 381.0 core-minutes
+(loop 80.7, inject 65.9, paths 57.5, pfd 55.2, model 30.5, ring 27.1, glide 25.4, pushing 15.9, flow 13.0). The specification's two loop runs, which are not in CI yet, took
 72 to 96 minutes a corner at 100 MHz in `make loop-runs` (bracket runs and three ten-cycle runs of some 0.35 µs at 6
 to 9 minutes each, the model fit, the settling run and the step comparison, recorded runs note), and the model bench's
 step comparison with steps of one sign, injection off and on, took 15.9 to 25.9 of them; steps of both signs would

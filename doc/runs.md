@@ -3,7 +3,25 @@
 These are the results of earlier runs, kept with the run that made each one. Every figure comes from the schematic
 unless it says model. The README's results table gives the figures of the latest recorded run.
 
+## Clean-clone CI runs at 7c431a5 and c4cdbfa (2026-12-24)
+
+`.ci/run` ran twice on a fresh clone of main with an empty HOME on 8 cores. Both ended `SIGNOFF FAIL` and exited 2.
+
+- At 7c431a5 (50.6 minutes wall) the one failure off the pending list was ref_path_offset: +12.8 ps at ff_cold and
+  100 MHz against ±12 ps (+2.6 at tt, -9.2 at ss_hot), read at the converged setting. The CI loop bench gave tt and
+  ss_hot locked and ff_cold unlocked, as in CI-2b90f34. Its bill printout read only the deck benches (design
+  failures, benches and measurements); read again from its folders it took 399.2 core-minutes.
+- At c4cdbfa, with the REF path's shaper resistor at 8 µm (49.2 minutes wall, 36 of 54 spec items passed, the three
+  faults caught), ref_path_offset read +0.3, -10.5 and +10.8 ps (70 MHz, pending: -10.2, -24.9 and -6.5 ps), and the
+  one failure off the pending list was lock_typical: the CI loop bench at tt carried 25.62 aC per REF cycle (locked 0,
+  0.54 ps, -57.17 dBc). ss_hot locked (6.87 aC, 0.71 ps, -41.33 dBc) and ff_cold did not (37.10 aC, 5.03 ps,
+  -37.68 dBc). The bill was 381.0 core-minutes (benches note, CI bill; pending ci_time). The ring core's configuration
+  did not run in either, because `make signoff` stops at the first configuration that fails.
+
 ## Loop runs at the converged setting (2026-12-24)
+
+These runs were made with the REF path's edge-shaper resistor at 6 µm, before it went to 8 µm (design failures,
+benches and measurements), and were not repeated after.
 
 `make loop-runs LOOP_JOBS=6` ran once at every corner and both REF ends (`signoff sim signoff/loopruns/loopruns.toml
 loop_runs --corner tt,ss_hot,ff_cold --at fref=70e6,100e6 -j 6 --out build/loop-runs`, schematic, the settling run and
@@ -44,6 +62,9 @@ by far at every corner (model_agreement). `make loop-converge` from the tt folde
 note.
 
 ## pfd bench with real edges (2026-12-24)
+
+These runs were made with the REF path's edge-shaper resistor at 6 µm, before it went to 8 µm (design failures,
+benches and measurements), and were not repeated after.
 
 The pfd bench drives the PFD from the REF path (pulse_gen and match_delay) and FB from the retime flop, with the pump
 into the loop filter and vctrl held at each window end, and steps the skew by 1 ps over ±20 ps around the zero-charge
