@@ -20,7 +20,7 @@ Cw3 clear vss 2f  ; wire load estimate
 * ff_cold, which offsets the detector's own corner spread.
 XM7 drive_a start_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restores the rest level
 XM8 drive_a start_b vring vring sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; well below R1, rise rate follows vring
-XR1 drive_a node_a vss sky130_fd_pr__res_high_po w=0.35 l=8  ; about 9 kOhm, slow rise like ring2 under the pulse; 8 um centres the REF path between ss_hot and ff_cold (converged setting)
+XR1 drive_a node_a vss sky130_fd_pr__res_high_po w=0.35 l=7  ; about 8 kOhm, slow rise like ring2 under the pulse; 7 um keeps the REF path within 12 ps at ff_cold (6 um: 12.8) and the tt loop locked (8 um: unlocked)
 XC1 node_a vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  ; 4.5 fF, most of the load is the detector input
 XM9 drive_b start vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  ; strong so R2 sets the fall
 XM10 drive_b ref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  ; restore, gated by ref_c so it is off before M9 turns on

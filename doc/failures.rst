@@ -463,6 +463,10 @@ Benches and measurements
   converged setting were not run on the new resistor. Not fixed: lock_typical fails CI with the resistor at 8 µm, and
   ref_path_offset fails it at 6 µm. The shaper of ring-stage copies and the loop on stage 2's crossing, which are to
   replace both the shaper and the CI loop bench, are the next design step.
+- Between the two, at 7 µm, the inject bench's trial gave -9.9 ps at ss_hot and +11.8 ps at ff_cold (100 MHz), and
+  the CI loop bench at tt locked with 19.15 aC per REF cycle (0.52 ps, -51.58 dBc, `signoff sim signoff/omega.toml
+  loop --corner tt`, 2026-12-24), so the resistor is at 7 µm. Both rows hold by under 1 ps and 1 aC, and the whole CI
+  has not been run on it: the other corners and benches were read only at 6 and 8 µm, where every other met row held.
 
 Jitter estimate
 ---------------

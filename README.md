@@ -70,9 +70,10 @@ review, T2). The specification's two loop runs at the converged setting (`make l
 REF path's shaper resistor at its earlier 6 µm) lock at tt and ss_hot at 100 MHz with spurs of -72.46 and -35.48 dBc, but miss the spur at ff_cold (-30.41 dBc) and
 do not lock there, so they are not yet the CI loop bench; their figures are in the recorded runs note and on the
 pending list under charge_tolerance. The pfd bench now reads the pump's charge against skew with real edges, and its
-first runs gave an overlap of 242.1, 325.4 and 189.0 ps (recorded runs note). The latest clean-clone run, at c4cdbfa,
-ended `SIGNOFF FAIL`: lock_typical failed at tt in the CI loop bench after the REF path's shaper resistor was
-lengthened to bring ref_path_offset within its row at ff_cold (recorded runs note; design failures). The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
+first runs gave an overlap of 242.1, 325.4 and 189.0 ps (recorded runs note). The clean-clone runs at 7c431a5 and c4cdbfa
+ended `SIGNOFF FAIL`, the first on ref_path_offset at ff_cold and the second on lock_typical at tt, with the REF
+path's shaper resistor at 6 and 8 µm; it is now at 7 µm, where both rows held in single-bench runs, and the whole CI
+has not been run on it (recorded runs note; design failures). The figures below come from other benches and runs, as each row says. The logic's rows have no corner and stand in the tt column.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|

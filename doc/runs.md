@@ -17,6 +17,8 @@ unless it says model. The README's results table gives the figures of the latest
   0.54 ps, -57.17 dBc). ss_hot locked (6.87 aC, 0.71 ps, -41.33 dBc) and ff_cold did not (37.10 aC, 5.03 ps,
   -37.68 dBc). The bill was 381.0 core-minutes (benches note, CI bill; pending ci_time). The ring core's configuration
   did not run in either, because `make signoff` stops at the first configuration that fails.
+- The resistor then went to 7 µm, between the two, from an inject bench trial at ss_hot and ff_cold (-9.9 and
+  +11.8 ps) and one CI loop bench run at tt (locked, 19.15 aC per REF cycle). The whole CI has not been run on it.
 
 ## Loop runs at the converged setting (2026-12-24)
 
