@@ -23,7 +23,8 @@ MODEL_ABOUT = re.compile(r"\((?:[^()]*,\s*)?model\)\s*$", re.IGNORECASE)
 
 DESIGN = (
     "omega-inject-clock is a SKY130 clock multiplier for a DRAM PHY. It multiplies a 70 to 100 MHz reference (REF) "
-    "by 8 and drives the CK and CK_B clocks at 560 to 800 MHz, from -40 to 125 °C on 1.8 V ±5%. The oscillator is "
+    "by 8 and drives the CK and CK_B clocks at 560 to 800 MHz, for -40 to 125 °C on 1.8 V ±5%; the loop does not yet "
+    "lock at every corner (pending rows below). The oscillator is "
     "a three-stage inverter ring on a regulated rail, and every rising REF edge fires a short NMOS injection pulse "
     "across its first stage, which pulls the ring's phase onto the reference. A charge-pump loop compares the "
     "divided ring clock with REF and trims the rail until the ring's own frequency is 8 × REF. The divided clock is "
@@ -409,7 +410,9 @@ def render(run, root=ROOT, configuration_path=CONFIGURATION, pending_path=PENDIN
         "mismatch sample and condition at which the row was run, and typ is the value at tt (where the bench prints "
         "two values, such as CK and CK_B, both are given). The source is the netlist that the run simulated, or "
         "model where the row is read from the behavioural model, which the model bench fits at each corner to the "
-        "blocks' schematics.",
+        "blocks' schematics. The loop rows are those of the ring core's schematic: with the ring core's drawn layout "
+        "in the loop, the reference spur fails at every corner and the loop does not lock at ss_hot at 100 MHz "
+        "(pending list, extracted_core).",
         "",
         f"The run measured {len(measured)} rows, and {len(unmet)} of them {'is' if len(unmet) == 1 else 'are'} unmet.",
         "",

@@ -400,7 +400,7 @@ Review of the landed loop
 The landed tree was read again with its failure notes. The CI loop bench was rerun at ss_hot and ff_cold at a tighter
 tolerance, the PFD and pump were swept with real edges at four tolerances, a pulse was swept across the ring against
 four detector hookups on a ring-only deck, and the README was followed as a new user would. A fresh reading of the
-revised plan added U1 to U3.
+revised plan added U1 to U3, and the loop on the drawn ring core U4.
 
 .. list-table::
    :header-rows: 1
@@ -502,3 +502,8 @@ revised plan added U1 to U3.
      - The preset is where the pump's own net charge over ten REF cycles crosses zero, with injection on and vctrl held.
      - The loop runs' bracket, whose printed charge at the zero is that of the run at the zero (``make
        loop-runs``).
+   * - U4
+     - With the drawn ring core the reference spur fails at every corner, and at ss the detector's wiring loses FB.
+     - high
+     - Redesign the REF path, bank, pump and null detector from the extracted core.
+     - Not built yet (pending extracted_core).

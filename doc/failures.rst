@@ -109,17 +109,23 @@ ring_core layout
   slows the fastest band by about a quarter (851.2 MHz at ss_hot on the core bench, extracted), which keeps
   drawn_range_high met.
 
-- With the extracted ring core in every bench (main configuration, `signoff sim`, one bench at one corner), the
-  wiring of 42 to 45 fF a node slows the ring by about a quarter: the loop bench's scan at tt gives band 0 at
-  765.4 MHz and band 7 at 502.3 MHz at 1.08 V (1037.3 and 613.4 on the schematic), so 800 MHz needs band 0 at every
-  corner but ff_cold (band 6), and at ss_hot vctrl 1.236 V, 47 mV under VCTRL_HI. The REF path no longer copies the
-  ring. With injection on, the PFD error at the free-running vctrl is +106 ps at tt and +123 ps at ff_cold, and the
+- With the extracted ring core in every bench (main configuration, `signoff sim`, one bench at one corner), the wiring
+  of 42 to 45 fF a node slows the ring by about a quarter: the loop bench's scan at tt gives band 0 at 765.4 MHz and
+  band 7 at 502.3 MHz at 1.08 V (1037.3 and 613.4 on the schematic), so 800 MHz needs band 0 at every corner but
+  ff_cold (band 6), and at ss_hot vctrl 1.236 V, 47 mV under VCTRL_HI. The REF path no longer copies the ring. With
+  injection on, the PFD error at the free-running vctrl is +106 ps at tt and +123 ps at ff_cold, and the
   injected-charge bench puts the REF path 96.4 ps off the null at ss_hot and 70 MHz (22.5 ps on the schematic). At
-  ss_hot the free-running run gave no refd or feedback edge after the switch-on time. match_delay's replica detector
-  shares the detector's schematic, so it lost its wire loads with the drawn core, and its edge shaper's RC copy of
-  ring2 still assumes the schematic's 4 fF. The REF path's replica loads must copy the drawn null node's extracted
-  capacitance, and the bank and pump be resized from the extracted ring's bands and Kvco, before the main
-  configuration takes the layout.
+  ss_hot the free-running run gave no refd or feedback edge after the switch-on time. The feedback edge is lost in the
+  null detector itself: its own drawn wiring on d1, d2 and comp slows it at ss until, near the top of the range, its
+  output no longer falls through half of VDD and the divider is not clocked. With only comp's wiring, or only d1 and
+  d2's, taken out of the extracted netlist FB follows again; with tail and pbias's taken out it does not.
+  match_delay's replica detector shares the detector's schematic, so it lost its wire loads with the drawn core, and
+  its edge shaper's RC copy of ring2 still assumes the schematic's 4 fF. With the drawn core the pump balances only
+  with the ring's own frequency above 8 × REF, so the injection pulls it back every REF cycle and the reference spur
+  fails at every corner; the same run on the core's schematic at tt and 100 MHz rests near the injection null and
+  meets the row. The REF path's replica loads must copy the drawn null node's extracted capacitance, the bank and pump
+  be resized from the extracted ring's bands and Kvco, and the null detector be redrawn or resized for its own wiring,
+  before the main configuration takes the layout. None of this is fixed yet.
 
 coupling buffer and ck_driver
 -----------------------------

@@ -125,7 +125,8 @@ Ring bench on the extracted core
 The runs in this section gave ``ring_core`` its layout in a working copy of ``signoff/omega.toml`` (with the wire
 estimates out of its schematic), so that every bench that holds the ring core simulated its extracted netlist and the
 other blocks stayed schematics. This tree's main configuration does not take the layout yet, because on the extracted
-core the REF path no longer copies the ring (design failures, ring_core layout). The ring bench at tt (``signoff sim signoff/omega.toml ring
+core the REF path no longer copies the ring, and at ss the null detector's own drawn wiring slows it until it stops
+clocking the divider near the top of the range, so FB is lost (design failures, ring_core layout). The ring bench at tt (``signoff sim signoff/omega.toml ring
 --corner tt``, 24.4 minutes on one core) gives the bands below, with VCTRL_LO at 0.809 V and VCTRL_HI at 1.351 V.
 
 .. list-table::

@@ -1,7 +1,8 @@
 # omega-inject-clock
 
 omega-inject-clock is a SKY130 clock multiplier for a DRAM PHY. It takes a 70 to 100 MHz reference, multiplies it by 8 and
-drives the CK and CK_B write and strobe clocks at 560 to 800 MHz, locked from -40 to 125 °C on 1.8 V ±5%.
+drives the CK and CK_B write and strobe clocks at 560 to 800 MHz, for -40 to 125 °C on 1.8 V ±5%; the loop does not
+yet lock at every corner (pending list).
 
 The oscillator is a three-stage inverter ring on a regulated rail. Every rising reference edge fires a short pulse into an
 NMOS injector across the ring's first stage, which pulls the ring's phase onto the reference. A charge-pump loop compares
@@ -64,8 +65,10 @@ CI-2b90f34 is the clean-clone `.ci/run` of 2026-12-23 at commit 2b90f34. A figur
 | Supply pushing, worst of DC and ripple to 1 MHz (%/%) | 0.067 | 0.082 | 0.054 | at most 0.15 | pushing |
 | Least rejection of VDD at vring, DC to 1 MHz (dB) | 40.4 | 37.9 (pending) | 42.8 | at least 40 | pushing |
 
-Every figure in the table above comes from the schematic in run CI-2b90f34. Its loop rows come from the CI loop
-bench, a preset search and one 2 µs run at ngspice's default tolerance, at which the pump's charge is misread (design
+Every figure in the table above comes from the schematic in run CI-2b90f34. With the drawn ring core's extracted
+wiring in the loop, the reference spur fails at every corner, and at ss the null detector stops clocking the divider
+near the top of the range, so the loop does not lock at ss_hot at 85 and 100 MHz (pending extracted_core). Its loop rows
+come from the CI loop bench, a preset search and one 2 µs run at ngspice's default tolerance, at which the pump's charge is misread (design
 review, T2). The specification's two loop runs at the converged setting (`make loop-runs`, schematic, 2026-12-24, with the
 REF path's shaper resistor at its earlier 6 µm) lock at tt and ss_hot at 100 MHz with spurs of -72.46 and -35.48 dBc, but miss the spur at ff_cold (-30.41 dBc) and
 do not lock there, so they are not yet the CI loop bench; their figures are in the recorded runs note and on the
